@@ -1,0 +1,64 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)'
+
+CONFIGS := primitives ladder attenuator
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+GENERATORS := $(wildcard layout/*.tcl)
+
+.PHONY: all layouts netlists benches signoff test lock images clean
+
+all: layouts netlists benches signoff
+
+# LAYOUTS
+layouts: build/gds/.built
+
+build/gds/.built: $(GENERATORS) design/primitives.tcl
+	@test -f $(MAGICRC) || { echo "kit $(PDK) is not installed under $(PDK_ROOT)"; exit 1; }
+	mkdir -p build/gds build/log
+	$(MAGIC) layout/build.tcl design/primitives.tcl build/gds > build/log/layouts.log 2>&1 \
+		|| { tail -n 20 build/log/layouts.log; exit 1; }
+	grep '^built' build/log/layouts.log
+	touch $@
+
+# NETLISTS
+netlists: $(CELLS:%=build/netlist/%.spice)
+
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@test -f $(XSCHEMRC) || { echo "kit $(PDK) is not installed under $(PDK_ROOT)"; exit 1; }
+	@mkdir -p build/netlist $(HOME)/.xschem
+	$(XSCHEM) --tcl 'set lvs_netlist 1; set top_subckt 1' -o build/netlist --netlist_filename $*.spice $<
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# BENCHES
+BENCHES := $(basename $(notdir $(wildcard bench/*.sch)))
+benches: $(BENCHES:%=build/bench/%.spice)
+
+build/bench/%.spice: bench/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p build/bench $(HOME)/.xschem
+	$(XSCHEM) -o build/bench --netlist_filename $*.spice $<
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# SIGN-OFF
+signoff: layouts netlists benches
+	@for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $${status:-0}
+
+# OWN TESTS
+test:
+	tclsh tests/run.tcl
+
+# LOCKED LIMITS
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+# PICTURES FOR THE DATASHEET
+images: layouts
+	$(PYTHON_EXE) doc/render.py build/gds doc/images
+
+clean:
+	rm -rf build

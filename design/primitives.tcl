@@ -1,0 +1,6 @@
+# Signed-off variants of the primitives, as generator and parameters
+set primitives {
+    unit_resistor {fingers 4 length 0.51}
+    tap_switch    {width 4 length 0.15}
+    guard_ring    {inner_width 20 inner_height 20 width 0.6 deep_nwell 1}
+}

@@ -1,0 +1,115 @@
+# Shared helpers of the COIRE generators. Sourced by Magic with the sky130A tech loaded.
+
+namespace eval coire {
+    variable kit_default sky130A
+}
+
+# PARAMETERS
+
+proc coire::merge {generator defaults parameters} {
+    if {[llength $parameters] % 2 != 0} {
+        error "$generator: parameters must be a dict of key and value pairs"
+    }
+    dict for {key value} $parameters {
+        if {![dict exists $defaults $key]} {
+            error "$generator: unknown parameter '$key' (known: [lsort [dict keys $defaults]])"
+        }
+    }
+    return [dict merge $defaults $parameters]
+}
+
+proc coire::number {generator key value min max} {
+    if {![string is double -strict $value]} {
+        error "$generator: parameter '$key' must be a number, not '$value'"
+    }
+    if {$value < $min || $value > $max} {
+        error "$generator: parameter '$key' = $value is out of range ($min to $max)"
+    }
+    return $value
+}
+
+proc coire::integer {generator key value min max} {
+    if {![string is integer -strict $value]} {
+        error "$generator: parameter '$key' must be a whole number, not '$value'"
+    }
+    return [coire::number $generator $key $value $min $max]
+}
+
+# Every value must lie on the 5 nm manufacturing grid, because Magic rounds an
+# off-grid box silently and the drawn size would differ from the schematic.
+proc coire::on_grid {generator key value} {
+    set steps [expr {$value / 0.005}]
+    if {abs($steps - round($steps)) > 1e-6} {
+        error "$generator: parameter '$key' = $value is not on the 0.005 um grid"
+    }
+    return $value
+}
+
+proc coire::require_kit {generator kit} {
+    global env
+    if {![info exists env(PDK_ROOT)] || ![file isdirectory [file join $env(PDK_ROOT) $kit]]} {
+        error "$generator: kit '$kit' is not installed under PDK_ROOT"
+    }
+    if {[tech name] ne $kit} {
+        error "$generator: kit '$kit' is not the technology loaded in Magic ([tech name])"
+    }
+}
+
+# A cell name from the generator and its sizes, for example unit_resistor_f4_l0p5
+proc coire::cell_name {base args} {
+    set name $base
+    foreach {tag value} $args {
+        append name _$tag[string map {. p} [coire::trim $value]]
+    }
+    return $name
+}
+
+proc coire::trim {value} {
+    set text [format %.3f $value]
+    set text [string trimright $text 0]
+    return [string trimright $text .]
+}
+
+# DRAWING
+
+proc coire::new_cell {name} {
+    if {[lsearch -exact [cellname list allcells] $name] >= 0} {
+        cellname delete $name
+    }
+    load $name -silent
+    select top cell
+    erase *
+}
+
+proc coire::rect {layer x1 y1 x2 y2} {
+    box values [coire::um $x1] [coire::um $y1] [coire::um $x2] [coire::um $y2]
+    paint $layer
+}
+
+proc coire::um {value} {
+    return [format %.3fum $value]
+}
+
+proc coire::pin {name layer index x1 y1 x2 y2} {
+    box values [coire::um $x1] [coire::um $y1] [coire::um $x2] [coire::um $y2]
+    label $name c $layer
+    # Magic's port command fails without a message inside a namespace
+    uplevel #0 [list port make $index]
+}
+
+# Places a kit device centred on the origin. The generator puts the corner of
+# the device at the box, so the instance is moved by half its size.
+proc coire::device {instance device args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$device $instance {*}$args
+    select cell $instance
+    lassign [box values] llx lly urx ury
+    move to [expr {$llx - ($llx + $urx) / 2}]i [expr {$lly - ($lly + $ury) / 2}]i
+    select clear
+    return $instance
+}
+
+proc coire::finish {} {
+    select clear
+    box values 0 0 0 0
+}
