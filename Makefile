@@ -1,6 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
-export PDK_ROOT PDK
+PYTHON_EXE ?= python3
+export PDK_ROOT PDK PYTHON_EXE
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
@@ -11,9 +12,9 @@ CONFIGS := primitives ladder attenuator
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 GENERATORS := $(wildcard layout/*.tcl)
 
-.PHONY: all layouts netlists benches signoff test lock images clean
+.PHONY: all layouts netlists benches own-checks signoff test lock images clean
 
-all: layouts netlists benches signoff
+all: layouts netlists benches own-checks signoff
 
 # LAYOUTS
 layouts: build/gds/.built
@@ -43,6 +44,11 @@ build/bench/%.spice: bench/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p build/bench $(HOME)/.xschem
 	$(XSCHEM) -o build/bench --netlist_filename $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# OWN CHECKS
+# The sign-off LVS refuses a cell with no device, so the guard ring's own check stands in.
+own-checks: layouts
+	$(PYTHON_EXE) rules/ring_cell.py build/gds/guard_ring_20x20_w0p6_dnw.gds guard_ring_20x20_w0p6_dnw
 
 # SIGN-OFF
 signoff: layouts netlists benches

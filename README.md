@@ -1,0 +1,50 @@
+# COIRE
+
+COIRE is an open library of SKY130 (sky130A) layout primitives written as Magic Tcl generators, and the analog blocks that we build from them: the 8-bit, 128-tap Kelvin reference ladder of a 2-bit-per-cycle resistive-DAC SAR ADC, and a switched resistive step attenuator for the same ADC's input. The reference design is "An 8-b 400-MS/s 2-b-Per-Cycle SAR ADC With Resistive DAC" (Wei et al., IEEE Journal of Solid-State Circuits, 2012).
+
+Every layout and netlist is built from source. Nothing built is committed.
+
+## Use
+
+On a fresh machine with the tools below:
+
+```
+make        # builds every layout and netlist, runs the own checks and signoff run on every configuration
+make test   # runs our own tests, ending with 'N passed, N failed'
+```
+
+`make images` renders the datasheet pictures in doc/images from the built layouts, and `make lock` copies the locked limits from the steering folder (CI never does).
+
+## Sign-off
+
+The project needs the `signoff` command. Only its last line, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and the CI prints that list last. Each design has one configuration, signoff/NAME.toml for NAME in primitives, ladder and attenuator, which includes the locked limits signoff/NAME.limits.toml. The locked files are never edited.
+
+## Tools
+
+| tool | used for | how it is installed |
+|---|---|---|
+| signoff | DRC, LVS, extraction and the specification rows | on the machine image, /usr/local/bin |
+| Magic 8.3 | the generators, extraction and DRC (through signoff) | on the machine image; Debian 13 does not serve it |
+| netgen 1.5 | LVS (through signoff) | on the machine image; Debian's netgen-lvs is the nearest package (Debian's netgen is a mesh generator) |
+| xschem 3.4 | schematics, symbols and testbench netlists | on the machine image; Debian serves xschem 3.4.4 |
+| ngspice 45 | simulation (through signoff) | on the machine image; Debian serves ngspice 44.2 |
+| KLayout 0.30 | the own ring check and the datasheet pictures (Python module) | pip install klayout==0.30.12 into $PYTHON_EXE; Debian serves klayout 0.30.8 |
+| CACE 2.13 | block datasheets, from the ladder on | pip install cace==2.13.0 |
+| make, tclsh 8.6, tcllib | build and tests | apt-get install make tcl8.6 tcllib |
+
+The sky130A kit is read from $PDK_ROOT (default /opt/pdk), and PDK selects it (default sky130A). `.ci/run` installs the packages above that a registry serves and stops when a tool that it cannot install is missing.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| layout/ | Magic Tcl generators in the namespace coire, one file for each primitive, and the build script |
+| design/ | the sizes of each design, read by the generators and the schematics |
+| xschem/ | schematics and symbols of the signed-off cells |
+| bench/ | testbench schematics |
+| rules/ | our own layout checks |
+| signoff/ | signoff configurations, locked limits and the pending list |
+| tests/ | our own tests, with cases/ for inputs we write and fixtures/ for files from elsewhere |
+| doc/ | datasheets and design notes |
+
+Built files go under build/.
