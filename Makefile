@@ -55,7 +55,8 @@ signoff: layouts netlists benches
 	@for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $${status:-0}
 
 # OWN TESTS
-test:
+# The ring check's cases include the built guard ring, so the layouts come first.
+test: layouts
 	tclsh tests/run.tcl
 
 # LOCKED LIMITS

@@ -91,7 +91,10 @@ proc coire::um {value} {
 }
 
 proc coire::pin {name layer index x1 y1 x2 y2} {
+    # The metal is painted again in this cell, so that a label over a kit
+    # device's own metal still finds it when the cell is extracted with its hierarchy.
     box values [coire::um $x1] [coire::um $y1] [coire::um $x2] [coire::um $y2]
+    paint $layer
     label $name c $layer
     # Magic's port command fails without a message inside a namespace
     uplevel #0 [list port make $index]

@@ -1,0 +1,222 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+
+# SUITES
+# Each suite has a name, whether its output must end with DONE, a time limit
+# in seconds and a script that returns the command to run.
+set suites {
+    generators 1 300 {magic_command tests/generators.tcl}
+    ring_check 1 300 {python_command tests/ring_check_test.py}
+    driver     1 120 {list [info nameofexecutable] tests/run.tcl --self-test}
+}
+
+proc require_file {path} {
+    if {![file isfile $path]} {
+        error "$path is missing"
+    }
+}
+
+proc setting {name default} {
+    global env
+    if {[info exists env($name)] && $env($name) ne ""} {
+        return $env($name)
+    }
+    return $default
+}
+
+proc magic_command {script} {
+    global env
+    require_file $script
+
+    # Magic crashes at start-up when HOME is unset, so it is given an empty one
+    if {![info exists env(HOME)]} {
+        set env(HOME) ""
+    }
+    set kit_root [setting PDK_ROOT ""]
+    if {$kit_root eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    set kit [setting PDK sky130A]
+    set startup [file join $kit_root $kit libs.tech magic $kit.magicrc]
+    require_file $startup
+    return [list magic -dnull -noconsole -rcfile $startup $script]
+}
+
+proc python_command {script} {
+    require_file $script
+    return [list [setting PYTHON_EXE python3] $script]
+}
+
+# RUNNING
+
+proc collect {channel} {
+    global output state
+    append output [read $channel]
+    if {[eof $channel]} {
+        set state finished
+    }
+}
+
+# Returns the merged output of the command and its exit status, or a reason
+# instead of the status when it did not exit by itself.
+proc run_command {command seconds} {
+    global output state
+    set output ""
+    set state running
+    set channel [open |[concat $command [list << "" 2>@1]] r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list collect $channel]
+    set timer [after [expr {$seconds * 1000}] {set state timeout}]
+    vwait state
+    after cancel $timer
+
+    if {$state eq "timeout"} {
+        foreach process [pid $channel] {
+            catch {exec kill -KILL $process}
+        }
+        catch {close $channel}
+        return [list $output "timed out after $seconds s"]
+    }
+
+    # A pipeline reports its exit status only when closed in blocking mode
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        switch -- [lindex $code 0] {
+            CHILDSTATUS {return [list $output [lindex $code 2]]}
+            CHILDKILLED {return [list $output "killed by [lindex $code 2]"]}
+            default {return [list $output $message]}
+        }
+    }
+    return [list $output 0]
+}
+
+# Returns the cases as {name reason} pairs with an empty reason for a pass,
+# the problems that make the suite count as one failed case, and the output.
+proc run_suite {needs_done seconds script} {
+    if {[catch {uplevel #0 $script} command]} {
+        return [list {} [list $command] ""]
+    }
+    if {[catch {run_command $command $seconds} outcome]} {
+        return [list {} [list "could not start ($outcome)"] ""]
+    }
+    lassign $outcome output status
+
+    set cases {}
+    set problems {}
+    set done 0
+    foreach line [split $output \n] {
+        set line [string trimright $line \r]
+        set result [regexp {^\s*(PASS|FAIL|DONE)} $line]
+        if {$result && $done} {
+            lappend problems "'$line' after DONE"
+        } elseif {[regexp {^PASS: ([^:]*[^:\s])$} $line -> name]} {
+            lappend cases [list [string trim $name] ""]
+        } elseif {[regexp {^FAIL: ([^:]*[^:\s]): (.*\S.*)$} $line -> name reason]} {
+            lappend cases [list [string trim $name] $reason]
+        } elseif {$line eq "DONE"} {
+            set done 1
+        } elseif {$result} {
+            lappend problems "unparsed line '$line'"
+        }
+    }
+
+    set failures 0
+    foreach case $cases {
+        if {[lindex $case 1] ne ""} {
+            incr failures
+        }
+    }
+    if {[llength $cases] == 0} {
+        lappend problems "no case reported"
+    }
+    if {$needs_done && !$done} {
+        lappend problems "no DONE line"
+    }
+    # A suite normally exits non-zero when one of its cases failed
+    if {![string is integer -strict $status]} {
+        lappend problems $status
+    } elseif {$status != 0 && $failures == 0} {
+        lappend problems "exit status $status without a failed case"
+    }
+    return [list $cases $problems $output]
+}
+
+# DRIVER SELF-TEST
+
+proc fake {ending args} {
+    return [list [info nameofexecutable] tests/cases/fake_suite.tcl $ending {*}$args]
+}
+
+# Case name, command script, whether DONE is required, and the expected
+# passes, failures and whether the suite counts as broken
+set self_cases {
+    "results with exit status 1"      {fake 1 {PASS: a} {FAIL: b: why}}  0 {1 1 0}
+    "exit status without a failure"   {fake 3 {PASS: a}}                 0 {1 0 1}
+    "script error"                    {fake error {PASS: a}}             0 {1 0 1}
+    "killed"                          {fake kill {PASS: a}}              0 {1 0 1}
+    "time-out"                        {fake hang {PASS: a}}              0 {1 0 1}
+    "no case"                         {fake 0 {all good}}                0 {0 0 1}
+    "pass without a name"             {fake 0 {PASS: a} {PASS: }}        0 {1 0 1}
+    "fail without a reason"           {fake 0 {PASS: a} {FAIL: b}}       0 {1 0 1}
+    "misspelt result"                 {fake 0 {PASS: a} {PASSED: b}}     0 {1 0 1}
+    "DONE present"                    {fake 0 {PASS: a} DONE}            1 {1 0 0}
+    "DONE missing"                    {fake 0 {PASS: a}}                 1 {1 0 1}
+    "result after DONE"               {fake 0 {PASS: a} DONE {FAIL: b: x}} 1 {1 0 1}
+    "missing suite file"              {python_command tests/cases/no_such_suite.py} 0 {0 0 1}
+    "missing tool"                    {list no_such_tool_for_coire}      0 {0 0 1}
+}
+
+proc self_test {} {
+    global self_cases
+    set status 0
+    foreach {name script needs_done expected} $self_cases {
+        lassign [run_suite $needs_done 3 $script] cases problems
+        set failures 0
+        foreach case $cases {
+            if {[lindex $case 1] ne ""} {
+                incr failures
+            }
+        }
+        set found [list [expr {[llength $cases] - $failures}] $failures [expr {[llength $problems] > 0}]]
+        if {$found eq $expected} {
+            puts "PASS: $name"
+        } else {
+            puts "FAIL: $name: found {$found}, expected {$expected} ([join $problems {, }])"
+            set status 1
+        }
+    }
+    puts DONE
+    return $status
+}
+
+if {$argv eq "--self-test"} {
+    exit [self_test]
+}
+
+# MAIN
+
+set passed 0
+set failed 0
+foreach {suite needs_done seconds script} $suites {
+    lassign [run_suite $needs_done $seconds $script] cases problems output
+    foreach case $cases {
+        lassign $case name reason
+        if {$reason eq ""} {
+            incr passed
+            puts "PASS: $suite/$name"
+        } else {
+            incr failed
+            puts "FAIL: $suite/$name: $reason"
+        }
+    }
+    if {[llength $problems] > 0} {
+        incr failed
+        puts "FAIL: $suite: [join $problems {, }]"
+        foreach line [lrange [split [string trimright $output] \n] end-9 end] {
+            puts "    $line"
+        }
+    }
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
