@@ -4,7 +4,7 @@ COIRE builds its analog blocks from three SKY130 cells: a unit resistor, a tap s
 
 A generator takes a dict of parameters and merges it over its defaults. It stops with an error that names the parameter when a key is unknown, a value is out of range or off the 0.005 um grid, or the kit (`kit`, default sky130A) is not installed. The cell name carries the sizes, with `p` in place of the decimal point (unit_resistor_f4_l0p51).
 
-`make layouts` builds the signed-off variants listed in design/primitives.tcl and writes one GDS for each under build/gds. The pictures below are made by `make images` (doc/render.py) from those layouts, built at commit 4e69cf8.
+`make layouts` builds the signed-off variants listed in design/primitives.tcl and writes one GDS for each under build/gds. The pictures below are made by `make images` (doc/render.py) from those layouts, built at commit c4d3b67.
 
 ## Unit resistor
 
@@ -23,7 +23,9 @@ A generator takes a dict of parameters and merges it over its defaults. It stops
 
 The kit generator accepts a length of 0.5 um, but Magic's full rules flag it, because the body between the 0.08 um terminal overlaps is then under 0.35 um (P+ poly.1a). The unit therefore starts at 0.51 um.
 
-The signed-off variant is unit_resistor_f4_l0p51. In the primitives sign-off run (`signoff run signoff/primitives.toml` at commit 4e69cf8) it has an area of 161.16 um², and the unit measures 21.77 Ohm at ff_cold, 25.41 Ohm at tt and 29.43 Ohm at ss_hot.
+The signed-off variant is unit_resistor_f4_l0p51. In the primitives sign-off run (`signoff run signoff/primitives.toml` at commit c4d3b67) it has an area of 161.16 um², and the unit measures 21.77 Ohm at ff_cold, 25.41 Ohm at tt and 29.43 Ohm at ss_hot.
+
+The tt figure agrees with a hand calculation from the kit's res_high_po model within 0.1 %. Each finger is a head of 345.8 Ohm/(w + 0.156 um) = 58.8 Ohm in series with a body of 325 Ohm x (l + 0.247 um)/w = 42.9 Ohm, so 101.7 Ohm, and four fingers in parallel give 25.4 Ohm. The heads carry more than half of the unit.
 
 ![unit_resistor_f4_l0p51](images/unit_resistor_f4_l0p51.png)
 
@@ -45,7 +47,7 @@ The signed-off variant is unit_resistor_f4_l0p51. In the primitives sign-off run
 
 The width is the total of both fingers, so each finger is width/2. Below 0.26 um of length the kit generator contacts the left gate at the bottom and the right gate at the top. The gate loop depends on that placement, which is why the length stops at 0.25 um.
 
-The signed-off variant is tap_switch_w4_l0p15, with an area of 10.055 um² in the primitives sign-off run (`signoff run signoff/primitives.toml` at commit 4e69cf8).
+The signed-off variant is tap_switch_w4_l0p15, with an area of 10.055 um² in the primitives sign-off run (`signoff run signoff/primitives.toml` at commit c4d3b67).
 
 ![tap_switch_w4_l0p15](images/tap_switch_w4_l0p15.png)
 
@@ -69,7 +71,7 @@ The RING label is the one the block-level guard ring rule looks for.
 
 Here `width` is the width of the p+ ring.
 
-The signed-off variant is guard_ring_20x20_w0p6_dnw, with an area of 640.6 um² in the primitives sign-off run (`signoff run signoff/primitives.toml` at commit 4e69cf8).
+The signed-off variant is guard_ring_20x20_w0p6_dnw, with an area of 640.6 um² in the primitives sign-off run (`signoff run signoff/primitives.toml` at commit c4d3b67).
 
 ![guard_ring_20x20_w0p6_dnw](images/guard_ring_20x20_w0p6_dnw.png)
 
@@ -80,5 +82,7 @@ The signed-off variant is guard_ring_20x20_w0p6_dnw, with an area of 640.6 um² 
 | unit_resistor_f4_l0p51 | clean | pass | pass |
 | tap_switch_w4_l0p15 | clean | pass | pass |
 | guard_ring_20x20_w0p6_dnw | clean | open | pass |
+
+The table is the primitives sign-off run at commit c4d3b67, whose verdict is SIGNOFF OPEN for the one open item below.
 
 The guard ring holds no device, and the sign-off command refuses to compare a schematic without one. Its LVS item is therefore left open with a `tool:` reason. In its place, rules/ring_cell.py checks that the rings are closed, that the labels sit on the right nets and that the p+ ring encloses the whole deep n-well.
