@@ -72,13 +72,18 @@ proc coire::trim {value} {
 
 # DRAWING
 
+# Opens a new cell for editing and returns 1, or loads the cell and returns 0
+# when it is already drawn. A name carries every parameter, so a cell that
+# exists is kept, which leaves the arrays that place it intact.
 proc coire::new_cell {name} {
     if {[lsearch -exact [cellname list allcells] $name] >= 0} {
-        cellname delete $name
+        load $name -silent
+        return 0
     }
     load $name -silent
     select top cell
     erase *
+    return 1
 }
 
 proc coire::rect {layer x1 y1 x2 y2} {
@@ -110,6 +115,19 @@ proc coire::device {instance device args} {
     move to [expr {$llx - ($llx + $urx) / 2}]i [expr {$lly - ($lly + $ury) / 2}]i
     select clear
     return $instance
+}
+
+# Places a cell of our own centred on the point given
+proc coire::place {cell instance x y} {
+    box values 0 0 0 0
+    getcell $cell
+    identify $instance
+    select cell $instance
+    lassign [box values] llx lly urx ury
+    set dx [expr {round($x * 200) - ($llx + $urx) / 2}]
+    set dy [expr {round($y * 200) - ($lly + $ury) / 2}]
+    move to [expr {$llx + $dx}]i [expr {$lly + $dy}]i
+    select clear
 }
 
 proc coire::finish {} {

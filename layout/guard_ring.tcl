@@ -19,7 +19,9 @@ proc coire::guard_ring {parameters} {
     set tag [format %sx%s [coire::trim [dict get $p inner_width]] [coire::trim [dict get $p inner_height]]]
     set name [coire::cell_name guard_ring_$tag w $width]
     if {$deep} {append name _dnw}
-    coire::new_cell $name
+    if {![coire::new_cell $name]} {
+        return $name
+    }
 
     # N-WELL RING OVER DEEP N-WELL
     # The n-well ring starts at the inner area and overlaps the deep n-well
