@@ -28,10 +28,13 @@ proc coire::number {generator key value min max} {
     return $value
 }
 
+# Only plain decimal numbers are taken, because Tcl also reads 0x3 and 010
+# (octal) as integers and the value goes into the cell name.
 proc coire::integer {generator key value min max} {
-    if {![string is integer -strict $value]} {
+    if {![regexp {^-?(0|[1-9][0-9]*)$} $value]} {
         error "$generator: parameter '$key' must be a whole number, not '$value'"
     }
+    scan $value %d value
     return [coire::number $generator $key $value $min $max]
 }
 

@@ -26,15 +26,19 @@ proc near {value expected} {
 
 # BAD PARAMETERS
 
-proc rejects {generator parameters word} {
+proc rejects {generator parameters words} {
     set name "$generator rejects $parameters"
     if {![catch {coire::$generator $parameters} message]} {
         result $name "accepted and built $message"
-    } elseif {$word ne "" && ![regexp "\\m$word\\M" $message]} {
-        result $name "message does not name $word ($message)"
-    } else {
-        result $name ""
+        return
     }
+    foreach word $words {
+        if {![regexp "\\m$word\\M" $message]} {
+            result $name "message does not name $word ($message)"
+            return
+        }
+    }
+    result $name ""
 }
 
 # PORTS
@@ -69,12 +73,23 @@ proc ports_of {cell} {
     return $ports
 }
 
-proc check_ports {cell expected} {
+proc check_ports {expected cell} {
     set found [ports_of $cell]
     if {[lsort -stride 2 $found] ne [lsort -stride 2 $expected]} {
         return "ports are {$found}, expected {$expected}"
     }
     return ""
+}
+
+# Numbered copies of a unit's ports, for example A1 metal1 B1 metal1 A2 ...
+proc numbered {count ports} {
+    set numbered {}
+    for {set number 1} {$number <= $count} {incr number} {
+        foreach {name layer} $ports {
+            lappend numbered $name$number $layer
+        }
+    }
+    return $numbered
 }
 
 # DEVICES
@@ -152,6 +167,127 @@ proc check_switch {width length cell} {
     return ""
 }
 
+# ARRAYS
+
+# The unit that a device belongs to is the number ending its nets (A2, S2),
+# and 0 for a dummy whose nets have none.
+proc unit_number {nets} {
+    set numbers {}
+    foreach net $nets {
+        if {[regexp {^[A-Z]+(\d+)$} $net -> number]} {
+            lappend numbers $number
+        }
+    }
+    set numbers [lsort -unique $numbers]
+    if {[llength $numbers] > 1} {
+        error "nets {$nets} belong to units $numbers"
+    }
+    return [expr {$numbers eq "" ? 0 : $numbers}]
+}
+
+# Reads the device positions from the extraction that devices_of left in the
+# scratch folder and returns the unit numbers in order along x, one for each
+# group of per_unit devices.
+proc units_along_x {cell per_unit} {
+    global scratch
+    set file [open [file join $scratch ${cell}_flat.ext]]
+    set lines [split [read $file] \n]
+    close $file
+
+    set devices {}
+    foreach line $lines {
+        if {[regexp {^device \S+ \S+ (-?\d+) } $line -> x]} {
+            set nets {}
+            foreach {match net} [regexp -all -inline {"([^"]*)"} $line] {
+                lappend nets $net
+            }
+            lappend devices [list $x [unit_number $nets]]
+        }
+    }
+    set numbers {}
+    foreach device [lsort -integer -index 0 $devices] {
+        lappend numbers [lindex $device 1]
+    }
+
+    set units {}
+    for {set first 0} {$first < [llength $numbers]} {incr first $per_unit} {
+        set group [lsort -unique [lrange $numbers $first [expr {$first + $per_unit - 1}]]]
+        if {[llength $group] != 1} {
+            error "devices [expr {$first + 1}] to [expr {$first + $per_unit}] along x belong to units $group"
+        }
+        lappend units $group
+    }
+    return $units
+}
+
+# Order lists the unit number at each place along x, 0 for a dummy
+proc check_array {unit unit_parameters order cell} {
+    set p [coire::${unit}_parameters $unit_parameters]
+    if {$unit eq "unit_resistor"} {
+        set per_unit [dict get $p fingers]
+    } else {
+        set per_unit 2
+    }
+    set devices [devices_of $cell]
+    if {[llength $devices] != $per_unit * [llength $order]} {
+        return "[llength $devices] devices, expected [expr {$per_unit * [llength $order]}]"
+    }
+
+    # TERMINALS
+    foreach device $devices {
+        lassign $device model nodes parameters
+        set number [unit_number $nodes]
+        if {$unit eq "unit_resistor"} {
+            set wanted_model sky130_fd_pr__res_high_po_5p73
+            set found [concat [lsort [lrange $nodes 0 1]] [lrange $nodes 2 end]]
+            set wanted [expr {$number ? [list A$number B$number SUB] : {SUB SUB SUB}}]
+            set sizes [list l [dict get $p length]]
+        } else {
+            set wanted_model sky130_fd_pr__nfet_01v8
+            lassign $nodes drain gate source body
+            set found [list {*}[lsort [list $drain $source]] $gate $body {*}[lrange $nodes 4 end]]
+            set wanted [expr {$number ? [list D$number S$number G$number B] : {B B B B}}]
+            set sizes [list w [expr {[dict get $p width] / 2.0}] l [dict get $p length]]
+        }
+        if {$model ne $wanted_model || $found ne $wanted} {
+            return "device {$device} should be a $wanted_model on {$wanted}"
+        }
+        foreach {key value} $sizes {
+            if {![dict exists $parameters $key] || ![near [dict get $parameters $key] $value]} {
+                return "device {$device} should have $key=$value"
+            }
+        }
+    }
+
+    # ORDER
+    set found [units_along_x $cell $per_unit]
+    if {$found ne $order} {
+        return "units along x are {$found}, expected {$order}"
+    }
+    return ""
+}
+
+# The array is as wide as its units at the ring pitch, plus the margin by
+# which the unit cell itself overhangs its own ring pitch.
+proc check_width {unit unit_parameters total cell} {
+    set p [coire::${unit}_parameters $unit_parameters]
+    set pitch [expr {2.0 * [dict get [coire::${unit}_geometry $p] ring_x]}]
+    set expected [expr {($total - 1) * $pitch + [width_of [coire::$unit $p]]}]
+    set found [width_of $cell]
+    if {![near $found $expected]} {
+        return [format "cell is %.3f um wide, expected %.3f um" $found $expected]
+    }
+    return ""
+}
+
+proc width_of {cell} {
+    load $cell
+    select top cell
+    lassign [box values] llx lly urx ury
+    select clear
+    return [expr {($urx - $llx) * 0.005}]
+}
+
 # SIZE
 
 proc check_box {width height cell} {
@@ -192,16 +328,17 @@ proc build {generator parameters expected} {
     return $cell
 }
 
-proc check_variant {generator parameters name ports size} {
+# Checks are pairs of a name and a script that takes the cell
+proc check_variant {generator parameters name ports checks} {
     set label [expr {$parameters eq "" ? "default" : $parameters}]
     set cell [build $generator $parameters $name]
-    if {$cell eq ""} {
-        result "$generator $label ports" "cell was not built"
-        result "$generator $label size" "cell was not built"
-        return
+    foreach {aspect script} [list ports [list check_ports $ports] {*}$checks] {
+        if {$cell eq ""} {
+            result "$generator $label $aspect" "cell was not built"
+        } else {
+            check "$generator $label $aspect" [list {*}$script $cell]
+        }
     }
-    check "$generator $label ports" [list check_ports $cell $ports]
-    check "$generator $label size" [list {*}$size $cell]
 }
 
 # CASES
@@ -258,28 +395,82 @@ proc run_cases {} {
     }
     rejects guard_ring {deep_nwell} ""
 
+    foreach generator {dummy_row matched_pair} {
+        foreach {parameters words} {
+            {colour red} colour
+            {unit inductor} unit
+            {count many} count
+            {count} ""
+            {unit_parameters {fingers 17}} fingers
+            {unit_parameters {fingers}} unit_parameters
+            {unit_parameters {kit nokit}} nokit
+        } {
+            rejects $generator $parameters $words
+        }
+    }
+    foreach {parameters words} {
+        {count 0} count
+        {count 65} count
+        {dummies -1} dummies
+        {dummies 5} dummies
+        {count 0x3} count
+        {count { 3}} count
+        {count 010} count
+    } {
+        rejects dummy_row $parameters $words
+    }
+    rejects matched_pair {count 0} count
+    rejects matched_pair {count 9} count
+    rejects matched_pair {unit tap_switch unit_parameters {width 2.3}} {width 2.36}
+
     check_variant unit_resistor {} unit_resistor_f4_l0p51 \
-        {A metal1 B metal1 SUB metal1} {check_resistor 4 0.51}
+        {A metal1 B metal1 SUB metal1} {devices {check_resistor 4 0.51}}
     check_variant unit_resistor {fingers 3 length 2} unit_resistor_f3_l2 \
-        {A metal1 B metal1 SUB metal1} {check_resistor 3 2}
+        {A metal1 B metal1 SUB metal1} {devices {check_resistor 3 2}}
 
     check_variant tap_switch {} tap_switch_w4_l0p15 \
-        {D metal1 G metal1 S metal2 B metal1} {check_switch 4 0.15}
+        {D metal1 G metal1 S metal2 B metal1} {devices {check_switch 4 0.15}}
     check_variant tap_switch {width 1.2 length 0.2} tap_switch_w1p2_l0p2 \
-        {D metal1 G metal1 S metal2 B metal1} {check_switch 1.2 0.2}
+        {D metal1 G metal1 S metal2 B metal1} {devices {check_switch 1.2 0.2}}
 
     set size [ring_size 20 0.6 1]
     check_variant guard_ring {} guard_ring_20x20_w0p6_dnw \
-        {RING metal1 NWELL metal1} [list check_box $size $size]
+        {RING metal1 NWELL metal1} [list size [list check_box $size $size]]
     check_variant guard_ring {inner_width 10 inner_height 6 width 1 deep_nwell 0} guard_ring_10x6_w1 \
-        {RING metal1} [list check_box [ring_size 10 1 0] [ring_size 6 1 0]]
+        {RING metal1} [list size [list check_box [ring_size 10 1 0] [ring_size 6 1 0]]]
+
+    check_variant dummy_row {} row_res_f4_l0p51_n8_d1 \
+        [concat [numbered 8 {A metal1 B metal1}] {SUB metal1}] {
+            devices {check_array unit_resistor {} {0 1 2 3 4 5 6 7 8 0}}
+            width {check_width unit_resistor {} 10}
+        }
+    check_variant dummy_row {unit tap_switch unit_parameters {width 4} count 3 dummies 2} row_sw_w4_l0p15_n3_d2 \
+        [concat [numbered 3 {D metal1 G metal1 S metal2}] {B metal1}] {
+            devices {check_array tap_switch {width 4} {0 0 1 2 3 0 0}}
+            width {check_width tap_switch {width 4} 7}
+        }
+
+    check_variant matched_pair {count 2} pair_res_f4_l0p51_c2 \
+        {A1 metal2 B1 metal2 A2 metal2 B2 metal2 SUB metal1} {
+            devices {check_array unit_resistor {} {0 1 2 2 1 0}}
+            width {check_width unit_resistor {} 6}
+        }
+    check_variant matched_pair {unit tap_switch unit_parameters {width 4} count 2} pair_sw_w4_l0p15_c2 \
+        {D1 metal3 G1 metal3 S1 metal3 D2 metal3 G2 metal3 S2 metal3 B metal1} {
+            devices {check_array tap_switch {width 4} {0 1 2 2 1 0}}
+            width {check_width tap_switch {width 4} 6}
+        }
+    check_variant matched_pair {unit tap_switch unit_parameters {width 2.36}} pair_sw_w2p36_l0p15_c2 \
+        {D1 metal3 G1 metal3 S1 metal3 D2 metal3 G2 metal3 S2 metal3 B metal1} {
+            devices {check_array tap_switch {width 2.36} {0 1 2 2 1 0}}
+        }
 }
 
 # MAIN
 
 set scratch ""
 set broken [catch {
-    foreach source {coire unit_resistor tap_switch guard_ring} {
+    foreach source {coire unit_resistor tap_switch guard_ring arrays} {
         source [file join [file dirname $here] layout $source.tcl]
     }
     close [file tempfile scratch coire_generators]
