@@ -35,6 +35,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/netlist $(HOME)/.xschem
 	$(XSCHEM) --tcl 'set lvs_netlist 1; set top_subckt 1' -o build/netlist --netlist_filename $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+	@! grep -n 'IS MISSING' $@ || { echo "a symbol of $* is missing"; rm -f $@; exit 1; }
 
 # BENCHES
 BENCHES := $(basename $(notdir $(wildcard bench/*.sch)))
@@ -44,6 +45,7 @@ build/bench/%.spice: bench/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p build/bench $(HOME)/.xschem
 	$(XSCHEM) -o build/bench --netlist_filename $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+	@! grep -n 'IS MISSING' $@ || { echo "a symbol of $* is missing"; rm -f $@; exit 1; }
 
 # OWN CHECKS
 # The sign-off LVS refuses a cell with no device, so the guard ring's own check stands in.
@@ -69,3 +71,10 @@ images: layouts
 
 clean:
 	rm -rf build
+
+# DEVICE TABLE FOR THE SIZING
+# Not part of all or CI, so the committed table changes only when this is run.
+characterise:
+	tclsh sizing/characterise.tcl
+
+.PHONY: characterise

@@ -7,6 +7,7 @@ cd $root
 set suites {
     generators 1 300 {magic_command tests/generators.tcl}
     ring_check 1 300 {python_command tests/ring_check_test.py}
+    characterisation 1 120 {list [info nameofexecutable] tests/characterisation_test.tcl}
     driver     1 120 {list [info nameofexecutable] tests/run.tcl --self-test}
 }
 

@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {unit resistor segment, 4 fingers of res_high_po_5p73, l = 0.51 um} -160 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 0 0 0 0 {name=R1
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 0 0 0 {name=R1[3:0]
 L=0.51
 model=res_high_po_5p73
 spiceprefix=X
-mult=4}
+mult=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=A}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=B}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=SUB}
