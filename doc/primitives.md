@@ -1,10 +1,10 @@
 # Primitives
 
-COIRE builds its analog blocks from three SKY130 cells: a unit resistor, a tap switch and a guard ring. Each cell is drawn by a Magic Tcl generator in layout/. The resistor and the switch place the kit's own device and add straps and wiring around it, and the guard ring is drawn from plain layers. Every port is labelled on metal in the cell.
+COIRE builds its analog blocks from five SKY130 cells: a unit resistor, a tap switch, a guard ring, a matched pair and a dummy-ended row. Each cell is drawn by a Magic Tcl generator in layout/. The resistor and the switch place the kit's own device and add straps and wiring around it, the guard ring is drawn from plain layers, and the pair and the row place unit cells side by side. Every port is labelled on metal in the cell.
 
 A generator takes a dict of parameters and merges it over its defaults. It stops with an error that names the parameter when a key is unknown, a value is out of range or off the 0.005 um grid, or the kit (`kit`, default sky130A) is not installed. The cell name carries the sizes, with `p` in place of the decimal point (unit_resistor_f4_l0p51).
 
-`make layouts` builds the signed-off variants listed in design/primitives.tcl and writes one GDS for each under build/gds. The pictures below are made by `make images` (doc/render.py) from those layouts, built at commit c4d3b67.
+`make layouts` builds the signed-off variants listed in design/primitives.tcl and writes one GDS for each under build/gds. The pictures below are made by `make images` (doc/render.py) from those layouts, built at commit be119dd. Unless a figure says otherwise, it comes from the primitives sign-off run (`signoff run signoff/primitives.toml`) at the same commit, on the extracted layouts.
 
 ## Unit resistor
 
@@ -23,7 +23,7 @@ A generator takes a dict of parameters and merges it over its defaults. It stops
 
 The kit generator accepts a length of 0.5 um, but Magic's full rules flag it, because the body between the 0.08 um terminal overlaps is then under 0.35 um (P+ poly.1a). The unit therefore starts at 0.51 um.
 
-The signed-off variant is unit_resistor_f4_l0p51. In the primitives sign-off run (`signoff run signoff/primitives.toml` at commit c4d3b67) it has an area of 161.16 um², and the unit measures 21.77 Ohm at ff_cold, 25.41 Ohm at tt and 29.43 Ohm at ss_hot.
+The signed-off variant is unit_resistor_f4_l0p51. It has an area of 161.16 um², and the unit measures 21.77 Ohm at ff_cold, 25.41 Ohm at tt and 29.43 Ohm at ss_hot.
 
 The tt figure agrees with a hand calculation from the kit's res_high_po model within 0.1 %. Each finger is a head of 345.8 Ohm/(w + 0.156 um) = 58.8 Ohm in series with a body of 325 Ohm x (l + 0.247 um)/w = 42.9 Ohm, so 101.7 Ohm, and four fingers in parallel give 25.4 Ohm. The heads carry more than half of the unit.
 
@@ -38,7 +38,7 @@ The tt figure agrees with a hand calculation from the kit's res_high_po model wi
 | D | met1 | shared drain |
 | G | met1 | loop joining the two gate contacts |
 | S | met2 | strap across both sources |
-| B | met1 | right side of the device's p+ ring |
+| B | met1 | bottom side of the device's p+ ring |
 
 | Parameter | Range | Default |
 |---|---|---|
@@ -47,7 +47,7 @@ The tt figure agrees with a hand calculation from the kit's res_high_po model wi
 
 The width is the total of both fingers, so each finger is width/2. Below 0.26 um of length the kit generator contacts the left gate at the bottom and the right gate at the top. The gate loop depends on that placement, which is why the length stops at 0.25 um.
 
-The signed-off variant is tap_switch_w4_l0p15, with an area of 10.055 um² in the primitives sign-off run (`signoff run signoff/primitives.toml` at commit c4d3b67).
+The signed-off variant is tap_switch_w4_l0p15, with an area of 10.055 um². The body is contacted on the bottom side of the ring only, so that switches can abut with a gate loop over the shared side.
 
 ![tap_switch_w4_l0p15](images/tap_switch_w4_l0p15.png)
 
@@ -71,9 +71,81 @@ The RING label is the one the block-level guard ring rule looks for.
 
 Here `width` is the width of the p+ ring.
 
-The signed-off variant is guard_ring_20x20_w0p6_dnw, with an area of 640.6 um² in the primitives sign-off run (`signoff run signoff/primitives.toml` at commit c4d3b67).
+The signed-off variant is guard_ring_20x20_w0p6_dnw, with an area of 640.6 um².
 
 ![guard_ring_20x20_w0p6_dnw](images/guard_ring_20x20_w0p6_dnw.png)
+
+## Dummy-ended row
+
+`coire::dummy_row` abuts N unit cells at the shared side of their rings, with D dummies at each end. Every terminal of a dummy is tied to the body, and a met1 strip over the bottom side of the rings joins the body contacts of all units. The units are not wired to each other, so the block decides how they connect.
+
+| Parameter | Range | Default |
+|---|---|---|
+| unit | unit_resistor or tap_switch | unit_resistor |
+| unit_parameters | a dict for the unit's generator | its defaults |
+| count | 1 to 64 | 8 |
+| dummies | 0 to 4 | 1 |
+
+| Port | Layer | Location |
+|---|---|---|
+| A<k>, B<k> (resistors) | met1 | straps of unit k |
+| D<k>, G<k> (switches) | met1 | drain strip and gate loop of unit k |
+| S<k> (switches) | met2 | source bar of unit k |
+| SUB (resistors) or B (switches) | met1 | strip over the bottom side of the rings |
+
+The signed-off variant is row_res_f4_l0p51_n8_d1, eight unit resistors with one dummy at each end, with an area of 1588.1 um².
+
+![row_res_f4_l0p51_n8_d1](images/row_res_f4_l0p51_n8_d1.png)
+
+## Matched pair
+
+`coire::matched_pair` places 2 x count units in ABBA order (A B B A A B B A and so on) with one dummy at each end. Device 1 is the A units in parallel and device 2 the B units. For resistors, four met2 buses run over the straps, two over each end, and each unit has a via array to the bus of its own device. For switches, met3 buses above the row carry the drains and gates and two below it the sources, and each unit reaches them through met2 stubs. A pair of switches needs a unit width of at least 2.36 um, so that the drain via at the top of the strip clears the source bar.
+
+| Parameter | Range | Default |
+|---|---|---|
+| unit | unit_resistor or tap_switch | unit_resistor |
+| unit_parameters | a dict for the unit's generator | its defaults |
+| count | 1 to 8 units a device | 2 |
+
+| Port | Layer | Location |
+|---|---|---|
+| A1, B1, A2, B2 (resistors) | met2 | buses over the two ends of devices 1 and 2 |
+| D1, G1, D2, G2 (switches) | met3 | buses above the row |
+| S1, S2 (switches) | met3 | buses below the row |
+| SUB (resistors) or B (switches) | met1 | strip over the bottom side of the rings |
+
+The signed-off variant is pair_res_f4_l0p51_c2, with an area of 953.9 um².
+
+![pair_res_f4_l0p51_c2](images/pair_res_f4_l0p51_c2.png)
+
+The switch arrays are not signed off in this release. A pair of 4 um and 2.36 um switches and a row of four 4 um switches were run once through DRC and LVS with the sign-off command from a scratch configuration, and passed.
+
+## Characterisation
+
+Our own rows in the primitives configuration measure the signed-off cells at every locked corner. The limits are the ones the ladder's sizing needs.
+
+| Row | tt | ss_hot | ff_cold | Limit | Unit |
+|---|---|---|---|---|---|
+| unit_resistance | 25.41 | 29.43 | 21.77 | 20 to 40 | Ohm |
+| switch_ron_025 (drain and source at 0.25 V) | 239.4 | 419.8 | 150.0 | at most 600 | Ohm |
+| switch_ron_050 (drain and source at 0.5 V) | 338.2 | 707.8 | 187.5 | at most 1000 | Ohm |
+| switch_drain_capacitance (off, 0.25 V) | 3.374 | 3.675 | 3.114 | at most 4.0 | fF |
+| unit_mismatch (sigma of units 4 and 5 of the row) | 1.062 | | | at most 1.55 | % |
+| pair_mismatch (sigma of RA/RB - 1) | 0.885 | | | at most 1.1 | % |
+
+- The on-resistance is read from 1 uA forced through the channel, with the gate at the corner's supply and the body at 0 V. At 0.5 V (tap 128) the switch alone drives the bus, and the 1 kOhm ceiling keeps the worst legal step of the first sizing pass (3.4 ns at about 0.8 kOhm) inside 5 ns. A quartered switch reads about 3.7 kOhm there.
+- The drain capacitance is 0.92 fF/um at ss_hot, above the 0.6 fF/um to 0.8 fF/um of the first sizing pass. About 0.78 fF of it is extracted wiring, most of that the source bar crossing the drain in met2. The sizing must read the measured figure.
+- The mismatch rows are the sigma of 30 samples with fixed seeds at tt. The kit's mismatch terms give 1.60 % a finger (head 2.63 %, body 1.21 %), 0.80 % a four-finger unit, 1.13 % for the difference of two units and 0.80 % for the pair ratio. The unit ceiling of 1.1 % (1.55 % for a difference) holds the mid-string INL sigma, 11.3 times the unit sigma in LSB, to a quarter of 0.5 LSB.
+
+The device table doc/device_table.csv is written by `make characterise` (sizing/characterise.tcl) at commit 2c40e9a, and its first line names that commit. It holds the on-resistance of the switch device at total widths of 1, 2, 4 and 8 um and at 0.25, 0.4 and 0.5 V, its drain capacitance off, and the unit resistor at 3 to 5 fingers and 0.51 um to 2 um, at the three corners. It is simulated from the kit's device models with the drawn geometry of a two-finger device, not from the layouts, so its on-resistance of the 4 um switch reads about 15 % above the extracted cell (276 Ohm against 239 Ohm at tt and 0.25 V). The on-resistance per micron of width is not constant: at tt and 0.25 V it is 1384, 1168, 1104 and 1065 Ohm um for 1, 2, 4 and 8 um, because the widths fall in different model bins.
+
+Each kind of figure in the table is compared with a hand calculation in tests/characterisation_test.tcl, which `make test` runs:
+
+| Figure | Hand calculation | Agreement |
+|---|---|---|
+| resistance | head and body terms of the kit's res_high_po model at the corner | within 0.001 % |
+| on-resistance | square law with the bin's mobility and threshold, series and diffusion resistance | +4.1 % to +9.2 % |
+| drain capacitance | junction area and sidewalls of the shared drain, and the gate overlap | -0.8 % to +3.5 % |
 
 ## Sign-off
 
@@ -82,7 +154,9 @@ The signed-off variant is guard_ring_20x20_w0p6_dnw, with an area of 640.6 um² 
 | unit_resistor_f4_l0p51 | clean | pass | pass |
 | tap_switch_w4_l0p15 | clean | pass | pass |
 | guard_ring_20x20_w0p6_dnw | clean | open | pass |
+| pair_res_f4_l0p51_c2 | clean | pass | pass |
+| row_res_f4_l0p51_n8_d1 | clean | pass | pass |
 
-The table is the primitives sign-off run at commit c4d3b67, whose verdict is SIGNOFF OPEN for the one open item below.
+The verdict of the run is SIGNOFF OPEN, for the one open item below.
 
 The guard ring holds no device, and the sign-off command refuses to compare a schematic without one. Its LVS item is therefore left open with a `tool:` reason. In its place, rules/ring_cell.py checks that the rings are closed, that the labels sit on the right nets and that the p+ ring encloses the whole deep n-well.
