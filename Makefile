@@ -78,3 +78,17 @@ characterise:
 	tclsh sizing/characterise.tcl
 
 .PHONY: characterise
+
+# LADDER SIZING
+# Writes design/ladder.tcl from the device table; not part of all or CI.
+size-ladder:
+	tclsh sizing/ladder.tcl
+
+.PHONY: size-ladder
+
+# ATTENUATOR SIZING
+# Writes design/attenuator.tcl from the committed device table.
+size-attenuator:
+	tclsh sizing/attenuator.tcl
+
+.PHONY: size-attenuator

@@ -16,7 +16,7 @@ set probe_frequency 1e6
 
 set resistor_model sky130_fd_pr__res_high_po_5p73
 set resistor_width 5.73
-set resistor_fingers {3 4 5}
+set resistor_fingers {1 2 3 4 5}
 set resistor_lengths {0.51 1 2}
 set common_mode 0.25
 set resistor_current 100e-6 ;# as in the resistor bench

@@ -8,6 +8,8 @@ set suites {
     generators 1 300 {magic_command tests/generators.tcl}
     ring_check 1 300 {python_command tests/ring_check_test.py}
     characterisation 1 120 {list [info nameofexecutable] tests/characterisation_test.tcl}
+    attenuator_sizing 1 180 {list [info nameofexecutable] tests/attenuator_sizing_test.tcl}
+    ladder_sizing 1 120 {list [info nameofexecutable] tests/ladder_sizing_test.tcl}
     driver     1 120 {list [info nameofexecutable] tests/run.tcl --self-test}
 }
 
