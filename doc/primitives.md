@@ -137,7 +137,7 @@ Our own rows in the primitives configuration measure the signed-off cells at eve
 - The drain capacitance is 0.92 fF/um at ss_hot, above the 0.6 fF/um to 0.8 fF/um of the first sizing pass. About 0.78 fF of it is extracted wiring, most of that the source bar crossing the drain in met2. The sizing must read the measured figure.
 - The mismatch rows are the sigma of 30 samples with fixed seeds at tt. The kit's mismatch terms give 1.60 % a finger (head 2.63 %, body 1.21 %), 0.80 % a four-finger unit, 1.13 % for the difference of two units and 0.80 % for the pair ratio. The unit ceiling of 1.1 % (1.55 % for a difference) holds the mid-string INL sigma, 11.3 times the unit sigma in LSB, to a quarter of 0.5 LSB.
 
-The device table doc/device_table.csv is written by `make characterise` (sizing/characterise.tcl) at commit 2c40e9a, and its first line names that commit. It holds the on-resistance of the switch device at total widths of 1, 2, 4 and 8 um and at 0.25, 0.4 and 0.5 V, its drain capacitance off, and the unit resistor at 3 to 5 fingers and 0.51 um to 2 um, at the three corners. It is simulated from the kit's device models with the drawn geometry of a two-finger device, not from the layouts, so its on-resistance of the 4 um switch reads about 15 % above the extracted cell (276 Ohm against 239 Ohm at tt and 0.25 V). The on-resistance per micron of width is not constant: at tt and 0.25 V it is 1384, 1168, 1104 and 1065 Ohm um for 1, 2, 4 and 8 um, because the widths fall in different model bins.
+The device table doc/device_table.csv is written by `make characterise` (sizing/characterise.tcl) at commit 80d89ed, and its first line names that commit. It holds the on-resistance of the switch device at total widths of 1, 2, 4 and 8 um and at 0.25, 0.4 and 0.5 V, its drain capacitance off, and the unit resistor at 1 to 5 fingers and 0.51 um to 2 um, at the three corners. It is simulated from the kit's device models with the drawn geometry of a two-finger device, not from the layouts, so its on-resistance of the 4 um switch reads about 15 % above the extracted cell (276 Ohm against 239 Ohm at tt and 0.25 V). The on-resistance per micron of width is not constant: at tt and 0.25 V it is 1384, 1168, 1104 and 1065 Ohm um for 1, 2, 4 and 8 um, because the widths fall in different model bins.
 
 Each kind of figure in the table is compared with a hand calculation in tests/characterisation_test.tcl, which `make test` runs:
 
