@@ -30,18 +30,20 @@ build/gds/.built: $(GENERATORS) design/primitives.tcl
 # NETLISTS
 netlists: $(CELLS:%=build/netlist/%.spice)
 
-build/netlist/%.spice: xschem/%.sch xschem/%.sym
+build/netlist/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/*.sch xschem/*.sym)
 	@test -f $(XSCHEMRC) || { echo "kit $(PDK) is not installed under $(PDK_ROOT)"; exit 1; }
 	@mkdir -p build/netlist $(HOME)/.xschem
-	$(XSCHEM) --tcl 'set lvs_netlist 1; set top_subckt 1' -o build/netlist --netlist_filename $*.spice $<
+	$(XSCHEM) --tcl 'set lvs_netlist 1; set top_is_subckt 1' -o build/netlist --netlist_filename $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "a symbol of $* is missing"; rm -f $@; exit 1; }
+	@# A symbol without its schematic gives an empty subcircuit and no message
+	@for path in $$(sed -n 's/^\*\* sch_path: //p' $@); do 		test -f $$path || { echo "$* needs $$path, which is missing"; rm -f $@; exit 1; }; done
 
 # BENCHES
 BENCHES := $(basename $(notdir $(wildcard bench/*.sch)))
 benches: $(BENCHES:%=build/bench/%.spice)
 
-build/bench/%.spice: bench/%.sch $(wildcard xschem/*.sym)
+build/bench/%.spice: bench/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	@mkdir -p build/bench $(HOME)/.xschem
 	$(XSCHEM) -o build/bench --netlist_filename $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
@@ -92,3 +94,53 @@ size-attenuator:
 	tclsh sizing/attenuator.tcl
 
 .PHONY: size-attenuator
+
+# CACE DATASHEET OF THE LADDER
+# Not part of all or CI. CACE runs on the schematic, so the ladder's own
+# netlist must build first, and it keeps its results under build/cace/runs.
+CACE_VENV := build/cace/venv
+# Each ngspice run holds about 1.5 GB of kit models, so the runs at once are
+# limited to keep a shared machine within its memory.
+CACE_JOBS ?= 4
+CACE_TEMPLATES := cace/templates/ladder_linearity.sch cace/templates/ladder_settle.sch
+
+cace-ladder: build/netlist/ladder.spice $(CACE_VENV)/bin/cace $(CACE_TEMPLATES)
+	@command -v ngspice > /dev/null || { echo "cace-ladder: ngspice is not installed"; exit 1; }
+	tclsh cace/models.tcl build/cace/models
+	@mkdir -p build/cace/xschem
+	ln -sf $(CURDIR)/xschem/ladder.sch $(CURDIR)/xschem/ladder.sym build/cace/xschem/
+	printf 'source %s\nappend XSCHEM_LIBRARY_PATH :%s\n' $(XSCHEMRC) $(CURDIR) > build/cace/xschem/xschemrc
+	COLUMNS=150 $(CACE_VENV)/bin/cace cace/ladder.yaml --source schematic --jobs $(CACE_JOBS) --no-progress-bar \
+		|| { echo "cace-ladder: CACE failed or a row is out of its limit; see the summary above and the newest run under build/cace/runs"; exit 1; }
+
+$(CACE_VENV)/bin/cace:
+	$(PYTHON_EXE) -m venv $(CACE_VENV) || { echo "cace-ladder: $(PYTHON_EXE) cannot make a virtual environment"; exit 1; }
+	$(CACE_VENV)/bin/pip install --quiet cace==2.13.0 || { rm -rf $(CACE_VENV); echo "cace-ladder: cace 2.13.0 cannot be installed"; exit 1; }
+
+# Written from the benches, and committed
+$(CACE_TEMPLATES) &: cace/templates.tcl bench/ladder_linearity.sch bench/ladder_settle.sch
+	tclsh cace/templates.tcl
+
+.PHONY: cace-ladder
+
+# SIZING AGAINST THE SETTLE BENCH
+# The step into tap 96 at ss_hot on the schematic, within 20 % (design review DR5).
+compare-settle: netlists benches
+	signoff sim signoff/ladder.toml settle --corner ss_hot --schematic
+	tclsh sizing/compare_settle.tcl build/signoff/ladder.sim.settle/spec/settle/ss_hot
+
+.PHONY: compare-settle
+
+# DECODER SCHEMATIC
+# Writes xschem/tap_decoder.sch, which is committed with its script.
+decoder-schematic:
+	tclsh xschem/decoder_schematic.tcl
+
+.PHONY: decoder-schematic
+
+# LADDER SCHEMATIC
+# Written from design/ladder.tcl, and committed
+ladder-schematic:
+	tclsh xschem/ladder_schematic.tcl
+
+.PHONY: ladder-schematic

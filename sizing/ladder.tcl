@@ -121,9 +121,10 @@ proc settle_single {unit resistances capacitance from to} {
 
 # Backward Euler on the 127 inner taps, each with its own capacitance, and
 # the four buses. A bus node is folded into the equation of its tap, so the
-# matrix stays tridiagonal. Returns the last time any bus lies outside the
-# band, or -1 when it has not settled within the time span.
-proc settle_network {unit resistances capacitance tap_cap from to start} {
+# matrix stays tridiagonal. Returns the last time any of the watched buses
+# (0 to 3 for VRLP VRHP VRLN VRHN) lies outside the band, or -1 when it has
+# not settled within the time span.
+proc settle_network {unit resistances capacitance tap_cap from to start {watch {0 1 2 3}}} {
     global ladder_units vrefp band time_step time_span
     set inner [expr {$ladder_units - 1}]
     set g [expr {1.0 / $unit}]
@@ -189,19 +190,27 @@ proc settle_network {unit resistances capacitance tap_cap from to start} {
 
         # Buses from their taps
         set outside 0
+        set moving 0
         set updated {}
+        set index 0
         foreach bus $buses {
             lassign $bus tap g_switch g_fold voltage final
             set v_tap [expr {$tap < $ladder_units ? [lindex $taps [expr {$tap - 1}]] : $vrefp}]
             set voltage [expr {($c_bus * $voltage + $g_switch * $v_tap) / ($c_bus + $g_switch)}]
             if {abs($voltage - $final) > $band} {
-                set outside 1
+                set moving 1
+                if {$index in $watch} {
+                    set outside 1
+                }
             }
+            incr index
             lappend updated [list $tap $g_switch $g_fold $voltage $final]
         }
         set buses $updated
         if {$outside} {
             set last [expr {$step * $time_step}]
+        }
+        if {$moving} {
             continue
         }
 

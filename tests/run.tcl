@@ -10,6 +10,8 @@ set suites {
     characterisation 1 120 {list [info nameofexecutable] tests/characterisation_test.tcl}
     attenuator_sizing 1 180 {list [info nameofexecutable] tests/attenuator_sizing_test.tcl}
     ladder_sizing 1 120 {list [info nameofexecutable] tests/ladder_sizing_test.tcl}
+    figures    1 120 {list [info nameofexecutable] tests/figures_test.tcl}
+    decoder    1 300 {list [info nameofexecutable] tests/decoder_test.tcl}
     driver     1 120 {list [info nameofexecutable] tests/run.tcl --self-test}
 }
 

@@ -1,0 +1,482 @@
+set units 128
+set vrefp 0.5                   ;# corner parameter vrefp, for files that do not state it
+set band_lsb 0.5
+set hold_time 1e-9              ;# data inside the band after the last entry
+set guard_time 0.2e-9           ;# a window ends this long before the next edge
+set bus_names {VRLP VRHP VRLN VRHN}
+
+# READING
+
+# Values are checked against a plain decimal pattern and converted with scan,
+# because expr would read a leading zero as octal and accepts nan and inf.
+proc number {text where} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+        error "$where: '$text' is not a number"
+    }
+    return [scan $text %g]
+}
+
+proc whole {value where} {
+    if {$value != round($value)} {
+        error "$where: $value is not a whole number"
+    }
+    return [expr {entier(round($value))}]
+}
+
+# Returns the lines that are not blank as {place fields} pairs
+proc read_lines {path} {
+    if {![file isfile $path]} {
+        error "$path is missing"
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+
+    set lines {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] > 0} {
+            lappend lines [list "$path:$number" $fields]
+        }
+    }
+    if {[llength $lines] == 0} {
+        error "$path is empty"
+    }
+    return $lines
+}
+
+proc numbers {where fields count} {
+    if {[llength $fields] != $count} {
+        error "$where: $count fields expected, found [llength $fields]"
+    }
+    set values {}
+    foreach field $fields {
+        lappend values [number $field $where]
+    }
+    return $values
+}
+
+# A line 'vrefp V' that may stand once among the data lines
+proc reference_line {where fields previous} {
+    if {[llength $fields] != 2} {
+        error "$where: 'vrefp V' expected"
+    }
+    if {$previous ne ""} {
+        error "$where: a second vrefp line"
+    }
+    set value [number [lindex $fields 1] $where]
+    if {$value <= 0} {
+        error "$where: vrefp $value V is not positive"
+    }
+    return $value
+}
+
+proc read_taps {path} {
+    set taps {}
+    foreach line [read_lines $path] {
+        lassign $line where fields
+        lassign [numbers $where $fields 2] tap voltage
+        if {[whole $tap $where] != [llength $taps]} {
+            error "$where: tap [llength $taps] expected, found [whole $tap $where]"
+        }
+        lappend taps $voltage
+    }
+    return $taps
+}
+
+# Columns of wrdata: a time and value pair for each bus
+proc read_wave {path} {
+    set times {}
+    set buses {{} {} {} {}}
+    foreach line [read_lines $path] {
+        lassign $line where fields
+        set values [numbers $where $fields 8]
+        set time [lindex $values 0]
+        foreach column {2 4 6} {
+            if {[lindex $values $column] != $time} {
+                error "$where: the time columns differ"
+            }
+        }
+        if {[llength $times] > 0 && $time < [lindex $times end]} {
+            error "$where: time $time is before the line above"
+        }
+        lappend times $time
+        for {set bus 0} {$bus < 4} {incr bus} {
+            lset buses $bus end+1 [lindex $values [expr {2 * $bus + 1}]]
+        }
+    }
+    if {[llength $times] < 2} {
+        error "$path: a single time point"
+    }
+    return [list $times $buses]
+}
+
+proc read_edges {path} {
+    set edges {}
+    foreach line [read_lines $path] {
+        lassign $line where fields
+        set edge [lindex [numbers $where $fields 2] 1]
+        if {[llength $edges] > 0 && $edge <= [lindex $edges end]} {
+            error "$where: edge $edge s is not after the one before"
+        }
+        lappend edges $edge
+    }
+    return $edges
+}
+
+proc read_supply {path} {
+    set reference ""
+    set rows {}
+    foreach line [read_lines $path] {
+        lassign $line where fields
+        if {[lindex $fields 0] eq "vrefp"} {
+            set reference [reference_line $where $fields $reference]
+        } else {
+            lappend rows [numbers $where $fields 4]
+        }
+    }
+    if {$reference eq ""} {
+        set reference $::vrefp
+    }
+    return [list $reference $rows]
+}
+
+proc read_plan {path} {
+    set reference ""
+    set states {}
+    foreach line [read_lines $path] {
+        lassign $line where fields
+        if {[lindex $fields 0] eq "vrefp"} {
+            set reference [reference_line $where $fields $reference]
+            continue
+        }
+        set values [numbers $where $fields 6]
+        lset values 0 [whole [lindex $values 0] $where]
+        lset values 1 [whole [lindex $values 1] $where]
+        lappend states $values
+    }
+    if {$reference eq ""} {
+        error "$path: no vrefp line"
+    }
+    return [list $reference $states]
+}
+
+proc read_rout {path} {
+    set points {}
+    foreach line [read_lines $path] {
+        lassign $line where fields
+        set values [numbers $where $fields 5]
+        set tap [whole [lindex $values 0] $where]
+        if {$tap ni {64 96 128}} {
+            error "$where: tap $tap is not 64, 96 or 128"
+        }
+        if {[dict exists $points $tap]} {
+            error "$where: tap $tap a second time"
+        }
+        dict set points $tap [lrange $values 1 end]
+    }
+    return $points
+}
+
+# LINEARITY
+
+# Level 2k is tap k and level 2k - 1 the midpoint of taps k - 1 and k
+proc levels {taps} {
+    set levels {}
+    foreach low [lrange $taps 0 end-1] high [lrange $taps 1 end] {
+        lappend levels [expr {($low + $high) / 2.0}] $high
+    }
+    return [lrange $levels 0 end-1]
+}
+
+# The fit is the straight line through levels 1 and 255. INL is each level's
+# distance from it and DNL each step between adjacent levels less the fit's
+# step, both divided by (v(128) - v(0)) / 256.
+proc linearity_figures {taps} {
+    global units
+    if {[llength $taps] != $units + 1} {
+        error "[expr {$units + 1}] taps expected, found [llength $taps]"
+    }
+    set lsb [expr {([lindex $taps end] - [lindex $taps 0]) / (2.0 * $units)}]
+    if {$lsb <= 0} {
+        error "tap $units ([lindex $taps end] V) is not above tap 0 ([lindex $taps 0] V)"
+    }
+
+    set levels [levels $taps]
+    set first [lindex $levels 0]
+    set step [expr {([lindex $levels end] - $first) / ([llength $levels] - 1)}]
+    set inl 0.0
+    set dnl 0.0
+    set index 0
+    set previous ""
+    foreach level $levels {
+        set inl [expr {max($inl, abs($level - $first - $index * $step) / $lsb)}]
+        if {$previous ne ""} {
+            set dnl [expr {max($dnl, abs($level - $previous - $step) / $lsb)}]
+        }
+        set previous $level
+        incr index
+    }
+    return [list inl_lsb $inl dnl_lsb $dnl]
+}
+
+# SETTLING
+
+# Each window runs from its edge to 0.2 ns before the next one, the last to
+# the end of the wave, and ends on the final value of each bus. The guard is
+# kept because the next edge's ramp starts 50 ps before its 50 % point and a
+# gate can switch below half the supply, which would move the final value. Returns the settling time of
+# every bus in every window, window by window in bus order. The last entry
+# into the band is interpolated between the last sample outside it and the
+# next one.
+proc settling_times {times buses edges band} {
+    global hold_time guard_time bus_names
+    if {[llength $edges] == 0} {
+        error "no code edge"
+    }
+    if {[lindex $edges 0] < [lindex $times 0] || [lindex $edges end] >= [lindex $times end]} {
+        error "code edges from [lindex $edges 0] s to [lindex $edges end] s lie outside the wave ([lindex $times 0] s to [lindex $times end] s)"
+    }
+
+    set results {}
+    set count [llength $times]
+    set first 0
+    set window 0
+    foreach edge $edges next [lrange $edges 1 end] {
+        while {[lindex $times $first] < $edge} {
+            incr first
+        }
+        set last $first
+        while {$last + 1 < $count && ($next eq "" || [lindex $times $last+1] < $next - $guard_time)} {
+            incr last
+        }
+        if {$next ne "" && [lindex $times $first] >= $next - $guard_time} {
+            error "window $window (edge at $edge s) holds no time point"
+        }
+
+        foreach values $buses name $bus_names {
+            set final [lindex $values $last]
+            set entry $edge
+            for {set index $last} {$index >= $first} {incr index -1} {
+                set offset [expr {[lindex $values $index] - $final}]
+                if {abs($offset) > $band} {
+                    set border [expr {$offset > 0 ? $final + $band : $final - $band}]
+                    set before [lindex $values $index]
+                    set after [lindex $values $index+1]
+                    set start [lindex $times $index]
+                    set entry [expr {$start + ([lindex $times $index+1] - $start) * ($border - $before) / ($after - $before)}]
+                    break
+                }
+            }
+            set held [expr {[lindex $times $last] - $entry}]
+            if {$held < $hold_time} {
+                error [format "window %d (edge at %g s): %s has not settled, %.4f ns inside the band at the end and %g ns needed" \
+                    $window $edge $name [expr {$held * 1e9}] [expr {$hold_time * 1e9}]]
+            }
+            lappend results [expr {$entry - $edge}]
+        }
+        set first [expr {$last + 1}]
+        incr window
+    }
+    return $results
+}
+
+proc settle_band {} {
+    global vrefp band_lsb
+    return [expr {$band_lsb * $vrefp / 256.0}]
+}
+
+# Ties go to the lower index
+proc settle_figures {times buses edges} {
+    set worst -1.0
+    set where -1
+    set index 0
+    foreach time [settling_times $times $buses $edges [settle_band]] {
+        if {$time > $worst} {
+            set worst $time
+            set where $index
+        }
+        incr index
+    }
+    return [list settle_ns [expr {$worst * 1e9}] settle_where $where]
+}
+
+proc wake_figures {times buses edges} {
+    if {[llength $edges] != 1} {
+        error "one edge expected for the wake-up, found [llength $edges]"
+    }
+    set worst [tcl::mathfunc::max {*}[settling_times $times $buses $edges [settle_band]]]
+    return [list wake_ns [expr {$worst * 1e9}]]
+}
+
+# SUPPLY STEP
+
+proc supply_figures {reference rows} {
+    set seen {}
+    set shift 0.0
+    foreach row $rows {
+        lassign $row landing direction value base
+        if {$landing < 0 || $landing > 4} {
+            error "landing $landing ns is outside 0 to 4 ns"
+        }
+        if {$direction != 1 && $direction != -1} {
+            error "direction $direction is not +1 or -1"
+        }
+        set key [format "%.6f %+d" $landing [expr {int($direction)}]]
+        if {$key in $seen} {
+            error "landing $landing ns direction [expr {int($direction)}] a second time"
+        }
+        lappend seen $key
+        set shift [expr {max($shift, abs($value - $base))}]
+    }
+    foreach landing {0 1 2 3 4} {
+        foreach direction {1 -1} {
+            if {[format "%.6f %+d" $landing $direction] ni $seen} {
+                error "no line for landing $landing ns direction $direction"
+            }
+        }
+    }
+    return [list shift_lsb [expr {$shift * 256.0 / $reference}]]
+}
+
+# TAP PLAN
+
+# Taps of VRLP, VRHP, VRLN and VRHN, counted from VREFN
+proc state_taps {cycle code} {
+    set codes [dict get {1 1 2 4 3 16 4 64} $cycle]
+    if {$code < 0 || $code >= $codes} {
+        error "cycle $cycle has no code $code"
+    }
+    switch $cycle {
+        1 {set low 32; set high 96}
+        2 {set low [expr {32 * $code + 8}]; set high [expr {32 * $code + 24}]}
+        3 {set low [expr {8 * $code + 2}]; set high [expr {8 * $code + 6}]}
+        4 {return [list [expr {2 * $code + 1}] [expr {2 * $code + 2}] [expr {128 - 2 * $code}] [expr {127 - 2 * $code}]]}
+    }
+    return [list $low $high [expr {128 - $low}] [expr {128 - $high}]]
+}
+
+# Lower, upper and interpolated middle threshold
+proc thresholds {low_p high_p low_n high_n} {
+    return [list [expr {$low_p - $low_n}] [expr {$high_p - $high_n}] \
+        [expr {(($high_p + $low_p) - ($high_n + $low_n)) / 2.0}]]
+}
+
+proc plan_figures {reference states} {
+    global units
+    set tap_voltage [expr {$reference / double($units)}]
+    set band [expr {0.5 * $reference / 256.0}]
+    set seen {}
+    set outputs 0
+    set off_thresholds 0
+    foreach state $states {
+        set voltages [lassign $state cycle code]
+        if {$cycle ni {1 2 3 4}} {
+            error "no cycle $cycle"
+        }
+        set taps [state_taps $cycle $code]
+        if {"$cycle $code" in $seen} {
+            error "cycle $cycle code $code a second time"
+        }
+        lappend seen "$cycle $code"
+
+        set planned {}
+        foreach tap $taps voltage $voltages {
+            lappend planned [expr {$tap * $tap_voltage}]
+            if {abs($voltage - $tap * $tap_voltage) > $band} {
+                incr outputs
+            }
+        }
+        foreach measured [thresholds {*}$voltages] ideal [thresholds {*}$planned] {
+            if {abs($measured - $ideal) > $band} {
+                incr off_thresholds
+            }
+        }
+    }
+    if {[llength $seen] != 85} {
+        error "85 states expected, found [llength $seen]"
+    }
+    return [list plan_errors [expr {$outputs + $off_thresholds}] plan_outputs $outputs plan_thresholds $off_thresholds]
+}
+
+# OUTPUT RESISTANCE
+
+proc rout_figures {points} {
+    set figures {}
+    foreach tap {64 96 128} {
+        if {![dict exists $points $tap]} {
+            error "no line for tap $tap"
+        }
+        lassign [dict get $points $tap] i1 v1 i2 v2
+        if {$i2 == $i1} {
+            error "tap $tap: both currents are $i1 A"
+        }
+        set resistance [expr {($v2 - $v1) / ($i2 - $i1)}]
+        if {$resistance <= 0} {
+            error "tap $tap: resistance $resistance Ohm is not positive"
+        }
+        lappend figures [format "rout_%03d_ohm" $tap] $resistance
+    }
+    return $figures
+}
+
+# RUNNING
+
+proc figures {kind folder} {
+    switch -- $kind {
+        linearity {
+            return [linearity_figures [read_taps [file join $folder taps.txt]]]
+        }
+        settle - wake {
+            lassign [read_wave [file join $folder wave.txt]] times buses
+            set edges [read_edges [file join $folder edges.txt]]
+            return [${kind}_figures $times $buses $edges]
+        }
+        supply {
+            return [supply_figures {*}[read_supply [file join $folder supply.txt]]]
+        }
+        plan {
+            return [plan_figures {*}[read_plan [file join $folder plan.txt]]]
+        }
+        rout {
+            return [rout_figures [read_rout [file join $folder rout.txt]]]
+        }
+        default {
+            error "unknown kind '$kind', expected linearity, settle, supply, plan, rout or wake"
+        }
+    }
+}
+
+proc format_figure {name value} {
+    switch -glob -- $name {
+        *_lsb {return [format %.6f $value]}
+        *_ns {return [format %.4f $value]}
+        *_ohm {return [format %.2f $value]}
+        default {return [format %d $value]}
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: tclsh bench/figures.tcl linearity|settle|supply|plan|rout|wake"
+        exit 2
+    }
+    if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
+        puts stderr "figures: SIGNOFF_DIR is not set"
+        exit 1
+    }
+    set status [catch {
+        set lines {}
+        foreach {name value} [figures [lindex $argv 0] $env(SIGNOFF_DIR)] {
+            lappend lines "$name = [format_figure $name $value]"
+        }
+        set lines
+    } result]
+    if {$status} {
+        puts stderr "figures [lindex $argv 0]: $result"
+        exit 1
+    }
+    puts [join $result \n]
+}

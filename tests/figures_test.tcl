@@ -1,0 +1,736 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+source bench/figures.tcl
+
+proc result {name problem} {
+    if {$problem eq ""} {
+        puts "PASS: $name"
+    } else {
+        puts "FAIL: $name: [string map {\n " "} $problem]"
+    }
+}
+
+proc check {name script} {
+    if {[catch {uplevel #0 $script} problem]} {
+        set problem "error: $problem"
+    }
+    result $name $problem
+}
+
+proc within {value expected tolerance} {
+    if {abs($value - $expected) > $tolerance} {
+        return "got $value, expected $expected within $tolerance"
+    }
+    return ""
+}
+
+proc fails_with {script words} {
+    if {![catch {uplevel #0 $script} message]} {
+        return "did not fail"
+    }
+    foreach word $words {
+        if {[string first $word $message] < 0} {
+            return "message does not say '$word': $message"
+        }
+    }
+    return ""
+}
+
+set scratch [file join $root build tests figures]
+file delete -force $scratch
+file mkdir $scratch
+set lsb [expr {0.5 / 256}]
+set band [expr {$lsb / 2}]
+
+# FILES AND RUNS
+
+proc write_file {path text} {
+    set file [open $path w]
+    puts -nonewline $file $text
+    close $file
+}
+
+# A fresh run folder holding the given files, by name and text
+proc case_folder {name files} {
+    global scratch
+    set folder [file join $scratch [string map {" " _} $name]]
+    file delete -force $folder
+    file mkdir $folder
+    dict for {file text} $files {
+        write_file [file join $folder $file] $text
+    }
+    return $folder
+}
+
+# Runs the script as the post hook does and returns its status, standard
+# output and standard error
+proc run_figures {kind folder} {
+    global env
+    set out [file join $folder stdout.txt]
+    set err [file join $folder stderr.txt]
+    if {$folder eq ""} {
+        set out [file join $::scratch stdout.txt]
+        set err [file join $::scratch stderr.txt]
+        unset -nocomplain env(SIGNOFF_DIR)
+    } else {
+        set env(SIGNOFF_DIR) $folder
+    }
+    set status 0
+    if {[catch {exec [info nameofexecutable] bench/figures.tcl {*}$kind > $out 2> $err} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error "could not run: $message"
+        }
+        set status [lindex $code 2]
+    }
+    set texts {}
+    foreach path [list $out $err] {
+        set file [open $path]
+        lappend texts [read $file]
+        close $file
+    }
+    return [list $status {*}$texts]
+}
+
+# The printed figures as a dictionary, or an error with the run's stderr
+proc printed {kind folder} {
+    lassign [run_figures $kind $folder] status output errors
+    if {$status != 0} {
+        error "exit status $status: $errors"
+    }
+    set figures {}
+    foreach line [split [string trimright $output \n] \n] {
+        if {![regexp {^([a-z0-9_]+) = (\S+)$} $line -> name value]} {
+            error "unparsed line '$line'"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# A run that must fail, print nothing on stdout and say why on stderr
+proc refused {kind folder words} {
+    lassign [run_figures $kind $folder] status output errors
+    if {$status == 0} {
+        return "exit status 0, printed '[string trim $output]'"
+    }
+    if {[string trim $output] ne ""} {
+        return "printed '[string trim $output]' although it failed"
+    }
+    foreach word $words {
+        if {[string first $word $errors] < 0} {
+            return "stderr does not say '$word': [string trim $errors]"
+        }
+    }
+    return ""
+}
+
+proc compare {figures expected tolerance} {
+    set problems {}
+    dict for {name value} $expected {
+        if {![dict exists $figures $name]} {
+            lappend problems "no $name"
+        } elseif {abs([dict get $figures $name] - $value) > $tolerance} {
+            lappend problems "$name = [dict get $figures $name], expected $value"
+        }
+    }
+    if {[dict size $figures] != [dict size $expected]} {
+        lappend problems "printed [dict keys $figures]"
+    }
+    return [join $problems "; "]
+}
+
+# LADDERS
+
+proc ideal_taps {} {
+    set taps {}
+    for {set tap 0} {$tap <= 128} {incr tap} {
+        lappend taps [expr {0.5 * $tap / 128.0}]
+    }
+    return $taps
+}
+
+# Moves taps by a number of LSB each, as {tap lsb} pairs
+proc moved_taps {moves} {
+    global lsb
+    set taps [ideal_taps]
+    foreach {tap shift} $moves {
+        lset taps $tap [expr {[lindex $taps $tap] + $shift * $lsb}]
+    }
+    return $taps
+}
+
+proc taps_text {taps} {
+    set text ""
+    set tap 0
+    foreach voltage $taps {
+        append text [format "%d %.12e\n" $tap $voltage]
+        incr tap
+    }
+    return $text
+}
+
+proc linearity_of {taps} {
+    return [linearity_figures $taps]
+}
+
+# WAVES
+
+# Each bus is a list of steps {start from to tau}; before the first step the
+# bus holds the first step's 'from'
+proc bus_value {steps time} {
+    set value [lindex $steps 0 1]
+    foreach step $steps {
+        lassign $step start from to tau
+        if {$time >= $start} {
+            set value [expr {$to + ($from - $to) * exp(-($time - $start) / $tau)}]
+        }
+    }
+    return $value
+}
+
+# Time points every 'step' seconds up to 'end', and the extra ones given
+proc make_wave {end step buses {extra {}}} {
+    set points {}
+    set count [expr {int(round($end / $step))}]
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend points [expr {$index * $step}]
+    }
+    foreach time $extra {
+        lappend points $time
+    }
+    set times [lsort -real $points]
+    set values {}
+    foreach steps $buses {
+        set column {}
+        foreach time $times {
+            lappend column [bus_value $steps $time]
+        }
+        lappend values $column
+    }
+    return [list $times $values]
+}
+
+proc wave_text {wave} {
+    lassign $wave times buses
+    set text ""
+    set index 0
+    foreach time $times {
+        foreach values $buses {
+            append text [format " %.8e  %.8e " $time [lindex $values $index]]
+        }
+        append text \n
+        incr index
+    }
+    return $text
+}
+
+proc edges_text {edges} {
+    set text ""
+    set index 0
+    foreach edge $edges {
+        append text [format " %.8e  %.8e \n" $index $edge]
+        incr index
+    }
+    return $text
+}
+
+proc steady {value} {
+    return [list [list 0 $value $value 1e-9]]
+}
+
+# One step of one bus at 'start', the other buses steady
+proc one_step {bus start from to tau} {
+    set buses [list [steady 0.125] [steady 0.375] [steady 0.375] [steady 0.125]]
+    lset buses $bus [list [list $start $from $to $tau]]
+    return $buses
+}
+
+# LINEARITY
+
+check "ideal ladder" {
+    set folder [case_folder ideal_ladder [dict create taps.txt [taps_text [ideal_taps]]]]
+    compare [printed linearity $folder] {inl_lsb 0 dnl_lsb 0} 1e-6
+}
+# Unit 10 (taps 9 to 10) is 2 % high, in units r of VREFP / 128.02. Levels up
+# to 18 sit at n/2, level 19 at 9.5 + e/2 and levels from 20 at n/2 + e. The
+# fit step is (127 + e) / 254, so INL peaks at level 20 with e x 235 / 254 and
+# DNL inside unit 10 with e x 126 / 254. One LSB is 128.02 / 256 r.
+check "one unit 2 % high by hand" {
+    set e 0.02
+    set taps {}
+    for {set tap 0} {$tap <= 128} {incr tap} {
+        lappend taps [expr {0.5 * ($tap + ($tap >= 10 ? $e : 0)) / (128 + $e)}]
+    }
+    set folder [case_folder unit_high [dict create taps.txt [taps_text $taps]]]
+    set scale [expr {256 / (128 + $e)}]
+    compare [printed linearity $folder] [dict create inl_lsb [expr {$e * 235 / 254 * $scale}] \
+        dnl_lsb [expr {$e * 126 / 254 * $scale}]] 2e-6
+}
+check "offset and gain of the ladder do not count" {
+    set taps {}
+    for {set tap 0} {$tap <= 128} {incr tap} {
+        lappend taps [expr {0.05 + 0.4 * $tap / 128.0}]
+    }
+    compare [linearity_of $taps] {inl_lsb 0 dnl_lsb 0} 1e-9
+}
+# A tap moved by d moves its own level by d and the two midpoints beside it
+# by d / 2, so INL is d and DNL is d / 2.
+check "INL just inside the limit" {
+    compare [linearity_of [moved_taps {64 0.49}]] {inl_lsb 0.49 dnl_lsb 0.245} 1e-9
+}
+check "INL just past the limit" {
+    compare [linearity_of [moved_taps {64 0.51}]] {inl_lsb 0.51 dnl_lsb 0.255} 1e-9
+}
+check "DNL just inside the limit" {
+    compare [linearity_of [moved_taps {64 -0.98}]] {inl_lsb 0.98 dnl_lsb 0.49} 1e-9
+}
+check "DNL just past the limit" {
+    compare [linearity_of [moved_taps {64 -1.02}]] {inl_lsb 1.02 dnl_lsb 0.51} 1e-9
+}
+check "worst INL and DNL in one order" {
+    compare [linearity_of [moved_taps {20 0.3 100 -0.4}]] {inl_lsb 0.4 dnl_lsb 0.2} 1e-9
+}
+check "worst INL and DNL in the other order" {
+    compare [linearity_of [moved_taps {20 -0.4 100 0.3}]] {inl_lsb 0.4 dnl_lsb 0.2} 1e-9
+}
+check "ladder with VREFP not above VREFN fails" {
+    fails_with {linearity_of [lrepeat 129 0.25]} {not above}
+}
+check "missing taps file fails" {
+    refused linearity [case_folder no_taps {}] {missing}
+}
+check "empty taps file fails" {
+    refused linearity [case_folder empty_taps {taps.txt ""}] {empty}
+}
+check "garbled tap voltage fails" {
+    refused linearity [case_folder garbled_taps [dict create taps.txt \
+        [string map {"64 2.5" "64 nan"} [taps_text [ideal_taps]]]]] {not a number}
+}
+check "taps out of order fail" {
+    set text [taps_text [ideal_taps]]
+    set lines [split [string trimright $text \n] \n]
+    set lines [lreplace $lines 5 6 [lindex $lines 6] [lindex $lines 5]]
+    refused linearity [case_folder taps_swapped [dict create taps.txt [join $lines \n]]] {tap 5 expected}
+}
+check "128 taps fail" {
+    refused linearity [case_folder short_ladder [dict create taps.txt [taps_text [lrange [ideal_taps] 0 127]]]] {129 taps expected}
+}
+check "a third column fails" {
+    refused linearity [case_folder three_columns [dict create taps.txt \
+        [string map {"\n3 " "\n3 0 "} [taps_text [ideal_taps]]]]] {2 fields expected}
+}
+
+# SETTLING
+# One pole from 0.375 V to 0.125 V with tau 0.5 ns enters the band of half an
+# LSB (0.9766 mV) after 0.5 ns x ln(0.25 V / 0.9766 mV) = 2.7726 ns.
+check "one pole by hand" {
+    set wave [make_wave 15e-9 10e-12 [one_step 3 1e-9 0.375 0.125 0.5e-9] {1e-9 1e-9}]
+    set folder [case_folder one_pole [dict create wave.txt [wave_text $wave] edges.txt [edges_text {1e-9}]]]
+    compare [printed settle $folder] {settle_ns 2.7726 settle_where 3} 0.002
+}
+check "upward step by hand" {
+    lassign [make_wave 15e-9 10e-12 [one_step 0 1e-9 0.125 0.375 0.5e-9]] times buses
+    compare [settle_figures $times $buses {1e-9}] {settle_ns 2.7726 settle_where 0} 0.002
+}
+foreach {name target} {"settling just under the limit" 4.99 "settling just over the limit" 5.01} {
+    check $name [list apply {{target} {
+        set tau [expr {$target * 1e-9 / log(256)}]
+        lassign [make_wave 15e-9 10e-12 [one_step 1 1e-9 0.125 0.375 $tau]] times buses
+        compare [settle_figures $times $buses {1e-9}] [dict create settle_ns $target settle_where 1] 0.001
+    }} $target]
+}
+proc two_windows {tau_first tau_second} {
+    set buses [list [steady 0.125] [steady 0.375] [steady 0.375] [steady 0.125]]
+    lset buses 1 [list [list 1e-9 0.375 0.25 $tau_first]]
+    lset buses 2 [list [list 1e-9 0.375 0.375 1e-9] [list 16e-9 0.375 0.125 $tau_second]]
+    return [make_wave 31e-9 10e-12 $buses]
+}
+check "worst of two windows, first slower" {
+    lassign [two_windows 0.6e-9 0.4e-9] times buses
+    compare [settle_figures $times $buses {1e-9 16e-9}] [dict create settle_ns [expr {0.6 * log(128)}] settle_where 1] 0.002
+}
+# The first window ends 0.2 ns before the second edge at 16 ns. VRHN starts
+# its next step 0.1 ns before that edge, inside the guard, or 0.3 ns before
+# it, where the first window still sees it.
+proc early_step {lead} {
+    set buses [list [steady 0.125] [steady 0.375] [steady 0.375] [steady 0.125]]
+    lset buses 1 [list [list 1e-9 0.375 0.25 0.4e-9]]
+    lset buses 3 [list [list [expr {16e-9 - $lead}] 0.125 0.375 0.4e-9]]
+    return [make_wave 31e-9 10e-12 $buses]
+}
+# Inside the guard the step counts in the second window only, where it
+# settles 0.1 ns earlier than from the edge, 0.4 ns x ln(256) - 0.1 ns.
+check "next step inside the guard leaves the window alone" {
+    lassign [early_step 0.1e-9] times buses
+    compare [settle_figures $times $buses {1e-9 16e-9}] [dict create settle_ns [expr {0.4 * log(256) - 0.1}] settle_where 7] 0.002
+}
+check "next step before the guard unsettles the window" {
+    lassign [early_step 0.3e-9] times buses
+    fails_with {settle_figures $times $buses {1e-9 16e-9}} {VRHN has not settled}
+}
+check "worst of two windows, second slower" {
+    lassign [two_windows 0.4e-9 0.6e-9] times buses
+    compare [settle_figures $times $buses {1e-9 16e-9}] [dict create settle_ns [expr {0.6 * log(256)}] settle_where 6] 0.002
+}
+proc two_buses {tau_first tau_last} {
+    set buses [list [list [list 1e-9 0.125 0.375 $tau_first]] [steady 0.375] [steady 0.375] [list [list 1e-9 0.125 0.375 $tau_last]]]
+    return [make_wave 15e-9 10e-12 $buses]
+}
+check "worst of two buses, VRHN slower" {
+    lassign [two_buses 0.4e-9 0.6e-9] times buses
+    compare [settle_figures $times $buses {1e-9}] [dict create settle_ns [expr {0.6 * log(256)}] settle_where 3] 0.002
+}
+check "worst of two buses, VRLP slower" {
+    lassign [two_buses 0.6e-9 0.4e-9] times buses
+    compare [settle_figures $times $buses {1e-9}] [dict create settle_ns [expr {0.6 * log(256)}] settle_where 0] 0.002
+}
+check "buses that stay in the band take no time" {
+    lassign [make_wave 10e-9 10e-12 [one_step 2 1e-9 0.375 [expr {0.375 + 0.9 * $band}] 0.5e-9]] times buses
+    compare [settle_figures $times $buses {1e-9}] {settle_ns 0 settle_where 0} 1e-9
+}
+# VRLP drops from 0.1 V to 0 V at 'jump', a time point written twice as
+# ngspice does at a breakpoint. The window ends at 10 ns, so 1 ns inside the
+# band puts the jump at 9 ns.
+proc held_wave {jump} {
+    lassign [make_wave 10e-9 10e-12 [list [steady 0] [steady 0.375] [steady 0.375] [steady 0.125]] [list $jump $jump]] times buses
+    set index [lsearch -real $times $jump]
+    set column {}
+    foreach time $times {
+        lappend column [expr {$time < $jump ? 0.1 : 0}]
+    }
+    lset column $index 0.1
+    lset buses 0 $column
+    return [list $times $buses]
+}
+check "bus 1.001 ns inside the band at the end has settled" {
+    lassign [held_wave 8.999e-9] times buses
+    compare [settle_figures $times $buses {1e-9}] {settle_ns 7.999 settle_where 0} 1e-6
+}
+check "bus 0.999 ns inside the band at the end has not settled" {
+    lassign [held_wave 9.001e-9] times buses
+    fails_with {settle_figures $times $buses {1e-9}} {VRLP has not settled}
+}
+check "slow step fails and prints nothing" {
+    set wave [make_wave 15e-9 10e-12 [one_step 1 1e-9 0.125 0.375 5e-9]]
+    refused settle [case_folder slow_step [dict create wave.txt [wave_text $wave] edges.txt [edges_text {1e-9}]]] {VRHP has not settled}
+}
+check "edge after the wave fails" {
+    lassign [make_wave 15e-9 10e-12 [one_step 1 1e-9 0.125 0.375 0.5e-9]] times buses
+    fails_with {settle_figures $times $buses {1e-9 20e-9}} {outside the wave}
+}
+set settle_wave [wave_text [make_wave 15e-9 10e-12 [one_step 3 1e-9 0.375 0.125 0.5e-9]]]
+check "missing wave fails" {
+    refused settle [case_folder no_wave [dict create edges.txt [edges_text {1e-9}]]] {wave.txt is missing}
+}
+check "missing edges fail" {
+    refused settle [case_folder no_edges [dict create wave.txt $settle_wave]] {edges.txt is missing}
+}
+check "empty wave fails" {
+    refused settle [case_folder empty_wave [dict create wave.txt "\n" edges.txt [edges_text {1e-9}]]] {empty}
+}
+check "empty edges fail" {
+    refused settle [case_folder empty_edges [dict create wave.txt $settle_wave edges.txt ""]] {empty}
+}
+check "wave line with seven columns fails" {
+    set lines [split $settle_wave \n]
+    lset lines 100 [lrange [lindex $lines 100] 0 6]
+    refused settle [case_folder seven_columns [dict create wave.txt [join $lines \n] edges.txt [edges_text {1e-9}]]] {8 fields expected}
+}
+check "wave with differing time columns fails" {
+    set lines [split $settle_wave \n]
+    lset lines 200 [lreplace [lindex $lines 200] 6 6 1.5e-9]
+    refused settle [case_folder time_columns [dict create wave.txt [join $lines \n] edges.txt [edges_text {1e-9}]]] {time columns differ}
+}
+# Written from the transient plot, wrdata pads a short vector with whatever
+# follows it in memory
+check "edges that do not increase fail" {
+    refused settle [case_folder padded_edges [dict create wave.txt $settle_wave \
+        edges.txt [edges_text {1e-9 6e-9 0 1.6e-322}]]] {not after}
+}
+check "garbled edge fails" {
+    refused settle [case_folder garbled_edges [dict create wave.txt $settle_wave edges.txt "0 1e-9x\n"]] {not a number}
+}
+
+# WAKE-UP
+# From 0 V at 0 s: VRLP to 0.125 V with 0.3 ns, VRHP to 0.375 V with 0.5 ns,
+# VRLN to 0.375 V with 0.4 ns, VRHN to 0.125 V with 0.6 ns. The last is VRHP,
+# 0.5 ns x ln(0.375 V / 0.9766 mV) = 2.9754 ns, ahead of VRHN at 2.9112 ns.
+set wake_buses [list [list {0 0 0.125 0.3e-9}] [list {0 0 0.375 0.5e-9}] [list {0 0 0.375 0.4e-9}] [list {0 0 0.125 0.6e-9}]]
+set wake_wave [wave_text [make_wave 10e-9 10e-12 $wake_buses]]
+check "wake-up by hand" {
+    set folder [case_folder wake [dict create wave.txt $wake_wave edges.txt [edges_text {0}]]]
+    compare [printed wake $folder] [dict create wake_ns [expr {0.5 * log(384)}]] 0.002
+}
+check "wake-up with two edges fails" {
+    refused wake [case_folder wake_two_edges [dict create wave.txt $wake_wave edges.txt [edges_text {0 5e-9}]]] {one edge expected}
+}
+check "wake-up that does not settle fails" {
+    set wave [make_wave 10e-9 10e-12 [list [list {0 0 0.125 3e-9}] [list {0 0 0.375 0.5e-9}] [list {0 0 0.375 0.4e-9}] [list {0 0 0.125 0.6e-9}]]]
+    refused wake [case_folder wake_slow [dict create wave.txt [wave_text $wave] edges.txt [edges_text {0}]]] {VRLP has not settled}
+}
+check "missing wake-up wave fails" {
+    refused wake [case_folder wake_no_wave [dict create edges.txt [edges_text {0}]]] {missing}
+}
+check "empty wake-up wave fails" {
+    refused wake [case_folder wake_empty [dict create wave.txt "" edges.txt [edges_text {0}]]] {empty}
+}
+check "garbled wake-up wave fails" {
+    refused wake [case_folder wake_garbled [dict create wave.txt [string map {"e-01 " "e-0l "} $wake_wave] edges.txt [edges_text {0}]]] {not a number}
+}
+
+# SUPPLY STEP
+
+# Shifts in LSB as {landing direction shift} triples, the rest 0.1 LSB
+proc supply_text {shifts} {
+    global lsb
+    set table {}
+    foreach {landing direction shift} $shifts {
+        dict set table "$landing [expr {int($direction)}]" $shift
+    }
+    set text ""
+    foreach landing {0 1 2 3 4} {
+        foreach direction {+1 -1} {
+            set shift 0.1
+            if {[dict exists $table "$landing [expr {int($direction)}]"]} {
+                set shift [dict get $table "$landing [expr {int($direction)}]"]
+            }
+            append text [format "%d %s %.12e %.12e\n" $landing $direction [expr {0.25 + $shift * $lsb}] 0.25]
+        }
+    }
+    return $text
+}
+proc supply_of {text} {
+    set folder [case_folder supply_proc [dict create supply.txt $text]]
+    return [supply_figures {*}[read_supply [file join $folder supply.txt]]]
+}
+
+# 1 mV against 0.5 V / 256 = 1.953 mV is 0.512 LSB, and 0.64 LSB of 0.4 V
+check "supply shift by hand" {
+    set text "0 +1 0.2502 0.25\n0 -1 0.2498 0.25\n1 1 0.25 0.25\n1 -1 0.25 0.25\n2 1 0.25 0.25\n2 -1 0.249 0.25\n"
+    append text "3 1 0.25 0.25\n3 -1 0.25 0.25\n4 1 0.25 0.25\n4 -1 0.25 0.25\n"
+    set folder [case_folder supply [dict create supply.txt $text]]
+    compare [printed supply $folder] {shift_lsb 0.512} 1e-6
+}
+check "supply shift against a stated VREFP" {
+    set text "vrefp 0.4\n0 +1 0.2502 0.25\n0 -1 0.2498 0.25\n1 1 0.25 0.25\n1 -1 0.25 0.25\n2 1 0.25 0.25\n2 -1 0.249 0.25\n"
+    append text "3 1 0.25 0.25\n3 -1 0.25 0.25\n4 1 0.25 0.25\n4 -1 0.25 0.25\n"
+    compare [supply_of $text] {shift_lsb 0.64} 1e-6
+}
+check "shift just under the limit" {
+    compare [supply_of [supply_text {2 -1 0.49}]] {shift_lsb 0.49} 1e-9
+}
+check "shift just over the limit" {
+    compare [supply_of [supply_text {2 +1 -0.51}]] {shift_lsb 0.51} 1e-9
+}
+check "worst shift in one order" {
+    compare [supply_of [supply_text {1 +1 0.3 3 -1 -0.45}]] {shift_lsb 0.45} 1e-9
+}
+check "worst shift in the other order" {
+    compare [supply_of [supply_text {1 +1 -0.45 3 -1 0.3}]] {shift_lsb 0.45} 1e-9
+}
+check "missing direction fails" {
+    set lines [split [string trimright [supply_text {}] \n] \n]
+    refused supply [case_folder supply_one_direction [dict create supply.txt [join [lrange $lines 0 end-1] \n]]] {landing 4 ns direction -1}
+}
+check "landing twice fails" {
+    set text [supply_text {}]
+    append text "3 +1 0.25 0.25\n"
+    refused supply [case_folder supply_twice [dict create supply.txt $text]] {second time}
+}
+check "direction 0 fails" {
+    refused supply [case_folder supply_direction [dict create supply.txt [string map {"\n3 -1" "\n3 0"} [supply_text {}]]]] {direction 0}
+}
+check "landing after 4 ns fails" {
+    set text [supply_text {}]
+    append text "5 +1 0.25 0.25\n"
+    refused supply [case_folder supply_late [dict create supply.txt $text]] {outside 0 to 4 ns}
+}
+check "missing supply file fails" {
+    refused supply [case_folder supply_none {}] {missing}
+}
+check "empty supply file fails" {
+    refused supply [case_folder supply_empty {supply.txt " \n"}] {empty}
+}
+check "garbled supply file fails" {
+    refused supply [case_folder supply_garbled [dict create supply.txt [string map {"\n2 -1 " "\n2 -1 volts "} [supply_text {}]]]] {5 fields expected}
+}
+
+# TAP PLAN
+
+check "tap plan by hand" {
+    set found [list [state_taps 1 0] [state_taps 2 3] [state_taps 3 5] [state_taps 4 0] [state_taps 4 63]]
+    set expected {{32 96 96 32} {104 120 24 8} {42 46 86 82} {1 2 128 127} {127 128 2 1}}
+    expr {$found eq $expected ? "" : $found}
+}
+
+# Every state at its planned taps of 0.5 V / 128
+proc plan_states {} {
+    set states {}
+    foreach {cycle codes} {1 1 2 4 3 16 4 64} {
+        for {set code 0} {$code < $codes} {incr code} {
+            set state [list $cycle $code]
+            foreach tap [state_taps $cycle $code] {
+                lappend state [expr {0.5 * $tap / 128.0}]
+            }
+            lappend states $state
+        }
+    }
+    return $states
+}
+
+proc plan_text {states {header "vrefp 0.5\n"}} {
+    set text $header
+    foreach state $states {
+        append text [format "%d %d %.12e %.12e %.12e %.12e\n" {*}$state]
+    }
+    return $text
+}
+
+# Moves one output of one state by a number of LSB
+proc nudge {states cycle code output shift} {
+    global lsb
+    set index [lsearch -glob $states "$cycle $code *"]
+    set column [expr {2 + $output}]
+    lset states $index $column [expr {[lindex $states $index $column] + $shift * $lsb}]
+    return $states
+}
+
+proc plan_of {states} {
+    return [plan_figures 0.5 $states]
+}
+
+check "ideal tap plan" {
+    set folder [case_folder plan_ideal [dict create plan.txt [plan_text [plan_states]]]]
+    compare [printed plan $folder] {plan_errors 0 plan_outputs 0 plan_thresholds 0} 0
+}
+# With VRLN and VRHN swapped in cycle 4, each is one tap (2 LSB) off, and the
+# lower (4c - 126 for 4c - 127) and upper (4c - 126 for 4c - 125) thresholds
+# are one tap off, while the middle keeps its sum: 64 x 2 outputs and 64 x 2
+# thresholds.
+proc swapped_plan {} {
+    set states {}
+    foreach state [plan_states] {
+        if {[lindex $state 0] == 4} {
+            set state [lreplace $state 4 5 [lindex $state 5] [lindex $state 4]]
+        }
+        lappend states $state
+    }
+    return $states
+}
+check "VRLN and VRHN swapped in cycle 4" {
+    set folder [case_folder plan_swapped [dict create plan.txt [plan_text [swapped_plan]]]]
+    compare [printed plan $folder] {plan_errors 256 plan_outputs 128 plan_thresholds 128} 0
+}
+check "order of the states does not matter" {
+    compare [plan_of [lreverse [swapped_plan]]] {plan_errors 256 plan_outputs 128 plan_thresholds 128} 0
+}
+# VRLP moved by x moves the lower threshold by x and the middle by x / 2
+check "output just inside its tap" {
+    compare [plan_of [nudge [plan_states] 3 5 0 0.49]] {plan_errors 0 plan_outputs 0 plan_thresholds 0} 0
+}
+check "output just off its tap" {
+    compare [plan_of [nudge [plan_states] 3 5 0 0.51]] {plan_errors 2 plan_outputs 1 plan_thresholds 1} 0
+}
+# VRLP up and VRLN down by 0.25 LSB open the lower threshold by 0.5 LSB, the
+# middle by 0.25 LSB
+check "threshold just inside its ideal" {
+    compare [plan_of [nudge [nudge [plan_states] 2 1 0 0.24] 2 1 2 -0.24]] {plan_errors 0 plan_outputs 0 plan_thresholds 0} 0
+}
+check "one threshold just off its ideal" {
+    compare [plan_of [nudge [nudge [plan_states] 2 1 0 0.26] 2 1 2 -0.26]] {plan_errors 1 plan_outputs 0 plan_thresholds 1} 0
+}
+# The middle is the mean of the other two, so they can be off while it is not
+check "lower and upper off, middle on" {
+    set states [nudge [nudge [plan_states] 4 7 0 0.3] 4 7 2 -0.3]
+    set states [nudge [nudge $states 4 7 1 -0.3] 4 7 3 0.3]
+    compare [plan_of $states] {plan_errors 2 plan_outputs 0 plan_thresholds 2} 0
+}
+check "state listed twice fails" {
+    set states [plan_states]
+    lset states 10 [lindex $states 11]
+    fails_with {plan_of $states} {a second time}
+}
+check "missing state fails" {
+    refused plan [case_folder plan_short [dict create plan.txt [plan_text [lrange [plan_states] 0 end-1]]]] {85 states expected}
+}
+check "code outside its cycle fails" {
+    set states [plan_states]
+    lset states 1 1 4
+    fails_with {plan_of $states} {cycle 2 has no code 4}
+}
+check "cycle 5 fails" {
+    set states [plan_states]
+    lset states 0 0 5
+    fails_with {plan_of $states} {no cycle 5}
+}
+check "plan without VREFP fails" {
+    refused plan [case_folder plan_no_vrefp [dict create plan.txt [plan_text [plan_states] ""]]] {no vrefp line}
+}
+check "missing plan file fails" {
+    refused plan [case_folder plan_none {}] {missing}
+}
+check "empty plan file fails" {
+    refused plan [case_folder plan_empty {plan.txt ""}] {empty}
+}
+check "garbled plan file fails" {
+    refused plan [case_folder plan_garbled [dict create plan.txt [string map {"\n3 5 " "\n3 5.5 "} [plan_text [plan_states]]]]] {not a whole number}
+}
+
+# OUTPUT RESISTANCE
+# A current raises the bus by R x (i2 - i1), with the points in either order
+
+proc rout_text {resistances} {
+    set text ""
+    foreach tap {64 96 128} resistance $resistances {
+        append text [format "%d %.12e %.12e %.12e %.12e\n" $tap 0 0.25 2e-6 [expr {0.25 + 2e-6 * $resistance}]]
+    }
+    return $text
+}
+check "output resistance by hand" {
+    set text "64 0 0.25 2e-6 0.2527906\n96 -1e-6 0.37373530 1e-6 0.37626470\n128 2e-6 0.5014734 0 0.5\n"
+    set folder [case_folder rout [dict create rout.txt $text]]
+    compare [printed rout $folder] {rout_064_ohm 1395.3 rout_096_ohm 1264.7 rout_128_ohm 736.7} 0.01
+}
+check "rout_128 just under and over its limit" {
+    set under [rout_figures [read_rout [file join [case_folder rout_under [dict create rout.txt [rout_text {1000 1000 1104}]]] rout.txt]]]
+    set over [rout_figures [read_rout [file join [case_folder rout_over [dict create rout.txt [rout_text {1000 1000 1106}]]] rout.txt]]]
+    set problems [list [within [dict get $under rout_128_ohm] 1104 1e-6] [within [dict get $over rout_128_ohm] 1106 1e-6]]
+    string trim [join $problems " "]
+}
+check "equal currents fail" {
+    refused rout [case_folder rout_same [dict create rout.txt [string map {"2.000000000000e-06" "0.000000000000e+00"} [rout_text {1000 1000 1000}]]]] {both currents}
+}
+check "negative resistance fails" {
+    refused rout [case_folder rout_negative [dict create rout.txt [rout_text {1000 -50 1000}]]] {not positive}
+}
+check "missing tap fails" {
+    set lines [split [rout_text {1000 1000 1000}] \n]
+    refused rout [case_folder rout_no_96 [dict create rout.txt [join [lreplace $lines 1 1] \n]]] {no line for tap 96}
+}
+check "tap outside the three fails" {
+    refused rout [case_folder rout_tap_32 [dict create rout.txt [string map {"\n96 " "\n32 "} [rout_text {1000 1000 1000}]]]] {tap 32}
+}
+check "missing rout file fails" {
+    refused rout [case_folder rout_none {}] {missing}
+}
+check "empty rout file fails" {
+    refused rout [case_folder rout_empty {rout.txt ""}] {empty}
+}
+check "garbled rout file fails" {
+    refused rout [case_folder rout_garbled [dict create rout.txt [string map {"\n128 " "\n128 0x10 "} [rout_text {1000 1000 1000}]]]] {5 fields expected}
+}
+
+# COMMAND LINE
+
+check "unknown kind fails" {
+    refused noise [case_folder unknown_kind {}] {unknown kind}
+}
+check "no kind fails" {
+    refused {} [case_folder no_kind {}] {usage}
+}
+check "run folder not set fails" {
+    refused linearity "" {SIGNOFF_DIR}
+}
+
+puts DONE

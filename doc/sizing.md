@@ -127,3 +127,14 @@ The script takes the least area that meets the step error over 30 samples (95 % 
 | area estimate | 6708 um² inside the ring, without routing and decoder (stretch goal 10000 um²) |
 
 The 17/12 string meets the bandwidth only with units of two or more fingers and wide switches, at four times the area or more.
+
+## Sizing against the schematic
+
+`make compare-settle` (sizing/compare_settle.tcl) runs the settle bench on the ladder's schematic at ss_hot and holds the sizing's network model to it for one case, the step from cycle 4 at code 0 into cycle 1, which takes VRHP from tap 2 to tap 96 (design review DR5). The schematic has no wiring, so the comparison takes the sizing without its 50 fF wiring estimate. The run was made on the tree of this commit before it was committed.
+
+| Case | Sizing | Settle bench | Difference |
+|---|---|---|---|
+| sizing without its wiring estimate | 3.27 ns | 3.02 ns | +8.1 % |
+| sizing with its wiring estimate | 3.63 ns | 3.02 ns | +20.2 % |
+
+Both take the decoder at its 0.5 ns budget, where the decoder measures 0.44 ns at ss_hot. The sizing errs slow in both, and at the schematic's own conditions it lies within the 20 % that the review asks. With its wiring estimate it lies 0.2 % past it, which stands in signoff/pending as a listed miss until the extracted ladder gives the wiring.
