@@ -55,3 +55,27 @@ The figure library (tests/figures_test.tcl holds its cases):
 - A bus counts against the tap plan when it lies more than 0.5 LSB from its tap, and a threshold when it lies more than 0.5 LSB from its ideal value.
 
 The settle deck steps at most 20 ps. At 50 ps the step into cycle 1 read up to 5 % slow against 10 ps, where 20 ps agreed within 0.5 %. The tap plan takes an operating point a state, because a DC sweep of one state source took several times as long a point. The ladder's configuration sets KLU as the solver, which ran a third faster than SPARSE on these decks.
+
+## Figures on the schematic
+
+From `signoff run signoff/ladder.toml` in `.ci/run` on a fresh clone at commit dac50c4. Every row is met on the schematic at every corner, and each stays open in signoff/pending until the layout exists.
+
+| Row | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| inl (LSB) | 0.0003 | 0.0004 | 0.0003 | 0.5 |
+| inl_mismatch, worst of 30 (LSB) | 0.242 | | | 0.5 |
+| dnl (LSB) | 0.0002 | 0.0002 | 0.0002 | 0.5 |
+| dnl_mismatch, worst of 30 (LSB) | 0.034 | | | 0.5 |
+| settle (ns) | 2.29 | 3.02 | 2.48 | 5 |
+| current (mA) | 0.154 | 0.133 | 0.179 | 1.5 |
+| supply_step (LSB) | 0.377 | 0.399 | 0.339 | 0.5 |
+| tap_plan (errors) | 0 | 0 | 0 | 0 |
+| rout_064 (Ohm) | 1052.5 | 1359.0 | 847.0 | 2093 |
+| rout_096 (Ohm) | 887.0 | 1221.0 | 689.0 | 1897 |
+| rout_128 (Ohm) | 338.0 | 699.5 | 188.0 | 1105 |
+| wake, printed only (ns) | 4.26 | 5.46 | 3.34 | 5, for reference |
+
+- The worst settling step at ss_hot is cycle 4 at code 63 into cycle 1 on VRLN. The sizing's network model gave 3.63 ns for the worst legal step with its wiring and decoder estimates.
+- The supply row has the least margin, 0.40 LSB of 0.5 at ss_hot, for a step landing 4 ns after the edge, 1 ns before the sample. The decoder's output follows VDDD onto the switch gates, and the channel charge and on-resistance move with it. The extracted decoder and its supply wiring will decide this row.
+- The INL over 30 mismatch samples reaches 0.24 LSB, in line with the unit's 0.8 % and the 11.3 times that the middle of the string sees.
+- The wake-up from buses at 0 V takes 5.46 ns at ss_hot, longer than any legal step, because all four buses pull from the string the same way. Idle selects the cycle-1 taps, so it happens once at power-up.
