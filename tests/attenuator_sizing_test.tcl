@@ -1,39 +1,12 @@
 set here [file dirname [file normalize [info script]]]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 set root [file dirname $here]
 cd $root
 source [file join $root sizing attenuator.tcl]
-set failed 0
 
 set committed_table doc/device_table.csv
 
 # RESULTS
-
-proc result {name problem} {
-    global failed
-    if {$problem eq ""} {
-        puts "PASS: $name"
-    } else {
-        incr failed
-        puts "FAIL: $name: [string map {\n " "} $problem]"
-    }
-}
-
-proc check {name script} {
-    if {[catch {uplevel #0 $script} problem]} {
-        set problem "error: $problem"
-    }
-    result $name $problem
-}
-
-proc refuses {name script pattern} {
-    if {![catch {uplevel #0 $script} message]} {
-        result $name "accepted it"
-    } elseif {![regexp -nocase -- $pattern $message]} {
-        result $name "refused for another reason: $message"
-    } else {
-        result $name ""
-    }
-}
 
 # Relative deviation within a tolerance, or the reason it is not.
 proc agrees {measured expected tolerance} {

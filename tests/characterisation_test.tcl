@@ -1,8 +1,8 @@
 set here [file dirname [file normalize [info script]]]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 set root [file dirname $here]
 cd $root
 source [file join $root sizing characterise.tcl]
-set failed 0
 
 set committed_table doc/device_table.csv
 set resistance_tolerance 0.005
@@ -11,34 +11,7 @@ set capacitance_tolerance 0.05
 
 # RESULTS
 
-proc result {name problem} {
-    global failed
-    if {$problem eq ""} {
-        puts "PASS: $name"
-    } else {
-        incr failed
-        puts "FAIL: $name: [string map {\n " "} $problem]"
-    }
-}
-
-proc check {name script} {
-    if {[catch {uplevel #0 $script} problem]} {
-        set problem "error: $problem"
-    }
-    result $name $problem
-}
-
 # The script must stop with an error whose message matches the pattern.
-proc refuses {name script pattern} {
-    if {![catch {uplevel #0 $script} message]} {
-        result $name "accepted it"
-    } elseif {![regexp -nocase -- $pattern $message]} {
-        result $name "refused for another reason: $message"
-    } else {
-        result $name ""
-    }
-}
-
 proc compare {measured expected tolerance} {
     set deviation [expr {$measured / $expected - 1}]
     if {!(abs($deviation) <= $tolerance)} {

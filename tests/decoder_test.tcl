@@ -1,7 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 cd $root
 source sizing/characterise.tcl
-set failed 0
 
 set limits_file signoff/primitives.limits.toml
 set logic_corner tt
@@ -21,34 +21,7 @@ set symbol xschem/tap_decoder.sym
 
 # RESULTS
 
-proc result {name problem} {
-    global failed
-    if {$problem eq ""} {
-        puts "PASS: $name"
-    } else {
-        incr failed
-        puts "FAIL: $name: [string map {\n " "} $problem]"
-    }
-}
-
-proc check {name script} {
-    if {[catch {uplevel #0 $script} problem]} {
-        set problem "error: $problem"
-    }
-    result $name $problem
-}
-
 # The script must stop with an error whose message matches the pattern.
-proc refuses {name script pattern} {
-    if {![catch {uplevel #0 $script} message]} {
-        result $name "accepted it"
-    } elseif {![regexp -nocase -- $pattern $message]} {
-        result $name "refused for another reason: $message"
-    } else {
-        result $name ""
-    }
-}
-
 proc note {text} {
     puts "    $text"
 }

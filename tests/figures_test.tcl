@@ -1,21 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 cd $root
 source bench/figures.tcl
-
-proc result {name problem} {
-    if {$problem eq ""} {
-        puts "PASS: $name"
-    } else {
-        puts "FAIL: $name: [string map {\n " "} $problem]"
-    }
-}
-
-proc check {name script} {
-    if {[catch {uplevel #0 $script} problem]} {
-        set problem "error: $problem"
-    }
-    result $name $problem
-}
 
 proc within {value expected tolerance} {
     if {abs($value - $expected) > $tolerance} {

@@ -1,24 +1,7 @@
 set here [file dirname [file normalize [info script]]]
-set failed 0
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # RESULTS
-
-proc result {name problem} {
-    global failed
-    if {$problem eq ""} {
-        puts "PASS: $name"
-    } else {
-        incr failed
-        puts "FAIL: $name: [string map {\n " "} $problem]"
-    }
-}
-
-proc check {name script} {
-    if {[catch {uplevel #0 $script} problem]} {
-        set problem "error: $problem"
-    }
-    result $name $problem
-}
 
 proc near {value expected} {
     return [expr {[string is double -strict $value] && abs($value - $expected) < 1e-6}]
