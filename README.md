@@ -29,7 +29,7 @@ The project needs the `signoff` command. Only its last line, SIGNOFF PASS, is si
 | xschem 3.4 | schematics, symbols and testbench netlists | on the machine image; Debian serves xschem 3.4.4 |
 | ngspice 45 | simulation (through signoff) | on the machine image; Debian serves ngspice 44.2 |
 | KLayout 0.30 | the own ring check and the datasheet pictures (Python module) | pip install klayout==0.30.12 into $PYTHON_EXE; Debian serves klayout 0.30.8 |
-| CACE 2.13 | block datasheets, from the ladder on | pip install cace==2.13.0 |
+| CACE 2.13 | block datasheets over wider conditions than the sign-off corners (not in the project yet) | pip install cace==2.13.0 |
 | make, tclsh 8.6, tcllib | build and tests | apt-get install make tcl8.6 tcllib |
 
 The sky130A kit is read from $PDK_ROOT (default /opt/pdk), and PDK selects it (default sky130A). `.ci/run` installs the packages above that a registry serves and stops when a tool that it cannot install is missing.
