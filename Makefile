@@ -14,6 +14,9 @@ GENERATORS := $(wildcard layout/*.tcl)
 
 .PHONY: all layouts netlists benches own-checks signoff test lock images clean
 
+# A recipe that fails leaves no half-written netlist behind
+.DELETE_ON_ERROR:
+
 all: layouts netlists benches own-checks signoff
 
 # LAYOUTS
@@ -94,6 +97,34 @@ size-attenuator:
 	tclsh sizing/attenuator.tcl
 
 .PHONY: size-attenuator
+
+# CACE DATASHEET OF THE LADDER
+# Not part of all or CI. CACE runs on the schematic, so the ladder's own
+# netlist must build first, and it keeps its results under build/cace/runs.
+CACE_VENV := build/cace/venv
+# Each ngspice run holds about 1.5 GB of kit models, so the runs at once are
+# limited to keep a shared machine within its memory.
+CACE_JOBS ?= 4
+CACE_TEMPLATES := cace/templates/ladder_linearity.sch cace/templates/ladder_settle.sch
+
+cace-ladder: build/netlist/ladder.spice $(CACE_VENV)/bin/cace $(CACE_TEMPLATES)
+	@command -v ngspice > /dev/null || { echo "cace-ladder: ngspice is not installed"; exit 1; }
+	tclsh cace/models.tcl build/cace/models
+	@mkdir -p build/cace/xschem
+	ln -sf $(CURDIR)/xschem/ladder.sch $(CURDIR)/xschem/ladder.sym build/cace/xschem/
+	printf 'source %s\nappend XSCHEM_LIBRARY_PATH :%s\n' $(XSCHEMRC) $(CURDIR) > build/cace/xschem/xschemrc
+	COLUMNS=150 $(CACE_VENV)/bin/cace cace/ladder.yaml --source schematic --jobs $(CACE_JOBS) --no-progress-bar \
+		|| { echo "cace-ladder: CACE failed or a row is out of its limit; see the summary above and the newest run under build/cace/runs"; exit 1; }
+
+$(CACE_VENV)/bin/cace:
+	$(PYTHON_EXE) -m venv $(CACE_VENV) || { echo "cace-ladder: $(PYTHON_EXE) cannot make a virtual environment"; exit 1; }
+	$(CACE_VENV)/bin/pip install --quiet cace==2.13.0 || { rm -rf $(CACE_VENV); echo "cace-ladder: cace 2.13.0 cannot be installed"; exit 1; }
+
+# Written from the benches, and committed
+$(CACE_TEMPLATES) &: cace/templates.tcl bench/ladder_linearity.sch bench/ladder_settle.sch
+	tclsh cace/templates.tcl
+
+.PHONY: cace-ladder
 
 # SIZING AGAINST THE SETTLE BENCH
 # The step into tap 96 at ss_hot on the schematic, within 20 % (design review DR5).

@@ -13,6 +13,8 @@ make        # builds every layout and netlist, runs the own checks and signoff r
 make test   # runs our own tests, ending with 'N passed, N failed'
 ```
 
+`make cace-ladder` runs the ladder's CACE datasheet (cace/ladder.yaml) on the schematic. It installs CACE 2.13.0 into build/cace/venv when it is missing and keeps every run under build/cace/runs. The datasheet drives the linearity and settle benches over VDD 1.62, 1.8 and 1.98 V, -40, 27 and 125 C and the tt, ss and ff corners, and the linearity over 30 mismatch samples at each corner, all against the sign-off limits. cace/templates.tcl writes its templates from the benches, and the figures come from bench/figures.tcl as in sign-off. It is not part of `make` or CI and takes 35 to 55 minutes on 8 cores.
+
 `make images` renders the datasheet pictures in doc/images from the built layouts, and `make lock` copies the locked limits from the steering folder (CI never does).
 
 ## Sign-off
@@ -29,7 +31,7 @@ The project needs the `signoff` command. Only its last line, SIGNOFF PASS, is si
 | xschem 3.4 | schematics, symbols and testbench netlists | on the machine image; Debian serves xschem 3.4.4 |
 | ngspice 45 | simulation (through signoff) | on the machine image; Debian serves ngspice 44.2 |
 | KLayout 0.30 | the own ring check and the datasheet pictures (Python module) | pip install klayout==0.30.12 into $PYTHON_EXE; Debian serves klayout 0.30.8 |
-| CACE 2.13 | block datasheets over wider conditions than the sign-off corners (not in the project yet) | pip install cace==2.13.0 |
+| CACE 2.13 | the ladder's datasheet over wider conditions than the sign-off corners | pip install cace==2.13.0 into build/cace/venv, by `make cace-ladder` |
 | make, tclsh 8.6, tcllib | build and tests | apt-get install make tcl8.6 tcllib |
 
 The sky130A kit is read from $PDK_ROOT (default /opt/pdk), and PDK selects it (default sky130A). `.ci/run` installs the packages above that a registry serves and stops when a tool that it cannot install is missing.
