@@ -26,3 +26,15 @@ proc refuses {name script pattern} {
         result $name ""
     }
 }
+
+proc fails_with {script words} {
+    if {![catch {uplevel #0 $script} message]} {
+        return "did not fail"
+    }
+    foreach word $words {
+        if {[string first $word $message] < 0} {
+            return "message does not say '$word': $message"
+        }
+    }
+    return ""
+}

@@ -10,18 +10,6 @@ proc within {value expected tolerance} {
     return ""
 }
 
-proc fails_with {script words} {
-    if {![catch {uplevel #0 $script} message]} {
-        return "did not fail"
-    }
-    foreach word $words {
-        if {[string first $word $message] < 0} {
-            return "message does not say '$word': $message"
-        }
-    }
-    return ""
-}
-
 set scratch [file join $root build tests figures]
 file delete -force $scratch
 file mkdir $scratch
