@@ -22,12 +22,14 @@ all: layouts netlists benches own-checks signoff
 # LAYOUTS
 layouts: build/gds/.built
 
-build/gds/.built: $(GENERATORS) design/primitives.tcl
+build/gds/.built: $(GENERATORS) design/primitives.tcl design/blocks.tcl design/decoder.tcl design/ladder.tcl
 	@test -f $(MAGICRC) || { echo "kit $(PDK) is not installed under $(PDK_ROOT)"; exit 1; }
 	mkdir -p build/gds build/log
 	$(MAGIC) layout/build.tcl design/primitives.tcl build/gds > build/log/layouts.log 2>&1 \
 		|| { tail -n 20 build/log/layouts.log; exit 1; }
-	grep '^built' build/log/layouts.log
+	$(MAGIC) layout/build.tcl design/blocks.tcl build/gds > build/log/blocks.log 2>&1 \
+		|| { tail -n 20 build/log/blocks.log; exit 1; }
+	grep -h '^built' build/log/layouts.log build/log/blocks.log
 	touch $@
 
 # NETLISTS
@@ -135,7 +137,8 @@ compare-settle: netlists benches
 .PHONY: compare-settle
 
 # DECODER SCHEMATIC
-# Writes xschem/tap_decoder.sch, which is committed with its script.
+# Writes xschem/tap_decoder.sch and the gate schematics from design/decoder.tcl,
+# which are committed with their script.
 decoder-schematic:
 	tclsh xschem/decoder_schematic.tcl
 
@@ -147,3 +150,11 @@ ladder-schematic:
 	tclsh xschem/ladder_schematic.tcl
 
 .PHONY: ladder-schematic
+
+# DECODER BENCHES
+# Writes bench/decoder_logic.sch and bench/decoder_timing.sch, which are
+# committed with their script.
+decoder-benches:
+	tclsh bench/decoder_benches.tcl
+
+.PHONY: decoder-benches

@@ -422,6 +422,391 @@ proc rout_figures {points} {
     return $figures
 }
 
+# DECODER
+# Every data file holds VDDD as the column v(VDDD), and levels are judged
+# against the value it gives.
+
+set high_fraction 0.9
+set low_fraction 0.1
+set decoder_inputs {P2 P3 P4 B7 B6 B5 B4 B3 B2}
+
+proc decoder_outputs {} {
+    set outputs {S1}
+    foreach {cycle count} {2 4 3 16 4 64} {
+        for {set code 0} {$code < $count} {incr code} {
+            lappend outputs S${cycle}_$code
+        }
+    }
+    return $outputs
+}
+
+# A state is a cycle and a code of B7..B2, with cycle 1 for no phase high
+proc selected {cycle code} {
+    switch -- $cycle {
+        1 {return S1}
+        2 {return S2_[expr {$code >> 4}]}
+        3 {return S3_[expr {$code >> 2}]}
+        4 {return S4_$code}
+    }
+    error "no cycle $cycle"
+}
+
+# Levels of P2 P3 P4 B7 B6 B5 B4 B3 B2 as 0 or 1
+proc input_levels {cycle code} {
+    set levels [list [expr {$cycle == 2}] [expr {$cycle == 3}] [expr {$cycle == 4}]]
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
+        lappend levels [expr {($code >> $bit) & 1}]
+    }
+    return $levels
+}
+
+proc state_name {state} {
+    lassign $state cycle code
+    return "[dict get {1 idle 2 {cycle 2} 3 {cycle 3} 4 {cycle 4}} $cycle] code $code"
+}
+
+proc describe {from to} {
+    return "[state_name $from] to [state_name $to]"
+}
+
+# Every output once, and idle at every B7B6. The bits that a state does not
+# decode are varied, so that a gate wired to a wrong bit is seen.
+proc logic_states {} {
+    set states {}
+    for {set top 0} {$top < 4} {incr top} {
+        lappend states [list 1 [expr {16 * $top}]] [list 1 [expr {16 * $top + ((7 * $top + 15) & 15)}]]
+    }
+    for {set code 0} {$code < 4} {incr code} {
+        lappend states [list 2 [expr {16 * $code + ((5 * $code + 3) & 15)}]]
+    }
+    for {set code 0} {$code < 16} {incr code} {
+        lappend states [list 3 [expr {4 * $code + ((3 * $code + 1) & 3)}]]
+    }
+    for {set code 0} {$code < 64} {incr code} {
+        lappend states [list 4 $code]
+    }
+    return $states
+}
+
+# Three conversions. The bits of a cycle change together with its phase, and
+# they fall back to zero after the first conversion only.
+set timing_states {
+    {1 0} {2 32} {3 40} {4 43}
+    {1 0} {2 16} {3 23} {4 20}
+    {1 20} {2 48} {3 62} {4 61}
+    {1 61} {2 0}
+}
+
+# wrdata with wr_singlescale and wr_vecnames: a line of names, the scale
+# first, then a line for each point. Returns a dict of the names in lower
+# case and their columns, with the scale under "scale".
+proc read_vectors {path} {
+    set lines [read_lines $path]
+    lassign [lindex $lines 0] where names
+    set names [lreplace [string tolower $names] 0 0 scale]
+    if {[llength [lsort -unique $names]] != [llength $names]} {
+        error "$where: a name stands twice"
+    }
+    if {[llength $lines] < 2} {
+        error "$path holds names and no data"
+    }
+    set table {}
+    foreach name $names {
+        dict set table $name {}
+    }
+    foreach line [lrange $lines 1 end] {
+        lassign $line where fields
+        foreach name $names value [numbers $where $fields [llength $names]] {
+            dict lappend table $name $value
+        }
+    }
+    return $table
+}
+
+proc column {table name} {
+    set key [string tolower $name]
+    if {![dict exists $table $key]} {
+        error "no column $name"
+    }
+    return [dict get $table $key]
+}
+
+proc decoder_supply {table} {
+    set values [column $table v(VDDD)]
+    set low [tcl::mathfunc::min {*}$values]
+    set high [tcl::mathfunc::max {*}$values]
+    if {$low <= 0} {
+        error "VDDD is at $low V"
+    }
+    if {$high - $low > 1e-3 * $high} {
+        error "VDDD moves from $low V to $high V"
+    }
+    return $high
+}
+
+# The state that the inputs select in one line of a table
+proc input_state {table index vdd} {
+    global decoder_inputs high_fraction low_fraction
+    set levels {}
+    foreach pin $decoder_inputs {
+        set value [lindex [column $table v($pin)] $index]
+        if {$value > $high_fraction * $vdd} {
+            lappend levels 1
+        } elseif {$value < $low_fraction * $vdd} {
+            lappend levels 0
+        } else {
+            error [format "%s is at %.3f V at %g, neither low nor high" $pin $value [lindex [dict get $table scale] $index]]
+        }
+    }
+    set code 0
+    foreach level [lrange $levels 3 end] {
+        set code [expr {2 * $code + $level}]
+    }
+    switch -- [join [lrange $levels 0 2] ""] {
+        000 {return [list 1 $code]}
+        100 {return [list 2 $code]}
+        010 {return [list 3 $code]}
+        001 {return [list 4 $code]}
+    }
+    error "P2 P3 P4 are [join [lrange $levels 0 2] ""] at [lindex [dict get $table scale] $index], more than one phase high"
+}
+
+# Problems with one state's output levels, a dict of output and volts
+proc level_problems {levels expected vdd} {
+    global high_fraction low_fraction
+    set problems {}
+    foreach output [decoder_outputs] {
+        if {![dict exists $levels $output]} {
+            error "$output is missing from the results"
+        }
+        set value [dict get $levels $output]
+        if {![string is double -strict $value]} {
+            error "$output has the value '$value'"
+        }
+        if {$output eq $expected} {
+            if {!($value > $high_fraction * $vdd)} {
+                lappend problems [format "%s at %.3f V, not high" $output $value]
+            }
+        } elseif {!($value < $low_fraction * $vdd)} {
+            lappend problems [format "%s at %.3f V, not low" $output $value]
+        }
+    }
+    return $problems
+}
+
+# One line a state, in any order, and each planned state exactly once
+proc decoder_logic_figures {table} {
+    set vdd [decoder_supply $table]
+    set planned [logic_states]
+    set count [llength [dict get $table scale]]
+    if {$count != [llength $planned]} {
+        error "[llength $planned] states expected, found $count"
+    }
+    set seen {}
+    set errors 0
+    for {set index 0} {$index < $count} {incr index} {
+        set state [input_state $table $index $vdd]
+        if {$state ni $planned} {
+            error "[state_name $state] is not a planned state"
+        }
+        if {$state in $seen} {
+            error "[state_name $state] a second time"
+        }
+        lappend seen $state
+        set levels {}
+        foreach output [decoder_outputs] {
+            dict set levels $output [lindex [column $table v($output)] $index]
+        }
+        incr errors [llength [level_problems $levels [selected {*}$state] $vdd]]
+    }
+    return [list decode_errors $errors]
+}
+
+# DECODER TIMING
+
+# Lines 'step start stop' of the input ramps, 0 % to 100 %
+proc read_ramps {path} {
+    set ramps {}
+    foreach line [read_lines $path] {
+        lassign $line where fields
+        lassign [numbers $where $fields 3] step start stop
+        if {[whole $step $where] != [llength $ramps] + 1} {
+            error "$where: step [expr {[llength $ramps] + 1}] expected, found [whole $step $where]"
+        }
+        if {!($stop > $start)} {
+            error "$where: the ramp ends at $stop s, not after its start"
+        }
+        if {[llength $ramps] > 0 && $start < [lindex $ramps end 1]} {
+            error "$where: the ramp starts before the one above ends"
+        }
+        lappend ramps [list $start $stop]
+    }
+    return $ramps
+}
+
+# A step's window runs from the start of its ramps to the start of the next
+# ones, the last to the end of the wave, as {start middle stop}
+proc decoder_windows {ramps end} {
+    set windows {}
+    foreach ramp $ramps next [lrange $ramps 1 end] {
+        lassign $ramp start stop
+        if {$start <= 0 || $stop >= $end} {
+            error "the ramp from $start s to $stop s lies outside the wave, which ends at $end s"
+        }
+        set close [expr {$next eq "" ? $end : [lindex $next 0]}]
+        lappend windows [list $start [expr {($start + $stop) / 2.0}] $close]
+    }
+    return $windows
+}
+
+# The last time in [start, stop] at which the wave crosses the level in the
+# given direction, by linear interpolation, or "" when it never does
+proc last_crossing {times values start stop level direction} {
+    set found ""
+    set previous_time ""
+    foreach time $times value $values {
+        if {$time > $stop} break
+        if {$previous_time ne "" && $time > $start} {
+            set rising [expr {$previous_value < $level && $value >= $level}]
+            set falling [expr {$previous_value > $level && $value <= $level}]
+            if {($direction eq "rise" && $rising) || ($direction eq "fall" && $falling)} {
+                set found [expr {$previous_time + ($level - $previous_value) \
+                    * ($time - $previous_time) / ($value - $previous_value)}]
+            }
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $found
+}
+
+proc last_value {times values stop} {
+    set found ""
+    foreach time $times value $values {
+        if {$time > $stop} break
+        set found $value
+    }
+    return $found
+}
+
+# For every step, {description on-delay off-delay output-on output-off
+# largest-other-level output-of-largest}. Delays run from the middle of the
+# input ramps to the last 50 % crossing in the window. An output that has
+# not reached 0.9 or 0.1 VDDD by the end of its window leaves the delay
+# void, so that stops the run.
+proc step_delays {data sequence windows vdd} {
+    global high_fraction low_fraction
+    if {[llength $windows] != [llength $sequence] - 1} {
+        error "[expr {[llength $sequence] - 1}] windows expected, found [llength $windows]"
+    }
+    set times [column $data scale]
+    set steps {}
+    foreach window $windows from [lrange $sequence 0 end-1] to [lrange $sequence 1 end] {
+        lassign $window start middle stop
+        set on [selected {*}$to]
+        set off [selected {*}$from]
+        set name [describe $from $to]
+        if {$on eq $off} {
+            error "$name leaves $on selected"
+        }
+        foreach output [list $on $off] direction {rise fall} {
+            set values [column $data v($output)]
+            set time [last_crossing $times $values $start $stop [expr {$vdd / 2}] $direction]
+            if {$time eq ""} {
+                error "$output does not $direction through 50 % after $name"
+            }
+            set final [last_value $times $values $stop]
+            if {($direction eq "rise" && !($final > $high_fraction * $vdd))
+                    || ($direction eq "fall" && !($final < $low_fraction * $vdd))} {
+                error [format "%s is at %.3f V at the end of %s" $output $final $name]
+            }
+            set delay($direction) [expr {$time - $middle}]
+        }
+
+        set first 0
+        while {$first < [llength $times] && [lindex $times $first] <= $start} {
+            incr first
+        }
+        set last $first
+        while {$last < [llength $times] && [lindex $times $last] <= $stop} {
+            incr last
+        }
+        set largest 0
+        set largest_output ""
+        foreach output [decoder_outputs] {
+            if {$output eq $on || $output eq $off} continue
+            foreach value [lrange [column $data v($output)] $first $last-1] {
+                if {$value > $largest} {
+                    set largest $value
+                    set largest_output $output
+                }
+            }
+        }
+        lappend steps [list $name $delay(rise) $delay(fall) $on $off $largest $largest_output]
+    }
+    return $steps
+}
+
+# The largest of {label seconds} pairs as {seconds label}
+proc worst_of {pairs} {
+    if {[llength $pairs] == 0} {
+        error "no delay to compare"
+    }
+    set worst ""
+    foreach pair $pairs {
+        lassign $pair label seconds
+        if {![string is double -strict $seconds]} {
+            error "$label has the delay '$seconds'"
+        }
+        if {$worst eq "" || $seconds > [lindex $worst 0]} {
+            set worst [list $seconds $label]
+        }
+    }
+    return $worst
+}
+
+# The inputs must hold each planned state up to the next ramps
+proc decoder_timing_figures {table ramps} {
+    global timing_states
+    set times [column $table scale]
+    set previous ""
+    foreach time $times {
+        if {$previous ne "" && $time < $previous} {
+            error "time $time s comes after $previous s"
+        }
+        set previous $time
+    }
+    set vdd [decoder_supply $table]
+    set count [expr {[llength $timing_states] - 1}]
+    if {[llength $ramps] != $count} {
+        error "$count steps expected, found [llength $ramps]"
+    }
+    set windows [decoder_windows $ramps [lindex $times end]]
+
+    set index 0
+    foreach state $timing_states close [concat [lindex $ramps 0 0] [lmap window $windows {lindex $window 2}]] {
+        while {$index + 1 < [llength $times] && [lindex $times $index+1] <= $close} {
+            incr index
+        }
+        set found [input_state $table $index $vdd]
+        if {$found ne $state} {
+            error "the inputs select [state_name $found] up to $close s, where the plan has [state_name $state]"
+        }
+    }
+
+    set on {}
+    set off {}
+    foreach step [step_delays $table $timing_states $windows $vdd] {
+        lassign $step name rise fall output_on output_off
+        lappend on [list "$output_on on, $name" $rise]
+        lappend off [list "$output_off off, $name" $fall]
+    }
+    set worst_on [lindex [worst_of $on] 0]
+    set worst_off [lindex [worst_of $off] 0]
+    return [list decoder_delay_ns [expr {max($worst_on, $worst_off) * 1e9}] \
+        decoder_on_ns [expr {$worst_on * 1e9}] decoder_off_ns [expr {$worst_off * 1e9}]]
+}
+
 # RUNNING
 
 proc figures {kind folder} {
@@ -443,8 +828,14 @@ proc figures {kind folder} {
         rout {
             return [rout_figures [read_rout [file join $folder rout.txt]]]
         }
+        decoder_logic {
+            return [decoder_logic_figures [read_vectors [file join $folder levels.txt]]]
+        }
+        decoder_timing {
+            return [decoder_timing_figures [read_vectors [file join $folder wave.txt]] [read_ramps [file join $folder ramps.txt]]]
+        }
         default {
-            error "unknown kind '$kind', expected linearity, settle, supply, plan, rout or wake"
+            error "unknown kind '$kind', expected linearity, settle, supply, plan, rout, wake, decoder_logic or decoder_timing"
         }
     }
 }
@@ -460,7 +851,7 @@ proc format_figure {name value} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh bench/figures.tcl linearity|settle|supply|plan|rout|wake"
+        puts stderr "usage: tclsh bench/figures.tcl linearity|settle|supply|plan|rout|wake|decoder_logic|decoder_timing"
         exit 2
     }
     if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {

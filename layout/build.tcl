@@ -1,11 +1,5 @@
-# Builds the variants listed in a design file and writes one GDS for each.
-# Run by Magic in batch mode: magic -dnull -noconsole -rcfile RC layout/build.tcl DESIGN OUTDIR [INDEX]
-# Without INDEX every variant is built by a Magic process of its own, because
-# a second GDS written in one session loses the resistor implant (RPM) of
-# the subcells that the first one wrote.
-
 set here [file dirname [file normalize [info script]]]
-foreach source {coire unit_resistor tap_switch guard_ring arrays} {
+foreach source {coire unit_resistor tap_switch guard_ring arrays gates tap_decoder} {
     source [file join $here $source.tcl]
 }
 
@@ -17,9 +11,21 @@ if {[catch {
         set index ""
     }
     source $design
+    set variants {}
+    foreach list {primitives blocks} {
+        if {[info exists $list]} {
+            lappend variants {*}[set $list]
+        }
+    }
+    if {[llength $variants] == 0} {
+        error "$design lists no primitives or blocks"
+    }
     file mkdir $outdir
-    set count [expr {[llength $primitives] / 2}]
+    set count [expr {[llength $variants] / 2}]
 
+    # Each variant is built by a Magic process of its own, because a second
+    # GDS written by one process loses the resistor implant (RPM) of the
+    # subcells that the first one wrote.
     if {$index eq ""} {
         set kit [file join $env(PDK_ROOT) $env(PDK) libs.tech magic $env(PDK).magicrc]
         set magic [list magic -dnull -noconsole -rcfile $kit]
@@ -37,8 +43,8 @@ if {[catch {
             }
         }
     } else {
-        set generator [lindex $primitives [expr {2 * $index}]]
-        set parameters [lindex $primitives [expr {2 * $index + 1}]]
+        set generator [lindex $variants [expr {2 * $index}]]
+        set parameters [lindex $variants [expr {2 * $index + 1}]]
         set cell [coire::$generator $parameters]
         load $cell
         select top cell

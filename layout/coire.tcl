@@ -1,5 +1,3 @@
-# Shared helpers of the COIRE generators. Sourced by Magic with the sky130A tech loaded.
-
 namespace eval coire {
     variable kit_default sky130A
 }
@@ -111,6 +109,7 @@ proc coire::pin {name layer index x1 y1 x2 y2} {
 # Places a kit device centred on the origin. The generator puts the corner of
 # the device at the box, so the instance is moved by half its size.
 proc coire::device {instance device args} {
+    coire::free_device_name $device $args
     box values 0 0 0 0
     magic::gencell sky130::$device $instance {*}$args
     select cell $instance
@@ -118,6 +117,28 @@ proc coire::device {instance device args} {
     move to [expr {$llx - ($llx + $urx) / 2}]i [expr {$lly - ($lly + $ury) / 2}]i
     select clear
     return $instance
+}
+
+# The kit names a device cell by a 30-bit hash of its parameters and draws
+# into a cell of that name when it exists already. Two sizes with one hash
+# (a pfet of 2 um x 4 and one of 3 um x 8 do) would end up drawn over each
+# other, so a cell of that name with other parameters is renamed out of the way.
+proc coire::free_device_name {device arguments} {
+    set parameters [dict merge [sky130::${device}_defaults] $arguments]
+    catch {set parameters [sky130::${device}_check $parameters]}
+    set name ${device}_[magic::get_gencell_hash $parameters]
+    if {[lsearch -exact [cellname list allcells] $name] < 0} {
+        return
+    }
+    set existing [cellname property $name parameters]
+    if {$existing eq $parameters} {
+        return
+    }
+    set index 1
+    while {[lsearch -exact [cellname list allcells] ${name}_$index] >= 0} {
+        incr index
+    }
+    cellname rename $name ${name}_$index
 }
 
 # Places a cell of our own centred on the point given

@@ -1,5 +1,3 @@
-# Guard ring: closed p+ tap ring around an inner area, optionally around an n-well ring over deep n-well
-
 namespace eval coire {}
 
 proc coire::guard_ring {parameters} {
@@ -45,23 +43,23 @@ proc coire::guard_ring {parameters} {
     return $name
 }
 
-# Four rectangles of one layer around an inner half size
-proc coire::frame {layer half_w half_h width} {
+# Four rectangles of one layer around an inner half size, about a centre
+proc coire::frame {layer half_w half_h width {x 0} {y 0}} {
     set out_w [expr {$half_w + $width}]
     set out_h [expr {$half_h + $width}]
-    coire::rect $layer -$out_w $half_h $out_w $out_h
-    coire::rect $layer -$out_w -$out_h $out_w -$half_h
-    coire::rect $layer -$out_w -$half_h -$half_w $half_h
-    coire::rect $layer $half_w -$half_h $out_w $half_h
+    coire::rect $layer [expr {$x - $out_w}] [expr {$y + $half_h}] [expr {$x + $out_w}] [expr {$y + $out_h}]
+    coire::rect $layer [expr {$x - $out_w}] [expr {$y - $out_h}] [expr {$x + $out_w}] [expr {$y - $half_h}]
+    coire::rect $layer [expr {$x - $out_w}] [expr {$y - $half_h}] [expr {$x - $half_w}] [expr {$y + $half_h}]
+    coire::rect $layer [expr {$x + $half_w}] [expr {$y - $half_h}] [expr {$x + $out_w}] [expr {$y + $half_h}]
 }
 
 # Tap diffusion with a contact ring, li and met1, contacts stacked on the centre line
-proc coire::tap_ring {diffusion contact half_w half_h width} {
-    coire::frame $diffusion $half_w $half_h $width
-    coire::frame locali $half_w $half_h $width
-    coire::frame metal1 $half_w $half_h $width
+proc coire::tap_ring {diffusion contact half_w half_h width {x 0} {y 0}} {
+    coire::frame $diffusion $half_w $half_h $width $x $y
+    coire::frame locali $half_w $half_h $width $x $y
+    coire::frame metal1 $half_w $half_h $width $x $y
     set centre_w [expr {$half_w + ($width - 0.17) / 2.0}]
     set centre_h [expr {$half_h + ($width - 0.17) / 2.0}]
-    coire::frame $contact $centre_w $centre_h 0.17
-    coire::frame mcon $centre_w $centre_h 0.17
+    coire::frame $contact $centre_w $centre_h 0.17 $x $y
+    coire::frame mcon $centre_w $centre_h 0.17 $x $y
 }

@@ -11,12 +11,13 @@ set load 100e-15                ;# corner parameter cref, the sampling network
 set switches_on_bus 85
 set switch_length 0.15
 
-# Until the layout exists, the bus wiring, the capacitance on each tap (the
-# resistor ends and two to four switch sources) and the decoder delay are
-# estimates. The decoder delay is that of four gates at ss_hot.
+# Until the ladder is laid out, the bus wiring and the capacitance on each tap
+# (the resistor ends and two to four switch sources) are estimates. The decoder
+# delay is the extracted tap_decoder's worst at ss_hot on the decoder_timing
+# bench, which is held to the 0.5 ns that this sizing first budgeted.
 set wiring 50e-15
 set tap_capacitance 14e-15
-set decoder_delay 0.5e-9
+set decoder_delay 0.493e-9
 set margin 0.8                  ;# sized to settle in 80 % of the limit
 
 set slow_corner ss_hot

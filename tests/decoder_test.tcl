@@ -2,13 +2,12 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 cd $root
 source sizing/characterise.tcl
+source bench/figures.tcl
 
 set limits_file signoff/primitives.limits.toml
 set logic_corner tt
 set timing_corner ss_hot
 set budget 0.5e-9
-set high_fraction 0.9
-set low_fraction 0.1
 set output_load 21e-15          ;# gates of two tap switches, 2 x 8 fF, and 5 fF of wiring
 set edge 100e-12                ;# every input ramp, 0 % to 100 %
 set period 0.7e-9
@@ -42,93 +41,10 @@ proc write_text {path text} {
     close $file
 }
 
-# PINS AND PLAN
-
-proc decoder_outputs {} {
-    set outputs {S1}
-    foreach {cycle count} {2 4 3 16 4 64} {
-        for {set code 0} {$code < $count} {incr code} {
-            lappend outputs S${cycle}_$code
-        }
-    }
-    return $outputs
-}
+# PINS
 
 proc decoder_pins {} {
     return [concat {P2 P3 P4 B7 B6 B5 B4 B3 B2 VDDD VSSD} [decoder_outputs]]
-}
-
-# A state is a cycle and a code of B7..B2, with cycle 1 for no phase high.
-proc selected {cycle code} {
-    switch -- $cycle {
-        1 {return S1}
-        2 {return S2_[expr {$code >> 4}]}
-        3 {return S3_[expr {$code >> 2}]}
-        4 {return S4_$code}
-    }
-    error "no cycle $cycle"
-}
-
-# Levels of P2 P3 P4 B7 B6 B5 B4 B3 B2 as 0 or 1
-proc input_levels {cycle code} {
-    set levels [list [expr {$cycle == 2}] [expr {$cycle == 3}] [expr {$cycle == 4}]]
-    for {set bit 5} {$bit >= 0} {incr bit -1} {
-        lappend levels [expr {($code >> $bit) & 1}]
-    }
-    return $levels
-}
-
-# Every output once, and idle at every B7B6. The bits that a state does not
-# decode are varied, so that a gate wired to a wrong bit is seen.
-proc logic_states {} {
-    set states {}
-    for {set top 0} {$top < 4} {incr top} {
-        lappend states [list 1 [expr {16 * $top}]] [list 1 [expr {16 * $top + ((7 * $top + 15) & 15)}]]
-    }
-    for {set code 0} {$code < 4} {incr code} {
-        lappend states [list 2 [expr {16 * $code + ((5 * $code + 3) & 15)}]]
-    }
-    for {set code 0} {$code < 16} {incr code} {
-        lappend states [list 3 [expr {4 * $code + ((3 * $code + 1) & 3)}]]
-    }
-    for {set code 0} {$code < 64} {incr code} {
-        lappend states [list 4 $code]
-    }
-    return $states
-}
-
-# Three conversions of the timing run. The bits of a cycle change together
-# with its phase, and they fall back to zero after the first conversion only.
-set timing_states {
-    {1 0} {2 32} {3 40} {4 43}
-    {1 0} {2 16} {3 23} {4 20}
-    {1 20} {2 48} {3 62} {4 61}
-    {1 61} {2 0}
-}
-
-# LEVELS
-
-# Problems with one state's output levels, a dict of output and volts.
-proc level_problems {levels expected vdd} {
-    global high_fraction low_fraction
-    set problems {}
-    foreach output [decoder_outputs] {
-        if {![dict exists $levels $output]} {
-            error "$output is missing from the results"
-        }
-        set value [dict get $levels $output]
-        if {![string is double -strict $value]} {
-            error "$output has the value '$value'"
-        }
-        if {$output eq $expected} {
-            if {!($value > $high_fraction * $vdd)} {
-                lappend problems [format "%s at %.3f V, not high" $output $value]
-            }
-        } elseif {!($value < $low_fraction * $vdd)} {
-            lappend problems [format "%s at %.3f V, not low" $output $value]
-        }
-    }
-    return $problems
 }
 
 # NETLIST
@@ -359,8 +275,8 @@ proc start_run {folder text} {
     return [list $channel $folder]
 }
 
-# Waits for a run and returns the table it wrote as a dict of vector and
-# list of values, with the scale under "scale".
+# Waits for a run and returns the table it wrote as a dict of vector, in
+# lower case, and list of values, with the scale under "scale".
 proc finish {run table} {
     lassign $run channel folder
     set log [file join $folder ngspice.log]
@@ -372,145 +288,10 @@ proc finish {run table} {
     if {$status} {
         error "ngspice failed ($message), see $log"
     }
-    return [read_table_file [file join $folder $table]]
+    return [read_vectors [file join $folder $table]]
 }
 
-proc read_table_file {path} {
-    set lines [split [string trim [read_text $path]] \n]
-    set names [lassign [regexp -all -inline {\S+} [lindex $lines 0]] -]
-    set columns [concat scale $names]
-    set data {}
-    foreach name $columns {
-        dict set data $name {}
-    }
-    set row 1
-    foreach line [lrange $lines 1 end] {
-        incr row
-        set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != [llength $columns]} {
-            error "$path line $row has [llength $values] values, expected [llength $columns]"
-        }
-        foreach name $columns value $values {
-            if {![string is double -strict $value]} {
-                error "$path line $row: '$value' is not a number"
-            }
-            dict lappend data $name $value
-        }
-    }
-    if {$row < 2} {
-        error "$path has no data"
-    }
-    return $data
-}
-
-# TIMING
-
-# The last time in [start, stop) at which the wave crosses the level in the
-# given direction, by linear interpolation, or "" when it never does.
-proc last_crossing {times values start stop level direction} {
-    set found ""
-    set previous_time ""
-    foreach time $times value $values {
-        if {$time >= $stop} break
-        if {$previous_time ne "" && $time > $start} {
-            set rising [expr {$previous_value < $level && $value >= $level}]
-            set falling [expr {$previous_value > $level && $value <= $level}]
-            if {($direction eq "rise" && $rising) || ($direction eq "fall" && $falling)} {
-                set found [expr {$previous_time + ($level - $previous_value) \
-                    * ($time - $previous_time) / ($value - $previous_value)}]
-            }
-        }
-        set previous_time $time
-        set previous_value $value
-    }
-    return $found
-}
-
-proc last_value {times values stop} {
-    set found ""
-    foreach time $times value $values {
-        if {$time >= $stop} break
-        set found $value
-    }
-    return $found
-}
-
-proc state_name {state} {
-    lassign $state cycle code
-    return "[dict get {1 idle 2 {cycle 2} 3 {cycle 3} 4 {cycle 4}} $cycle] code $code"
-}
-
-proc describe {from to} {
-    return "[state_name $from] to [state_name $to]"
-}
-
-# For every step, {description on-delay off-delay output-on output-off
-# largest-other-level output-of-largest}. Delays run from the 50 % point of
-# the input ramps. An output that has not reached 0.9 or 0.1 VDDD by the next
-# step leaves the measurement void, so that stops the run.
-proc step_delays {data sequence vdd} {
-    global edge period high_fraction low_fraction
-    set times [dict get $data scale]
-    set steps {}
-    for {set step 1} {$step < [llength $sequence]} {incr step} {
-        set from [lindex $sequence [expr {$step - 1}]]
-        set to [lindex $sequence $step]
-        set on [selected {*}$to]
-        set off [selected {*}$from]
-        set start [expr {$step * $period}]
-        set stop [expr {$start + $period}]
-        set middle [expr {$start + $edge / 2}]
-        set name [describe $from $to]
-        foreach output [list $on $off] direction {rise fall} {
-            if {![dict exists $data v($output)]} {
-                error "v($output) is missing from the results"
-            }
-            set values [dict get $data v($output)]
-            set time [last_crossing $times $values $start $stop [expr {$vdd / 2}] $direction]
-            if {$time eq ""} {
-                error "$output does not $direction through 50 % after $name"
-            }
-            set final [last_value $times $values $stop]
-            if {($direction eq "rise" && !($final > $high_fraction * $vdd))
-                    || ($direction eq "fall" && !($final < $low_fraction * $vdd))} {
-                error [format "%s is at %.3f V at the end of %s" $output $final $name]
-            }
-            set delay($direction) [expr {$time - $middle}]
-        }
-        set largest 0
-        set largest_output ""
-        foreach output [decoder_outputs] {
-            if {$output eq $on || $output eq $off} continue
-            foreach time $times value [dict get $data v($output)] {
-                if {$time >= $stop} break
-                if {$time > $start && $value > $largest} {
-                    set largest $value
-                    set largest_output $output
-                }
-            }
-        }
-        lappend steps [list $name $delay(rise) $delay(fall) $on $off $largest $largest_output]
-    }
-    return $steps
-}
-
-# The largest of {label seconds} pairs as {seconds label}
-proc worst_of {pairs} {
-    if {[llength $pairs] == 0} {
-        error "no delay to compare"
-    }
-    set worst ""
-    foreach pair $pairs {
-        lassign $pair label seconds
-        if {![string is double -strict $seconds]} {
-            error "$label has the delay '$seconds'"
-        }
-        if {$worst eq "" || $seconds > [lindex $worst 0]} {
-            set worst [list $seconds $label]
-        }
-    }
-    return $worst
-}
+# BUDGET
 
 proc against_budget {seconds budget} {
     if {!($seconds <= $budget)} {
@@ -525,16 +306,40 @@ file delete -force $scratch
 file mkdir $scratch
 
 # SCHEMATIC AND NETLIST
-check "generator rebuilds the committed schematic" {
-    set copy [file join $scratch tap_decoder.sch]
-    exec [info nameofexecutable] xschem/decoder_schematic.tcl -output $copy
-    set fresh [regsub -line {^T \{Generated by .*$} [read_text $copy] ""]
-    set committed [regsub -line {^T \{Generated by .*$} [read_text $committed_schematic] ""]
-    expr {$fresh eq $committed ? "" : "differs from $committed_schematic, run make decoder-schematic"}
+# The gate schematics are written into the scratch folder, so that the
+# committed ones are compared and never overwritten.
+proc gate_schematics {} {
+    source design/decoder.tcl
+    set paths {}
+    foreach cell [dict keys [dict get $decoder cells]] {
+        lappend paths xschem/$cell.sch
+    }
+    return $paths
 }
-check "schematic names its command and commit" {
-    set pattern {^T \{Generated by tclsh xschem/decoder_schematic.tcl \(make decoder-schematic\) at commit [0-9a-f]+(-dirty)?\. Do not edit it}
-    expr {[regexp -line $pattern [read_text $committed_schematic]] ? "" : "no generated-by line"}
+
+check "generator rebuilds the committed schematics" {
+    set copies [file join $scratch schematics]
+    file mkdir $copies
+    exec [info nameofexecutable] xschem/decoder_schematic.tcl -output [file join $copies tap_decoder.sch] -gates $copies
+    set problems {}
+    foreach path [concat $committed_schematic [gate_schematics]] {
+        set fresh [regsub -line {^T \{Generated by .*$} [read_text [file join $copies [file tail $path]]] ""]
+        set committed [regsub -line {^T \{Generated by .*$} [read_text $path] ""]
+        if {$fresh ne $committed} {
+            lappend problems "$path differs, run make decoder-schematic"
+        }
+    }
+    join $problems "; "
+}
+check "schematics name their command and commit" {
+    set pattern {^T \{Generated by tclsh xschem/decoder_schematic.tcl \(make decoder-schematic\) at commit [0-9a-f]+(-dirty)?[. ]}
+    set problems {}
+    foreach path [concat $committed_schematic [gate_schematics]] {
+        if {![regexp -line $pattern [read_text $path]]} {
+            lappend problems "$path has no generated-by line"
+        }
+    }
+    join $problems "; "
 }
 check "generator refuses a symbol with a pin missing" {
     set garbled [file join $scratch no_s4_63.sym]
@@ -623,7 +428,7 @@ check "a wave that never crosses gives no time" {
 refuses "a garbled table fails" {
     set path [file join $scratch garbled.txt]
     write_text $path " time v(S1)\n 0 1.8\n 1e-9 fast\n"
-    read_table_file $path
+    read_vectors $path
 } {not a number}
 
 # SIMULATIONS
@@ -667,10 +472,7 @@ check "logic runs finish" {
         foreach state $share {
             set levels {}
             foreach output [decoder_outputs] {
-                if {![dict exists $table v($output)]} {
-                    error "v($output) is missing from run $part"
-                }
-                dict set levels $output [lindex [dict get $table v($output)] $index]
+                dict set levels $output [lindex [column $table v($output)] $index]
             }
             lappend logic $state $levels
             incr index
@@ -715,7 +517,12 @@ check "delay at $timing_corner within the [format %g [expr {$budget * 1e9}]] ns 
         error "no timing run"
     }
     set vdd [dict get [corner_named $timing_corner] vdd]
-    set steps [step_delays $timing $timing_states $vdd]
+    set ramps {}
+    for {set step 1} {$step < [llength $timing_states]} {incr step} {
+        lappend ramps [list [expr {$step * $period}] [expr {$step * $period + $edge}]]
+    }
+    set windows [decoder_windows $ramps [lindex [dict get $timing scale] end]]
+    set steps [step_delays $timing $timing_states $windows $vdd]
     set on {}
     set off {}
     set largest {0 ""}

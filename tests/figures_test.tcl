@@ -695,6 +695,309 @@ check "garbled rout file fails" {
     refused rout [case_folder rout_garbled [dict create rout.txt [string map {"\n128 " "\n128 0x10 "} [rout_text {1000 1000 1000}]]]] {5 fields expected}
 }
 
+# DECODER LOGIC
+
+proc decoder_columns {} {
+    return [concat VDDD $::decoder_inputs [decoder_outputs]]
+}
+
+proc names_line {} {
+    set line " time"
+    foreach name [decoder_columns] {
+        append line " v($name)"
+    }
+    return $line\n
+}
+
+# One line a state, the planned output at VDDD and the others at 0, with
+# {cycle code output volts} changes
+proc logic_text {vdd {changes {}} {states ""}} {
+    if {$states eq ""} {
+        set states [logic_states]
+    }
+    foreach {cycle code name volts} $changes {
+        if {[list $cycle $code] ni $states} {
+            error "cycle $cycle code $code is not a planned state"
+        }
+    }
+    set text [names_line]
+    set index 0
+    foreach state $states {
+        set line [format " %.6e %.6e" [expr {2e-9 * ($index + 1)}] $vdd]
+        foreach level [input_levels {*}$state] {
+            append line [format " %.6e" [expr {$level * $vdd}]]
+        }
+        foreach output [decoder_outputs] {
+            set value [expr {$output eq [selected {*}$state] ? $vdd : 0.0}]
+            foreach {cycle code name volts} $changes {
+                if {$state eq [list $cycle $code] && $name eq $output} {
+                    set value $volts
+                }
+            }
+            append line [format " %.6e" $value]
+        }
+        append text $line\n
+        incr index
+    }
+    return $text
+}
+
+proc logic_of {text} {
+    set folder [case_folder logic_proc [dict create levels.txt $text]]
+    return [decoder_logic_figures [read_vectors [file join $folder levels.txt]]]
+}
+
+# Drops the column of one name from every line
+proc without_column {text name} {
+    set lines [split [string trimright $text \n] \n]
+    set index [lsearch -exact [lindex $lines 0] $name]
+    set kept {}
+    foreach line $lines {
+        lappend kept [join [lreplace $line $index $index]]
+    }
+    return [join $kept \n]\n
+}
+
+check "decoder logic as planned" {
+    set folder [case_folder logic_ideal [dict create levels.txt [logic_text 1.8]]]
+    compare [printed decoder_logic $folder] {decode_errors 0} 0
+}
+check "planned output 0.001 V over 0.9 VDDD is high" {
+    compare [logic_of [logic_text 1.8 {4 17 S4_17 1.621}]] {decode_errors 0} 0
+}
+check "planned output 0.001 V under 0.9 VDDD is one error" {
+    compare [logic_of [logic_text 1.8 {4 17 S4_17 1.619}]] {decode_errors 1} 0
+}
+check "other output 0.001 V under 0.1 VDDD is low" {
+    compare [logic_of [logic_text 1.8 {3 20 S3_6 0.179}]] {decode_errors 0} 0
+}
+check "other output 0.001 V over 0.1 VDDD is one error" {
+    compare [logic_of [logic_text 1.8 {3 20 S3_6 0.181}]] {decode_errors 1} 0
+}
+# Idle is planned at eight codes
+check "S1 stuck low is an error in every idle state" {
+    set changes {}
+    foreach state [logic_states] {
+        if {[lindex $state 0] == 1} {
+            lappend changes {*}$state S1 0
+        }
+    }
+    compare [logic_of [logic_text 1.8 $changes]] {decode_errors 8} 0
+}
+check "levels are judged against VDDD in the file" {
+    compare [logic_of [logic_text 1.62 {2 50 S2_3 1.459 2 50 S2_2 0.161}]] {decode_errors 0} 0
+}
+check "missing levels file fails" {
+    refused decoder_logic [case_folder logic_none {}] {levels.txt is missing}
+}
+check "garbled level fails" {
+    refused decoder_logic [case_folder logic_garbled [dict create levels.txt \
+        [string map {" 1.800000e+00\n" " 1.8OOOOOe+00\n"} [logic_text 1.8]]]] {not a number}
+}
+check "missing output column fails" {
+    refused decoder_logic [case_folder logic_no_s3_7 [dict create levels.txt \
+        [without_column [logic_text 1.8] v(S3_7)]]] {no column v(S3_7)}
+}
+check "missing VDDD column fails" {
+    refused decoder_logic [case_folder logic_no_vddd [dict create levels.txt \
+        [without_column [logic_text 1.8] v(VDDD)]]] {no column v(VDDD)}
+}
+check "state missing fails" {
+    refused decoder_logic [case_folder logic_short [dict create levels.txt \
+        [logic_text 1.8 {} [lrange [logic_states] 0 end-1]]]] {92 states expected, found 91}
+}
+check "state listed twice fails" {
+    set states [logic_states]
+    lset states 40 [lindex $states 41]
+    refused decoder_logic [case_folder logic_twice [dict create levels.txt [logic_text 1.8 {} $states]]] {a second time}
+}
+check "line with a value missing fails" {
+    set lines [split [logic_text 1.8] \n]
+    lset lines 30 [join [lrange [lindex $lines 30] 0 end-1]]
+    refused decoder_logic [case_folder logic_short_line [dict create levels.txt [join $lines \n]]] {96 fields expected}
+}
+check "input between the rails fails" {
+    set lines [split [logic_text 1.8] \n]
+    lset lines 5 [join [lreplace [lindex $lines 5] 5 5 0.9]]
+    refused decoder_logic [case_folder logic_input [dict create levels.txt [join $lines \n]]] {B7 is at 0.900 V}
+}
+check "two phases high fail" {
+    set lines [split [logic_text 1.8] \n]
+    lset lines 12 [join [lreplace [lindex $lines 12] 2 3 1.8 1.8]]
+    refused decoder_logic [case_folder logic_phases [dict create levels.txt [join $lines \n]]] {more than one phase}
+}
+check "names without data fail" {
+    refused decoder_logic [case_folder logic_names [dict create levels.txt [names_line]]] {no data}
+}
+
+# DECODER TIMING
+# States of 1.5 ns, inputs ramping in 0.1 ns from the start of each, and the
+# outputs ramping in 0.1 ns with their 50 % point a set delay after the
+# middle of the input ramps. Delays are in ns, 0.2 on and 0.15 off unless
+# {step on off} overrides them.
+
+proc wave_value {points time} {
+    set value [lindex $points 1]
+    foreach {start from} [lrange $points 0 end-2] {end to} [lrange $points 2 end] {
+        if {$time >= $end} {
+            set value $to
+        } elseif {$time > $start} {
+            set value [expr {$from + ($to - $from) * ($time - $start) / ($end - $start)}]
+        }
+    }
+    return $value
+}
+
+proc timing_files {vdd {delays {}}} {
+    global timing_states
+    set period 1.5e-9
+    set edge 0.1e-9
+    set count [llength $timing_states]
+    set columns [dict create VDDD [list 0 $vdd]]
+    foreach pin $::decoder_inputs index {0 1 2 3 4 5 6 7 8} {
+        set previous [lindex [input_levels {*}[lindex $timing_states 0]] $index]
+        set points [list 0 [expr {$previous * $vdd}]]
+        for {set step 1} {$step < $count} {incr step} {
+            set level [lindex [input_levels {*}[lindex $timing_states $step]] $index]
+            lappend points [expr {$step * $period}] [expr {$previous * $vdd}] \
+                [expr {$step * $period + $edge}] [expr {$level * $vdd}]
+            set previous $level
+        }
+        dict set columns $pin $points
+    }
+    foreach output [decoder_outputs] {
+        dict set columns $output [list 0 [expr {$output eq [selected {*}[lindex $timing_states 0]] ? $vdd : 0}]]
+    }
+    set extra {}
+    set ramps ""
+    for {set step 1} {$step < $count} {incr step} {
+        set on 0.2
+        set off 0.15
+        foreach {which early late} $delays {
+            if {$which == $step} {
+                lassign [list $early $late] on off
+            }
+        }
+        set middle [expr {$step * $period + $edge / 2}]
+        foreach output [list [selected {*}[lindex $timing_states $step]] [selected {*}[lindex $timing_states $step-1]]] \
+                delay [list $on $off] from {0 1} {
+            set centre [expr {$middle + $delay * 1e-9}]
+            dict lappend columns $output [expr {$centre - $edge / 2}] [expr {$from * $vdd}] \
+                [expr {$centre + $edge / 2}] [expr {(1 - $from) * $vdd}]
+            lappend extra [expr {$centre - $edge / 2}] [expr {$centre + $edge / 2}]
+        }
+        append ramps [format "%d %.6e %.6e\n" $step [expr {$step * $period}] [expr {$step * $period + $edge}]]
+    }
+
+    set times $extra
+    for {set index 0} {$index <= $count * 15} {incr index} {
+        lappend times [expr {$index * $period / 15}]
+    }
+    set text [names_line]
+    foreach time [lsort -real -unique $times] {
+        set line [format " %.9e" $time]
+        foreach name [decoder_columns] {
+            append line [format " %.9e" [wave_value [dict get $columns $name] $time]]
+        }
+        append text $line\n
+    }
+    return [dict create wave.txt $text ramps.txt $ramps]
+}
+
+proc timing_of {files} {
+    set folder [case_folder timing_proc $files]
+    return [decoder_timing_figures [read_vectors [file join $folder wave.txt]] [read_ramps [file join $folder ramps.txt]]]
+}
+
+set timing_plain [timing_files 1.8]
+
+check "decoder delays by hand" {
+    set folder [case_folder timing_plain $timing_plain]
+    compare [printed decoder_timing $folder] {decoder_delay_ns 0.2 decoder_on_ns 0.2 decoder_off_ns 0.15} 1e-4
+}
+check "delay of 0.501 ns reads 0.501 ns" {
+    compare [timing_of [timing_files 1.8 {11 0.501 0.15}]] {decoder_delay_ns 0.501 decoder_on_ns 0.501 decoder_off_ns 0.15} 1e-6
+}
+check "delay of 0.499 ns reads 0.499 ns" {
+    compare [timing_of [timing_files 1.8 {11 0.499 0.15}]] {decoder_delay_ns 0.499 decoder_on_ns 0.499 decoder_off_ns 0.15} 1e-6
+}
+check "slowest step first" {
+    compare [timing_of [timing_files 1.8 {1 0.45 0.15 7 0.3 0.15}]] {decoder_delay_ns 0.45 decoder_on_ns 0.45 decoder_off_ns 0.15} 1e-6
+}
+check "slowest step last" {
+    compare [timing_of [timing_files 1.8 {7 0.3 0.15 13 0.45 0.15}]] {decoder_delay_ns 0.45 decoder_on_ns 0.45 decoder_off_ns 0.15} 1e-6
+}
+check "turn-off slower than turn-on" {
+    compare [timing_of [timing_files 1.8 {5 0.3 0.15 8 0.2 0.42}]] {decoder_delay_ns 0.42 decoder_on_ns 0.3 decoder_off_ns 0.42} 1e-6
+}
+check "turn-on slower than turn-off" {
+    compare [timing_of [timing_files 1.8 {5 0.2 0.3 8 0.42 0.15}]] {decoder_delay_ns 0.42 decoder_on_ns 0.42 decoder_off_ns 0.3} 1e-6
+}
+check "delays are judged against VDDD in the file" {
+    compare [timing_of [timing_files 1.62 {3 0.35 0.25}]] {decoder_delay_ns 0.35 decoder_on_ns 0.35 decoder_off_ns 0.25} 1e-6
+}
+# The output ramp ends 0.03 ns after the next step's ramps start, so the
+# window ends with the output at 70 % of VDDD
+check "output not high at the end of its window fails" {
+    refused decoder_timing [case_folder timing_slow [timing_files 1.8 {4 1.43 0.15}]] {S1 is at 1.260 V at the end of cycle 4 code 43 to idle code 0}
+}
+check "output that never turns off fails" {
+    set files $timing_plain
+    set lines [split [dict get $files wave.txt] \n]
+    set index [lsearch -exact [lindex $lines 0] v(S3_10)]
+    set kept {}
+    foreach line $lines {
+        if {[string match " time*" $line] || $line eq ""} {
+            lappend kept $line
+        } else {
+            set time [lindex $line 0]
+            set high [expr {$time >= 3.2e-9 ? "1.8" : "0"}]
+            lappend kept [join [lreplace $line $index $index $high]]
+        }
+    }
+    dict set files wave.txt [join $kept \n]
+    refused decoder_timing [case_folder timing_stuck $files] {S3_10 does not fall}
+}
+check "missing wave fails" {
+    refused decoder_timing [case_folder timing_no_wave [dict remove $timing_plain wave.txt]] {wave.txt is missing}
+}
+check "missing ramps fail" {
+    refused decoder_timing [case_folder timing_no_ramps [dict remove $timing_plain ramps.txt]] {ramps.txt is missing}
+}
+check "garbled wave value fails" {
+    set text [dict get $timing_plain wave.txt]
+    set at [string first " 1.800000000e+00" $text 20000]
+    set files [dict replace $timing_plain wave.txt [string replace $text $at [expr {$at + 15}] " 1.800000000e+0O"]]
+    refused decoder_timing [case_folder timing_garbled $files] {not a number}
+}
+check "missing output column fails" {
+    refused decoder_timing [case_folder timing_no_s4_61 [dict replace $timing_plain wave.txt \
+        [without_column [dict get $timing_plain wave.txt] v(S4_61)]]] {no column v(S4_61)}
+}
+check "missing step fails" {
+    set lines [split [string trimright [dict get $timing_plain ramps.txt] \n] \n]
+    refused decoder_timing [case_folder timing_short [dict replace $timing_plain ramps.txt [join [lrange $lines 0 end-1] \n]]] {13 steps expected, found 12}
+}
+check "inputs off the plan fail" {
+    set files [timing_files 1.8]
+    set lines [split [dict get $files wave.txt] \n]
+    set index [lsearch -exact [lindex $lines 0] v(B2)]
+    set kept {}
+    foreach line $lines {
+        if {[string match " time*" $line] || $line eq ""} {
+            lappend kept $line
+        } else {
+            lappend kept [join [lreplace $line $index $index 0]]
+        }
+    }
+    dict set files wave.txt [join $kept \n]
+    refused decoder_timing [case_folder timing_off_plan $files] {the inputs select cycle 4 code 42}
+}
+check "ramps out of order fail" {
+    refused decoder_timing [case_folder timing_ramps_order [dict replace $timing_plain ramps.txt \
+        [string map {"\n3 " "\n4 "} [dict get $timing_plain ramps.txt]]]] {step 3 expected}
+}
+
 # COMMAND LINE
 
 check "unknown kind fails" {

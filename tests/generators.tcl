@@ -324,6 +324,347 @@ proc check_variant {generator parameters name ports checks} {
     }
 }
 
+# GATE CELLS
+
+set gate_cells {dec_inv_in dec_inv_line dec_inv_out dec_nand2 dec_nand3 dec_nand2_line dec_nand3_line dec_nor2 dec_nor2_line}
+
+# From the schematics: inputs from the rail end of the stack to the Y end,
+# and the row that holds the stack
+set gate_schematics {
+    dec_inv_in    {inputs A       series none}
+    dec_inv_line  {inputs A       series none}
+    dec_inv_out   {inputs A       series none}
+    dec_nand2     {inputs {B A}   series nfet}
+    dec_nand3     {inputs {C B A} series nfet}
+    dec_nand2_line {inputs {B A}  series nfet}
+    dec_nand3_line {inputs {C B A} series nfet}
+    dec_nor2      {inputs {B A}   series pfet}
+    dec_nor2_line {inputs {B A}   series pfet}
+}
+
+proc design_sizes {cell} {
+    global here
+    set design [file join [file dirname $here] design decoder.tcl]
+    if {![file isfile $design]} {
+        error "$design is missing"
+    }
+    source $design
+    return [dict merge [dict get $decoder cells $cell] [list length [dict get $decoder length]]]
+}
+
+proc gate_ports {cell} {
+    global gate_schematics
+    set ports {}
+    foreach input {A B C} {
+        if {$input in [dict get $gate_schematics $cell inputs]} {
+            lappend ports $input metal1
+        }
+    }
+    return [concat $ports {Y metal1 VDD metal1 VSS metal1}]
+}
+
+# Sizes are {nfet {width fingers} pfet {width fingers} length l}. Every
+# device must sit on the rails and Y as the schematic has it, and a stack
+# must run from the rail through its first input to Y through its last.
+proc check_gate_devices {base sizes cell} {
+    global gate_schematics
+    set inputs [dict get $gate_schematics $base inputs]
+    set series [dict get $gate_schematics $base series]
+    set devices [devices_of $cell]
+    set total 0
+    foreach type {nfet pfet} {
+        incr total [expr {[llength $inputs] * [lindex [dict get $sizes $type] 1]}]
+    }
+    if {[llength $devices] != $total} {
+        return "[llength $devices] devices, expected $total"
+    }
+
+    set found {}
+    set nodes {}
+    foreach device $devices {
+        lassign $device model terminals parameters
+        lassign $terminals drain gate source body
+        if {![regexp {^sky130_fd_pr__([np]fet)_01v8$} $model -> type] || [llength $terminals] != 4} {
+            return "device {$device} is not an nfet_01v8 or pfet_01v8"
+        }
+        set rail [expr {$type eq "nfet" ? "VSS" : "VDD"}]
+        lassign [dict get $sizes $type] width fingers
+        if {$gate ni $inputs || $body ne $rail} {
+            return "device {$device} should have an input as gate and $rail as body"
+        }
+        foreach {key value} [list w [expr {double($width) / $fingers}] l [dict get $sizes length]] {
+            if {![dict exists $parameters $key] || ![near [dict get $parameters $key] $value]} {
+                return "device {$device} should have $key=$value"
+            }
+        }
+        if {$type ne $series && [lsort [list $drain $source]] ne [lsort [list $rail Y]]} {
+            return "device {$device} should lie between $rail and Y"
+        }
+        dict incr found "$type $gate"
+        dict lappend nodes "$type $gate" $drain $source
+    }
+    foreach type {nfet pfet} {
+        foreach input $inputs {
+            set wanted [lindex [dict get $sizes $type] 1]
+            if {![dict exists $found "$type $input"] || [dict get $found "$type $input"] != $wanted} {
+                return "input $input drives [expr {[dict exists $found "$type $input"] ? [dict get $found "$type $input"] : 0}] ${type}s, expected $wanted"
+            }
+        }
+    }
+
+    # SERIES ORDER
+    if {$series eq "none"} {
+        return ""
+    }
+    set rail [expr {$series eq "nfet" ? "VSS" : "VDD"}]
+    set last [expr {[llength $inputs] - 1}]
+    set previous {}
+    for {set index 0} {$index <= $last} {incr index} {
+        set input [lindex $inputs $index]
+        set ends [lsort -unique [dict get $nodes "$series $input"]]
+        if {[llength $ends] != 2} {
+            return "the ${series}s of $input lie on {$ends}, not on two nodes"
+        }
+        if {($rail in $ends) != ($index == 0) || ("Y" in $ends) != ($index == $last)} {
+            return "the ${series}s of $input lie on {$ends}, out of the schematic's order $inputs from $rail to Y"
+        }
+        if {$index > 0} {
+            set shared {}
+            foreach node $ends {
+                if {$node in $previous} {lappend shared $node}
+            }
+            if {[llength $shared] != 1} {
+                return "the ${series}s of $input and the input before share {$shared}, not one middle node"
+            }
+        }
+        set previous $ends
+    }
+    return ""
+}
+
+# Reads the labels back from the saved cell as a dict of name and
+# {index x1 y1 x2 y2} in internal units of 5 nm.
+proc labels_of {cell} {
+    global scratch
+    load $cell
+    save [file join $scratch $cell]
+    set file [open [file join $scratch $cell.mag]]
+    set lines [split [read $file] \n]
+    close $file
+    set labels {}
+    set name ""
+    foreach line [lrange $lines [expr {[lsearch -exact $lines "<< labels >>"] + 1}] end] {
+        set fields [split [string trim $line]]
+        switch -- [lindex $fields 0] {
+            rlabel {
+                set name [lindex $fields end]
+                dict set labels $name [list "" {*}[lrange $fields 2 5]]
+            }
+            port {dict set labels $name [lreplace [dict get $labels $name] 0 0 [lindex $fields 1]]}
+            << {break}
+            default {error "unparsed line in $cell.mag: $line"}
+        }
+    }
+    return $labels
+}
+
+proc check_port_order {expected cell} {
+    set order {}
+    dict for {name label} [labels_of $cell] {
+        lappend order [list [lindex $label 0] $name]
+    }
+    set found {}
+    foreach entry [lsort -integer -index 0 $order] {
+        lappend found [lindex $entry 1]
+    }
+    if {$found ne $expected} {
+        return "ports in the order {$found}, expected {$expected}"
+    }
+    return ""
+}
+
+proc units {value} {
+    return [expr {round($value * 200)}]
+}
+
+# The cell spans exactly [0, W] x [0, H] of its record, the rails run along
+# both edges over the whole width, and each input and Y carries its label
+# on a 0.26 x 0.32 um via1 landing.
+proc check_gate_frame {cell} {
+    set geometry [coire::gate_geometry $cell]
+    set width [dict get $geometry width]
+    set height [dict get $geometry height]
+    load $cell
+    select top cell
+    set found [box values]
+    select clear
+    if {$found ne [list 0 0 [units $width] [units $height]]} {
+        return "cell spans {$found}, expected 0 0 to $width x $height um"
+    }
+    set labels [labels_of $cell]
+    set expected [list VSS [list 0 0 [units $width] [units 0.48]] \
+        VDD [list 0 [units [expr {$height - 0.48}]] [units $width] [units $height]]]
+    dict for {pin point} [dict get $geometry pins] {
+        lassign $point x y
+        lappend expected $pin [list [units [expr {$x - 0.13}]] [units [expr {$y - 0.16}]] \
+            [units [expr {$x + 0.13}]] [units [expr {$y + 0.16}]]]
+    }
+    foreach {name rect} $expected {
+        if {![dict exists $labels $name] || [lrange [dict get $labels $name] 1 end] ne $rect} {
+            return "label $name is not on {$rect}"
+        }
+    }
+    return ""
+}
+
+# Landing points lie on the 5 nm grid, 0.48 um apart in x, and none lies in
+# the 0.4 um wide met2 path of another one up to the top edge. The decoder's
+# via1 and met2 strips are then drawn over the cell and checked.
+proc check_landings {inputs cell} {
+    set geometry [coire::gate_geometry $cell]
+    set pins [dict get $geometry pins]
+    set height [dict get $geometry height]
+    if {[dict keys $pins] ne [concat $inputs Y]} {
+        return "landing points for {[dict keys $pins]}, expected [concat $inputs Y]"
+    }
+    dict for {pin point} $pins {
+        foreach value $point {
+            if {abs($value * 200 - round($value * 200)) > 1e-6} {
+                return "landing of $pin at {$point} is off the 5 nm grid"
+            }
+        }
+        lassign $point x y
+        dict for {other spot} $pins {
+            if {$other eq $pin} continue
+            lassign $spot x2 y2
+            if {abs($x - $x2) < 0.48 - 1e-9} {
+                return "landings of $pin and $other are [format %.3f [expr {abs($x - $x2)}]] um apart in x"
+            }
+            if {abs($x - $x2) <= 0.2 + 1e-9 && $y2 >= $y} {
+                return "landing of $other lies in the met2 path of $pin"
+            }
+        }
+    }
+
+    set top landing_$cell
+    load $top -silent
+    box values 0 0 0 0
+    getcell $cell
+    dict for {pin point} $pins {
+        lassign $point x y
+        coire::rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        coire::rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$height + 1}]
+    }
+    set errors [drc_errors $top]
+    if {$errors != 0} {
+        return "$errors DRC errors with via1 and met2 on the landings: [lrange [drc listall why] 0 3]"
+    }
+    return ""
+}
+
+proc drc_errors {cell} {
+    drc style drc(full)
+    load $cell
+    select top cell
+    drc check
+    drc catchup
+    set count [drc list count total]
+    select clear
+    if {![string is integer -strict $count]} {
+        error "no DRC count for $cell ($count)"
+    }
+    return $count
+}
+
+proc check_drc {cell} {
+    set count [drc_errors $cell]
+    if {$count != 0} {
+        load $cell
+        select top cell
+        return "$count DRC errors: [lrange [drc listall why] 0 1]"
+    }
+    return ""
+}
+
+# Places cells side by side in a new cell, each at the right edge of the one before
+proc abut {top cells} {
+    load $top -silent
+    set x 0
+    set index 0
+    foreach cell $cells {
+        box values [coire::um $x] 0 [coire::um $x] 0
+        getcell $cell
+        identify U[incr index]
+        select clear
+        set x [expr {$x + [dict get [coire::gate_geometry $cell] width]}]
+    }
+    select top cell
+    set found [box values]
+    select clear
+    set height [dict get [coire::gate_geometry [lindex $cells 0]] height]
+    if {$found ne [list 0 0 [units $x] [units $height]]} {
+        error "cells {$cells} in a row span {$found}, not $x um"
+    }
+    return $top
+}
+
+proc check_abutted {left rights} {
+    set failed {}
+    foreach right $rights {
+        set count [drc_errors [abut pair_${left}_$right [list $left $right]]]
+        if {$count != 0} {
+            lappend failed "$right ($count)"
+        }
+    }
+    if {$failed ne ""} {
+        return "DRC errors next to [join $failed {, }]"
+    }
+    return ""
+}
+
+# Two cells drawn 0.6 um into each other must give DRC errors, so that a
+# count of zero above is known to come from a working check.
+proc check_drc_finds_overlap {} {
+    set cell [coire::dec_nand2 {}]
+    set width [dict get [coire::gate_geometry $cell] width]
+    load overlap -silent
+    box values 0 0 0 0
+    getcell $cell
+    box values [coire::um [expr {$width - 0.6}]] 0 [coire::um [expr {$width - 0.6}]] 0
+    getcell $cell
+    select clear
+    if {[drc_errors overlap] == 0} {
+        return "no DRC error found in two overlapping cells"
+    }
+    return ""
+}
+
+proc check_common_height {cells} {
+    set heights {}
+    foreach cell $cells {
+        lappend heights [dict get [coire::gate_geometry $cell] height]
+    }
+    set height [lindex $heights 0]
+    foreach value $heights {
+        if {![near $value $height]} {
+            return "heights are {$heights}"
+        }
+    }
+    if {$height > 12} {
+        return "height $height um is above 12 um"
+    }
+    return ""
+}
+
+proc check_missing_design {} {
+    global scratch
+    set saved $coire::gate_design
+    set coire::gate_design [file join $scratch no_decoder.tcl]
+    set problem [fails_with {coire::dec_nand2 {}} {dec_nand2 no_decoder.tcl missing}]
+    set coire::gate_design $saved
+    return $problem
+}
+
 # CASES
 
 proc run_cases {} {
@@ -449,11 +790,193 @@ proc run_cases {} {
         }
 }
 
+proc run_gate_cases {} {
+    global gate_cells gate_schematics
+
+    foreach generator $gate_cells {
+        foreach {key value word} {
+            colour red colour
+            kit nokit nokit
+            nfet_width wide nfet_width
+            pfet_width {} pfet_width
+            nfet_width 2.005 nfet_width
+            pfet_width 1.505 pfet_width
+            nfet_width 0.41 nfet_width
+            nfet_fingers 0 nfet_fingers
+            pfet_fingers 9 pfet_fingers
+            pfet_fingers 1.5 pfet_fingers
+            length 0.14 length
+            length 0.51 length
+            length 0.155 length
+        } {
+            rejects $generator [list $key $value] $word
+        }
+        rejects $generator {nfet_width} ""
+        rejects $generator {nfet_width 0.8 nfet_fingers 2} nfet_width
+        rejects $generator {nfet_width 3.3 nfet_fingers 1} nfet_width
+        rejects $generator {pfet_width 3.7 pfet_fingers 1} pfet_width
+    }
+    rejects dec_nor2 {pfet_width 1.6 pfet_fingers 2} pfet_width
+    check "gate cells refuse a missing design file" check_missing_design
+    refuses "gate_geometry refuses a cell that no generator built" {coire::gate_geometry tap_switch_w4_l0p15} "not built"
+
+    foreach cell $gate_cells {
+        set sizes [design_sizes $cell]
+        set inputs [dict get $gate_schematics $cell inputs]
+        set ports [gate_ports $cell]
+        check_variant $cell {} $cell $ports [list \
+            order [list check_port_order [dict keys $ports]] \
+            devices [list check_gate_devices $cell $sizes] \
+            frame check_gate_frame \
+            landings [list check_landings [lsort $inputs]] \
+            drc check_drc]
+    }
+    check "gate cells share one height" [list check_common_height $gate_cells]
+
+    # Every size is given, so that these cases do not follow the design's sizes
+    check_variant dec_nand3 {nfet_width 4 nfet_fingers 2 pfet_width 1.5 pfet_fingers 1} dec_nand3_n4_nf2_p1p5_pf1_l0p15 \
+        [gate_ports dec_nand3] {
+            devices {check_gate_devices dec_nand3 {nfet {4 2} pfet {1.5 1} length 0.15}}
+            landings {check_landings {A B C}}
+            drc check_drc
+        }
+    check_variant dec_nor2 {nfet_width 2 nfet_fingers 1 pfet_width 9 pfet_fingers 3 length 0.2} dec_nor2_n2_nf1_p9_pf3_l0p2 \
+        [gate_ports dec_nor2] {
+            devices {check_gate_devices dec_nor2 {nfet {2 1} pfet {9 3} length 0.2}}
+            landings {check_landings {A B}}
+            drc check_drc
+        }
+
+    check "gate DRC finds two overlapping cells" check_drc_finds_overlap
+    foreach cell $gate_cells {
+        check "$cell abutted left of every gate cell" [list check_abutted $cell $gate_cells]
+    }
+}
+
+
+# DECODER
+
+# Label positions of a saved cell, as a dict of name and {x y} in um
+proc label_places {cell} {
+    global scratch
+    load $cell
+    if {![file exists [file join $scratch $cell.mag]]} {
+        save [file join $scratch $cell]
+    }
+    set file [open [file join $scratch $cell.mag]]
+    set text [read $file]
+    close $file
+    set scale 0.005
+    if {[regexp -line {^magscale (\d+) (\d+)} $text -> numerator denominator]} {
+        set scale [expr {0.01 * $numerator / $denominator}]
+    }
+    set places {}
+    foreach {- x1 y1 x2 y2 name} [regexp -all -inline -line {^[rf]label \S+ (?:s \d+ )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ .*?(\S+)$} $text] {
+        dict set places $name [list [expr {($x1 + $x2) * $scale / 2.0}] [expr {($y1 + $y2) * $scale / 2.0}]]
+    }
+    if {[dict size $places] == 0} {
+        error "$cell.mag has no labels that could be read"
+    }
+    return $places
+}
+
+proc decoder_ports {} {
+    set ports {}
+    foreach name {P2 P3 P4 B7 B6 B5 B4 B3 B2} {
+        lappend ports $name metal3
+    }
+    lappend ports VDDD metal2 VSSD metal2 S1 metal2
+    foreach {cycle count} {2 4 3 16 4 64} {
+        for {set code 0} {$code < $count} {incr code} {
+            lappend ports S${cycle}_$code metal2
+        }
+    }
+    return $ports
+}
+
+# Every output leaves the top edge in the first column that it serves, the
+# inputs leave the left edge, and the cell spans the 64 columns and its ring.
+proc check_decoder_places {pitch cell} {
+    set places [label_places $cell]
+    lassign [dict get $places S4_0] - top
+    foreach {name -} [decoder_ports] {
+        lassign [dict get $places $name] x y
+        if {[regexp {^S(\d)_?(\d*)$} $name -> cycle code]} {
+            set column [lindex [coire::decoder_served $name] 0]
+            if {$x < $column * $pitch || $x > ($column + 1) * $pitch} {
+                return [format "%s is at x = %.3f um, outside column %d" $name $x $column]
+            }
+            if {abs($y - $top) > 1e-6} {
+                return [format "%s is at y = %.3f um, not on the top edge at %.3f um" $name $y $top]
+            }
+        } elseif {[regexp {^[PB]\d$} $name] && $x > 0} {
+            return [format "input %s is at x = %.3f um, inside the decoder" $name $x]
+        }
+    }
+    load $cell
+    select top cell
+    lassign [box values] llx lly urx ury
+    select clear
+    set width [expr {($urx - $llx) * 0.005}]
+    set expected [expr {64 * $pitch + 12.9}]
+    if {![near $width $expected]} {
+        return [format "cell is %.3f um wide, expected %.3f um" $width $expected]
+    }
+    return ""
+}
+
+# With the gate generators' options the kit gives a pfet of 2.0 um in four
+# fingers and one of 3.0 um in eight the same cell name. Built in one
+# process, each must keep its own device.
+proc check_hash_twins {} {
+    set cells {}
+    foreach {name width fingers} {twin_a 2.0 4 twin_b 3.0 8} {
+        coire::new_cell $name
+        coire::device M0 sky130_fd_pr__pfet_01v8 w $width l 0.15 nf $fingers \
+            guard 0 viasrc 0 viadrn 0 viagate 0
+        coire::finish
+        lappend cells $name [expr {$width * $fingers}]
+    }
+    foreach {name total} $cells {
+        set devices [devices_of $name]
+        set found 0
+        foreach device $devices {
+            set parameters [lindex $device 2]
+            set found [expr {$found + [dict get $parameters w]}]
+        }
+        if {![near $found $total]} {
+            return "$name extracts [format %g $found] um of pfet, expected $total um"
+        }
+    }
+    return ""
+}
+
+proc run_decoder_cases {} {
+    foreach {key value word} {
+        colour red colour
+        kit nokit nokit
+        pitch wide pitch
+        pitch 7.9 pitch
+        pitch 40.2 pitch
+        pitch 11.605 pitch
+    } {
+        rejects tap_decoder [list $key $value] $word
+    }
+    rejects tap_decoder {pitch 8} {pitch}
+    check "decoder pitch is two units of the ladder's string" {
+        set pitch [coire::tap_pair_pitch]
+        expr {[near $pitch 11.6] ? "" : "pitch $pitch um"}
+    }
+    check_variant tap_decoder {} tap_decoder [decoder_ports] \
+        [list places [list check_decoder_places [coire::tap_pair_pitch]]]
+    check "two kit device cells with one hash keep their own devices" check_hash_twins
+}
+
 # MAIN
 
 set scratch ""
 set broken [catch {
-    foreach source {coire unit_resistor tap_switch guard_ring arrays} {
+    foreach source {coire unit_resistor tap_switch guard_ring arrays gates tap_decoder} {
         source [file join [file dirname $here] layout $source.tcl]
     }
     close [file tempfile scratch coire_generators]
@@ -461,6 +984,8 @@ set broken [catch {
     file mkdir $scratch
     cd $scratch
     run_cases
+    run_gate_cases
+    run_decoder_cases
 } problem]
 cd $here
 if {$scratch ne ""} {

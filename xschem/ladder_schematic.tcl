@@ -145,11 +145,16 @@ foreach {name x prefix bits} {XDP 2400 SP {B7 B6 B5 B4 B3 B2} XDN -2600 SN {BN7 
         label [expr {$x - 80}] $y $net
     }
 }
+# The bit inverters are the decoder's own input inverter, because each
+# decoder input carries the gates of its line drivers.
 set index 0
 foreach bit {7 6 5 4 3 2} {
     set x [expr {-3000 - 200 * $index}]
-    pfet MBP$bit $x 3000 BN$bit B$bit VDDD VDDD 2 0.15
-    nfet MBN$bit $x 3100 BN$bit B$bit VSSD VSSD 1 0.15
+    emit "C {xschem/dec_inv_in.sym} $x 3000 0 0 {name=XBN$bit}"
+    label [expr {$x - 60}] 3000 B$bit
+    label [expr {$x + 60}] 3000 BN$bit
+    label $x 2940 VDDD
+    label $x 3060 VSSD
     incr index
 }
 

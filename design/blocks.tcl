@@ -1,0 +1,4 @@
+# Blocks built by make layouts, as generator and parameters
+set blocks {
+    tap_decoder {}
+}

@@ -31,9 +31,85 @@ Each decoder output closes two switches, one in the VRL position and one in the 
 
 ## Decoder
 
-The decoder is our own, drawn from nfet_01v8 and pfet_01v8 in seven gate cells (xschem/dec_*.sch), and written by `make decoder-schematic` (xschem/decoder_schematic.tcl). With no phase high it selects the cycle-1 output, so idle and cycle 1 are one state and the buses never float (design review DR4). Each bit gets a complement and a buffered copy. The phase is folded into the B7 B6 predecode, so P4 drives four gates rather than 64. Every one of the 85 outputs is a NAND and an output driver, and it closes two switches. The cell holds 760 transistors.
+The decoder is our own, drawn from nfet_01v8 and pfet_01v8 in gate cells (xschem/dec_*.sch), and written by `make decoder-schematic` (xschem/decoder_schematic.tcl), which writes the gate schematics from the sizes file design/decoder.tcl too. With no phase high it selects the cycle-1 output, so idle and cycle 1 are one state and the buses never float (design review DR4). It holds 211 gates and 778 transistors.
 
-tests/decoder_test.tcl checks at tt that exactly the planned output is high in each of the 85 states and in idle, and measures the delay at ss_hot with 21 fF on every output. The worst is 0.436 ns (S4_61 turning on, cycle 3 into cycle 4), inside the 0.5 ns that the sizing budgets. The decoder's own wiring is not in that figure, and 40 fF on each predecode line takes it to about 0.54 ns, so the decoder must be checked again on its extracted layout.
+- A bit's true literal is the input itself and its complement comes from one inverter (dec_inv_in).
+- Each predecoded line (B54_0 to B54_3, B32_0 to B32_3, P3_B76_0 to P3_B76_3, P4_B76_0 to P4_B76_3) is a NAND of its literals and phase (dec_nand2_line, dec_nand3_line) and the large inverter dec_inv_line, because every line runs the length of the decoder. The phase comes in next to the rail, because B7 and B6 settle a cycle before the phase rises.
+- The idle output S1 and the cycle-2 outputs are decoded next to the line drivers and take the large inverter too, because they run to two columns far apart.
+- Every cycle-3 and cycle-4 output is a NAND of its lines and the output driver dec_inv_out. The bits of the cycle that is starting come in next to the output, because they settle together with the phase.
+
+The inputs carry the gates of their line drivers as well as their inverter, so the SAR logic must drive them through buffers. From the extracted cell, B7 and B6 carry about 190 fF, P2 to P4 about 140 fF and B5 to B2 about 90 fF, wiring and gates together. The decoder benches drive every input with a 100 ps ramp.
+
+| Cell | nfet | pfet | Use |
+|---|---|---|---|
+| dec_inv_in | 6 um in 2 fingers | 12 um in 4 fingers | bit and phase complements |
+| dec_nand2_line | 6 um in 2 fingers | 6 um in 2 fingers | B54 and B32 line drivers |
+| dec_nand3_line | 6 um in 2 fingers | 6 um in 2 fingers | P3_B76 and P4_B76 line drivers, S1, S2 |
+| dec_inv_line | 14 um in 5 fingers | 28 um in 8 fingers | every line, S1 and S2 |
+| dec_nand2 | 3 um | 3 um | cycle-3 outputs |
+| dec_nand3 | 3.2 um | 3 um | cycle-4 outputs |
+| dec_inv_out | 3 um | 6 um in 2 fingers | cycle-3 and cycle-4 outputs |
+
+dec_nor2 and dec_nor2_line, the NORs of the first decoder, stay in the library with their generators and schematics, and the decoder no longer uses them (see Decoder layout, attempts).
+
+tests/decoder_test.tcl checks on the schematic at tt that exactly the planned output is high in each of the 85 states and in idle, and measures the delay at ss_hot.
+
+## Floorplan
+
+The floorplan was fixed before any of the ladder was drawn, so that the decoder could be laid out first at the pitch that the string gives it. Distances are in um along the string (x) and across it (y).
+
+```
+ y
+ ^   VSSD ring  | positive decoder, outputs facing down   |
+ |   block ring | positive tap switches                    |
+ |              | VRLP, VRHP (met3)                        |   deep n-well,
+ |              | string: dummy, units 1 to 128, dummy     |   p-well on VSSA
+ |              | VRHN, VRLN (met3)                        |
+ |   block ring | negative tap switches                    |
+ |   VSSD ring  | negative decoder, outputs facing up      |
+ +--> x   VREFN end                                 VREFP end
+```
+
+- **String.** The 128 units lie in one straight row along x, with one dummy unit at each end. Each unit_resistor_f4_l0p51 is turned by 90 degrees, so its fingers run across the row and its 5.80 um ring pitch runs along it. The row is 754 um long and 26 um high. Tap k is the junction of units k and k + 1, at x = 5.80 k from the VREFN end.
+- **Folds.** The string has no fold. Every junction, including those at the two dummies and at VREFP and VREFN, is the same met2 bridge over the shared ring, so no segment carries wiring that another lacks (architecture, Layout). A folded string would not shorten the buses, which must pass every tap either way, and it would put one fold's switches out of reach of their decoder column.
+- **Switches.** The switches of a tap sit beside it, the positive side above the string and the negative side below. Each side has one switch on every tap for cycle 4, and a second switch on the even taps that cycles 1 to 3 select (42 of them), 170 in all. Two switches of 2.63 um fit side by side in the 5.80 um pitch.
+- **Buses.** VRLP and VRHP run along the positive switch band on met3, 2 um wide at 2 um spacing, between the switches and the string. VRHN and VRLN mirror them below. Each switch drain (the shared middle strip) drops to its bus, and each tap reaches its switch sources on met2, crossing the two buses of its side.
+- **Decoders.** Each side has one tap_decoder on the substrate outside the deep n-well, in its own p+ ring tied to VSSD, the negative one mirrored in y. The decoder's column j lies over tap pair j (taps 2j + 1 and 2j + 2) at a pitch of 11.6 um, which is two unit pitches. The negative decoder's output S4_c also serves taps 2c + 1 and 2c + 2, because its bits are inverted and its buses swapped (design review DR3), so both decoders have the same columns.
+- **Deep n-well and rings.** One deep n-well holds the string, the switches and the buses. Its n-well ring is tied to VDDA and the block's p+ ring (guard_ring with deep_nwell 1, sized to the block) runs around the whole deep n-well, as the guard ring rule needs. The isolated p-well is tied to VSSA by the unit and switch body contacts. VSSD taps only the substrate, inside the decoder rings.
+- **Decoder outputs.** Each output leaves the decoder's edge on met2 and runs straight across the rings to the switch gates of its column, then along a short spur to the second switch of the pair. No decoder output crosses a bus. The outputs of cycles 1 to 3 run along the decoder in its own channel to the two columns they serve (S3_c to columns 4c and 4c + 2, S2_c to 16c + 3 and 16c + 11, S1 to 15 and 47) and leave it there.
+
+| Layer | Carries |
+|---|---|
+| li, met1 | devices, gate cells, supply rails, rings |
+| met2 | vertical: decoder pins to their channel tracks, decoder outputs, tap lines to the switch sources |
+| met3 | horizontal: decoder channel tracks, the four buses |
+
+### Wiring estimates
+
+Capacitance per um comes from Magic's extraction of test wires on sky130A (the extraction that signoff runs), which agreed with a hand calculation from the technology file's area, fringe and coupling terms. A met3 bus 2 um wide has 0.107 fF/um to ground, a lone met2 line 0.26 um wide 0.080 fF/um, and a 0.4 um met3 track between two quiet neighbours at 1.2 um pitch about 0.14 fF/um. Via1 is 4.5 Ohm a cut and met2 0.125 Ohm a square.
+
+| Wire | Length | Capacitance | Note |
+|---|---|---|---|
+| each bus (VRLP, VRHP, VRLN, VRHN) | 754 um | 81 fF, about 95 fF with 128 tap-line crossings and 85 drain stubs | the sizing took 50 fF |
+| decoder output outside the decoder, cycle 4 | about 15 um of met2 | 1.2 fF | edge to first gate 9 um, spur to the second 6 um |
+| decoder output outside the decoder, cycles 1 to 3 | two drops of about 11 um | 1.8 fF | |
+| longest decoder output, S1 | 371 um of met3 track inside the decoder, plus 22 um outside | about 55 fF | columns 15 to 47, taps 32 and 96 |
+| longest predecode line (B32_x, B54_x) | 742 um of met3 track | about 100 fF | drives 16 cycle-4 NAND3 inputs, about 80 fF of gates |
+| bridge at every junction | 24 um of met2 over two via1 columns of about 40 cuts | 0.23 Ohm | the same at every junction, 0.9 % of a unit |
+
+The decoder bench loads every output with the gates of its two switches and 2 fF of wiring, the larger estimate above rounded up. The wiring inside the decoder, the S1 track and the predecode lines among it, comes from the extracted cell itself. The buses at about 95 fF carry nearly twice the sizing's 50 fF, which lengthens the bus time constant by about 10 %. The settle row has 2 ns of margin at ss_hot on the schematic, so the next layout step is held to this estimate rather than to the sizing's.
+
+## Decoder layout
+
+`coire::tap_decoder` (layout/tap_decoder.tcl) draws the decoder from the gate cells of layout/gates.tcl. Each gate cell is one column per input, the nfet below and the pfet above, between a VSSD rail at the bottom and a VDDD rail at the top, with its own n-well and substrate taps. All cells are 10.1 um high, and each input and Y has one via1 landing point on met1.
+
+![tap_decoder](images/tap_decoder.png)
+
+- **Columns.** Column j spans 11.6 um over tap pair j, the pitch that `coire::tap_pair_pitch` takes from the ladder's unit in design/ladder.tcl. The 64 columns make the decoder 742.4 um long inside its straps and ring.
+- **Rows.** Row 1 holds a cycle-4 slice (NAND3 and output driver) at the start of every column, and a cycle-3 slice beside it in columns 4c + 1. Row 0 holds the input inverters, the line drivers and the S1 and S2 drivers, packed from the left end, where the inputs come in.
+- **Channels.** Each row is reached from the channel above it. Every gate pin climbs on met2 to a met3 track, and each net has one track in a channel, packed by the left edge. The lower channel tracks are at 1.2 um pitch and the upper ones, which carry the predecoded lines the whole length, at 2.0 um, to cut their coupling. A net with pins in both rows, or an output that must reach the top edge in another column, passes on met2 through free slots beside the row-1 slices. The generator stops with an error when two met2 lines of different nets would come closer than 0.46 um.
+- **Ports.** The outputs leave the top edge on met2, each in the first column that it serves, the cycle-1 to cycle-3 outputs with a second drop in their other column. The inputs leave the left edge on met3. VDDD and VSSD are met2 straps at both ends, joined to every rail.
+- **Ring.** A p+ ring tied to VSSD runs around the cell, and VSSD taps nothing but the substrate.
 
 ## Benches
 

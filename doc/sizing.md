@@ -11,7 +11,7 @@ We size both blocks with code that reads the device table (doc/device_table.csv,
 - The Thevenin resistance of tap k is k(128 - k)/128 units at the corner's unit resistance.
 - The switch resistance is read from the table at the drawn width and interpolated at the tap's voltage. Below 0.25 V the 0.25 V figure is taken, which reads high.
 - A bus carries cref (100 fF), 50 fF of wiring and the drains of 85 switches off. Each tap carries 14 fF (the resistor ends and two to four switch sources). The wiring and tap figures are estimates until the layout is extracted.
-- The decoder delay is budgeted at 0.5 ns, four gates at ss_hot, until the decoder is drawn.
+- The decoder delay was budgeted at 0.5 ns, four gates at ss_hot, before the decoder was drawn. It is now the extracted decoder's worst, 0.493 ns at ss_hot (reference ladder note, Decoder layout). `make size-ladder` run again with it chose the same unit and switch, wrote the same sizes and still gives 3.63 ns for the worst legal step, so design/ladder.tcl keeps its first stamp.
 - The one-pole figure takes each bus alone with an ideal ladder, as equation (1) does. The network figure solves the whole ladder, 127 taps with their capacitance and all four buses switching together, by backward Euler in 5 ps steps. It stops once every node is inside the band, because an RC network with fixed sources never leaves it again.
 - Settling is the last time a bus lies more than 0.5 LSB (0.98 mV) from its tap, plus the decoder delay.
 
