@@ -18,7 +18,7 @@ namespace eval coire {
         dec_nor2_line {inputs {B A}   series pfet}
     }
 
-    # Frame shared by all seven cells, in um. The n-well starts 0.34 um above
+    # Frame shared by every gate cell, in um. The n-well starts 0.34 um above
     # the tallest nfet and 0.96 um below the tallest pfet, which leaves room
     # for the input contacts and the Y bar between the gate pads, and keeps
     # the n-well of every pfet above the common edge.
@@ -74,7 +74,7 @@ proc coire::gate_cell {cell parameters} {
 proc coire::gate_geometry {cell} {
     variable gate_cells
     if {![info exists gate_cells($cell)]} {
-        error "gate_geometry: '$cell' was not built by a gate generator in this session"
+        error "gate_geometry: '$cell' was not built by a gate generator in this Magic process"
     }
     return $gate_cells($cell)
 }

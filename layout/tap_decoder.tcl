@@ -291,7 +291,7 @@ proc coire::decoder_inputs {output} {
 # edge. Every pin is joined to its track by a met2 line straight up. A net with
 # pins in both rows climbs through a free slot beside a row-1 slice (a riser),
 # and an output that must reach the top edge at another column drops from its
-# row-1 track through a free slot there.
+# upper track through a free slot there.
 proc coire::decoder_route {nets placed geometry height pitch} {
     variable decoder_columns
     variable track_pitches

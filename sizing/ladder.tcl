@@ -14,7 +14,8 @@ set switch_length 0.15
 # Until the ladder is laid out, the bus wiring and the capacitance on each tap
 # (the resistor ends and two to four switch sources) are estimates. The decoder
 # delay is the extracted tap_decoder's worst at ss_hot on the decoder_timing
-# bench, which is held to the 0.5 ns that this sizing first budgeted.
+# bench in its fourth sizing attempt. The decoder now reads less, so the
+# figure errs slow.
 set wiring 50e-15
 set tap_capacitance 14e-15
 set decoder_delay 0.493e-9

@@ -27,13 +27,19 @@ proc rejects {generator parameters words} {
 # PORTS
 
 # Reads the ports back from the saved cell as a dict of name and layer.
-proc ports_of {cell} {
+# Lines of the cell as Magic saves it in the scratch folder
+proc saved_lines {cell} {
     global scratch
     load $cell
     save [file join $scratch $cell]
     set file [open [file join $scratch $cell.mag]]
     set lines [split [read $file] \n]
     close $file
+    return $lines
+}
+
+proc ports_of {cell} {
+    set lines [saved_lines $cell]
 
     set start [lsearch -exact $lines "<< labels >>"]
     if {$start < 0} {
@@ -445,12 +451,7 @@ proc check_gate_devices {base sizes cell} {
 # Reads the labels back from the saved cell as a dict of name and
 # {index x1 y1 x2 y2} in internal units of 5 nm.
 proc labels_of {cell} {
-    global scratch
-    load $cell
-    save [file join $scratch $cell]
-    set file [open [file join $scratch $cell.mag]]
-    set lines [split [read $file] \n]
-    close $file
+    set lines [saved_lines $cell]
     set labels {}
     set name ""
     foreach line [lrange $lines [expr {[lsearch -exact $lines "<< labels >>"] + 1}] end] {
@@ -856,26 +857,12 @@ proc run_gate_cases {} {
 
 # DECODER
 
-# Label positions of a saved cell, as a dict of name and {x y} in um
+# Label centres of a cell in um, from labels_of
 proc label_places {cell} {
-    global scratch
-    load $cell
-    if {![file exists [file join $scratch $cell.mag]]} {
-        save [file join $scratch $cell]
-    }
-    set file [open [file join $scratch $cell.mag]]
-    set text [read $file]
-    close $file
-    set scale 0.005
-    if {[regexp -line {^magscale (\d+) (\d+)} $text -> numerator denominator]} {
-        set scale [expr {0.01 * $numerator / $denominator}]
-    }
     set places {}
-    foreach {- x1 y1 x2 y2 name} [regexp -all -inline -line {^[rf]label \S+ (?:s \d+ )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ .*?(\S+)$} $text] {
-        dict set places $name [list [expr {($x1 + $x2) * $scale / 2.0}] [expr {($y1 + $y2) * $scale / 2.0}]]
-    }
-    if {[dict size $places] == 0} {
-        error "$cell.mag has no labels that could be read"
+    dict for {name label} [labels_of $cell] {
+        lassign $label index x1 y1 x2 y2
+        dict set places $name [list [expr {($x1 + $x2) * 0.0025}] [expr {($y1 + $y2) * 0.0025}]]
     }
     return $places
 }

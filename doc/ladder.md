@@ -31,11 +31,11 @@ Each decoder output closes two switches, one in the VRL position and one in the 
 
 ## Decoder
 
-The decoder is our own, drawn from nfet_01v8 and pfet_01v8 in gate cells (xschem/dec_*.sch), and written by `make decoder-schematic` (xschem/decoder_schematic.tcl), which writes the gate schematics from the sizes file design/decoder.tcl too. With no phase high it selects the cycle-1 output, so idle and cycle 1 are one state and the buses never float (design review DR4). It holds 211 gates and 778 transistors.
+The decoder is our own, drawn from nfet_01v8 and pfet_01v8 in gate cells (xschem/dec_*.sch), and written by `make decoder-schematic` (xschem/decoder_schematic.tcl), which writes the gate schematics from the sizes file design/decoder.tcl too. With no phase high it selects the cycle-1 output, so idle and cycle 1 are one state and the buses never float (design review DR4). It holds 212 gates and 780 transistors.
 
 - A bit's true literal is the input itself and its complement comes from one inverter (dec_inv_in).
 - Each predecoded line (B54_0 to B54_3, B32_0 to B32_3, P3_B76_0 to P3_B76_3, P4_B76_0 to P4_B76_3) is a NAND of its literals and phase (dec_nand2_line, dec_nand3_line) and the large inverter dec_inv_line, because every line runs the length of the decoder. The phase comes in next to the rail, because B7 and B6 settle a cycle before the phase rises.
-- The idle output S1 and the cycle-2 outputs are decoded next to the line drivers and take the large inverter too, because they run to two columns far apart.
+- The idle output S1 and the cycle-2 outputs are decoded next to the line drivers and take the large inverter too, because they run to two columns far apart. P2 comes to the cycle-2 NANDs through two inverters, because B7 and B6 change together with it, and a faster phase would pulse the output of the old code high.
 - Every cycle-3 and cycle-4 output is a NAND of its lines and the output driver dec_inv_out. The bits of the cycle that is starting come in next to the output, because they settle together with the phase.
 
 The inputs carry the gates of their line drivers as well as their inverter, so the SAR logic must drive them through buffers. From the extracted cell, B7 and B6 carry about 190 fF, P2 to P4 about 140 fF and B5 to B2 about 90 fF, wiring and gates together. The decoder benches drive every input with a 100 ps ramp.
@@ -111,9 +111,65 @@ The decoder bench loads every output with the gates of its two switches and 2 fF
 - **Ports.** The outputs leave the top edge on met2, each in the first column that it serves, the cycle-1 to cycle-3 outputs with a second drop in their other column. The inputs leave the left edge on met3. VDDD and VSSD are met2 straps at both ends, joined to every rail.
 - **Ring.** A p+ ring tied to VSSD runs around the cell, and VSSD taps nothing but the substrate.
 
+| Port | Direction | Metal and place | Description |
+|---|---|---|---|
+| P2, P3, P4 | input | met3, left edge | cycle phases |
+| B7 to B2 | input | met3, left edge | resolved bits |
+| S1, S2_0 to S2_3, S3_0 to S3_15, S4_0 to S4_63 | output | met2, top edge, in the first column served | switch gates |
+| VDDD, VSSD | supply | met2 straps at both ends | |
+
+The supply rails are met1, 0.48 um wide, and run the 742 um of each row, so the middle of a row sits about 50 Ohm from the straps. Sign-off extracts capacitance only, so this drop is not in the figures below. The line drivers sit at the left end, near the straps, and the largest currents flow there.
+
+### Figures
+
+The decoder is 755.3 um by 89.3 um with its straps, ring and input labels, and signoff gives 67524 um² (tap_decoder.area_um2). Magic's extraction gives it 3818 fF of wiring capacitance (tap_decoder.wiring_fF), the same at every corner, because signoff extracts the cell once and the corners change only the models. The figures below are from `signoff run signoff/ladder.toml` in `.ci/run` on a fresh clone at commit c3e0c99 (extracted), and from `signoff sim signoff/ladder.toml decoder_timing --schematic --corner C` for each corner on the same tree (schematic). Each output carries the gates of its two switches and the floorplan's 2 fF.
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| decode_errors, extracted | 0 | 0 | 0 | 0 |
+| decoder_delay_ns, extracted | 0.359 | 0.473 | 0.280 | 0.5 |
+| turn-on, extracted (ns) | 0.321 | 0.450 | 0.239 | |
+| turn-off, extracted (ns) | 0.359 | 0.473 | 0.280 | |
+| decoder_delay_ns, schematic | 0.248 | 0.318 | 0.198 | 0.5 |
+
+The wiring adds about 45 % to the schematic's delay at every corner. The worst step at ss_hot is S4_20 or S4_61 turning off as cycle 4 returns to idle, where P4 falls through its line driver to 16 slices.
+
+| Net | Extracted wiring | Floorplan estimate |
+|---|---|---|
+| B32_x lines | 141 fF to 145 fF | about 100 fF |
+| B54_x lines (also to the cycle-3 slices) | 166 fF to 173 fF | about 100 fF |
+| P4_B76_x lines | 69 fF to 145 fF, with the distance from the line drivers | |
+| S1 | 59 fF | about 55 fF |
+| S2_x | 45 fF to 57 fF | |
+| cycle-4 output inside the cell | 6 fF to 8 fF | |
+| NAND output of a cycle-4 slice | 6 fF | |
+
+The predecoded lines read about half again the floorplan's estimate, because the met2 climbs from each load, the risers and the crossings with every vertical come on top of the track itself. Their drivers were sized on the extracted cell, so the estimate no longer bears on the delay.
+
+### Sizing on the extracted cell
+
+The first layout carried the decoder of the schematic level, and missed the 0.5 ns budget by almost a factor of two, because its predecoded lines now run 742 um. Each attempt below was built, checked in DRC and LVS and extracted, and run on the timing bench at ss_hot (`signoff sim` on the extracted cell).
+
+| Attempt | Change | Worst delay at ss_hot |
+|---|---|---|
+| first layout | the schematic-level decoder: input buffers, NOR line drivers, 0.436 ns on its own schematic run | 0.976 ns, S4 turning on behind a B32 line |
+| 1 | line drivers rebuilt as a NAND and a large inverter, true literals taken from the inputs, predecode packed at the left end | 0.800 ns |
+| 2 | line inverter 24 um and 12 um, NAND2 and NAND3 3 um, cycle-3 slices moved into row 1 so that every line has one track, upper channel at 2.0 um pitch | 0.789 ns, now turning off (on 0.581 ns) |
+| 3 | NAND line drivers of their own (dec_nand2_line, dec_nand3_line), output driver 3 um and 6 um, NAND3 pfet 3 um. The bench's wiring was set to the floorplan's 2 fF here, in place of a 5 fF placeholder | 0.525 ns |
+| 4 | input inverter 6 um and 12 um, NAND3 nfet 3.2 um, line inverter 28 um and 14 um | 0.493 ns |
+| 5 | P2 into the cycle-2 NANDs through two inverters, and each slice's NAND output joined to its driver on a met2 jog in the row, which took that node from 18 fF to 6 fF | 0.473 ns |
+
+Attempt 5 answers the ladder's settle run on the schematic. With attempt 4 it read 5.45 ns at ss_hot in the step from idle into cycle 2 at code 1. P2 reached the cycle-2 NANDs in one stage while the negative decoder's bits came through the ladder's own inverters and the decoder's, so the output of the old B7B6 pulsed high for about 0.3 ns and the string took 2 ns to recover from the charge. The ladder's bit inverters were also made the decoder's dec_inv_in, because the 2 um and 1 um pair of the schematic level could not drive the new inputs. With both changes the settle row reads 2.96 ns at ss_hot on the schematic (`signoff sim signoff/ladder.toml settle --corner ss_hot --schematic` on the tree of commit a26e94d before it was committed). The cycle-3 and cycle-4 slices keep a pulse of one stage on the old code, because a slower phase would cost the turn-on budget. The timing bench sees pulses under 0.05 V on any other output.
+
+`make size-ladder` was run again with the extracted delay (0.493 ns, attempt 4). It chose the same unit and switch and wrote the same sizes, and the worst legal step stays at 3.63 ns.
+
+### Delay against a second simulation
+
+The delay figure was held once against the last stage alone, on the extracted cell of attempt 4. A one-stage ngspice run of dec_inv_out at ss_hot, driven by the NAND output's own edge (77 ps falling, 114 ps rising, 10 % to 90 %) and loaded as in the bench, gives 39.9 ps rising and 42.1 ps falling. The timing bench's wave gives 38.9 ps and 44.4 ps for the same stage (S4_61_n to S4_61), so each edge agrees within 6 %. A plain 0.69 RC from the stage's on-resistances (1.64 kOhm pfet, 1.37 kOhm nfet) and its 13 fF reads 15.2 ps and 12.7 ps, a third of the wave, because it leaves out the input edge. With a 5 ps input step the stage takes 20.2 ps and 22.1 ps. The one-stage runs were made for this comparison and are not in the project.
+
 ## Benches
 
-Each bench is an xschem testbench (bench/ladder_*.sch) whose netlist is a plain ngspice deck. It takes vdd, vrefp and cref from the corner, loads each bus with cref, writes its data in the run folder, and bench/figures.tcl turns the data into the figures.
+Each bench is an xschem testbench (bench/ladder_*.sch, and bench/decoder_*.sch written by `make decoder-benches`) whose netlist is a plain ngspice deck. It takes vdd, vrefp and cref from the corner, loads each bus with cref, writes its data in the run folder, and bench/figures.tcl turns the data into the figures.
 
 | Bench | Figures | What is run |
 |---|---|---|
@@ -122,6 +178,8 @@ Each bench is an xschem testbench (bench/ladder_*.sch) whose netlist is a plain 
 | supply | shift_lsb | a 100 mV step on VDDD, up and down, landing 0 to 4 ns after the code edge into tap 64, VRHP sampled 5 ns after the edge, against the run without the step |
 | plan | plan_errors | an operating point for every code of every cycle, the four outputs against the tap plan and the three differential thresholds against their ideal values |
 | rout | rout_064_ohm, rout_096_ohm, rout_128_ohm | -1 uA and 1 uA into VRHP with tap 64, 96 and 128 selected |
+| decoder_logic | decode_errors | the decoder alone, every output of cycles 2 to 4 once and idle at every B7B6, held 2 ns a state, each output loaded by two switch gates and 2 fF |
+| decoder_timing | decoder_delay_ns, decoder_on_ns, decoder_off_ns | the decoder alone through three conversions, 100 ps input ramps, 1.5 ns a state, the same loads |
 | wake | wake_ns | buses at 0 V with VDDD off, VDDD rising at 1 ns, until the idle selection has settled every bus |
 
 The figure library (tests/figures_test.tcl holds its cases):
@@ -134,7 +192,7 @@ The settle deck steps at most 20 ps. At 50 ps the step into cycle 1 read up to 5
 
 ## Figures on the schematic
 
-From `signoff run signoff/ladder.toml` in `.ci/run` on a fresh clone at commit dac50c4. Every row is met on the schematic at every corner, and each stays open in signoff/pending until the layout exists.
+From `signoff run signoff/ladder.toml` in `.ci/run` on a fresh clone at commit c3e0c99, with the decoder of its layout in the schematic. Every row is met on the schematic at every corner, and each stays open in signoff/pending until the layout exists.
 
 | Row | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -142,16 +200,16 @@ From `signoff run signoff/ladder.toml` in `.ci/run` on a fresh clone at commit d
 | inl_mismatch, worst of 30 (LSB) | 0.242 | | | 0.5 |
 | dnl (LSB) | 0.0002 | 0.0002 | 0.0002 | 0.5 |
 | dnl_mismatch, worst of 30 (LSB) | 0.034 | | | 0.5 |
-| settle (ns) | 2.29 | 3.02 | 2.48 | 5 |
+| settle (ns) | 2.36 | 2.96 | 1.62 | 5 |
 | current (mA) | 0.154 | 0.133 | 0.179 | 1.5 |
-| supply_step (LSB) | 0.377 | 0.399 | 0.339 | 0.5 |
+| supply_step (LSB) | 0.374 | 0.396 | 0.337 | 0.5 |
 | tap_plan (errors) | 0 | 0 | 0 | 0 |
 | rout_064 (Ohm) | 1052.5 | 1359.0 | 847.0 | 2093 |
 | rout_096 (Ohm) | 887.0 | 1221.0 | 689.0 | 1897 |
 | rout_128 (Ohm) | 338.0 | 699.5 | 188.0 | 1105 |
-| wake, printed only (ns) | 4.26 | 5.46 | 3.34 | 5, for reference |
+| wake, printed only (ns) | 4.27 | 5.45 | 3.34 | 5, for reference |
 
-- The worst settling step at ss_hot is cycle 4 at code 63 into cycle 1 on VRLN. The sizing's network model gave 3.63 ns for the worst legal step with its wiring and decoder estimates.
-- The supply row has the least margin, 0.40 LSB of 0.5 at ss_hot, for a step landing 4 ns after the edge, 1 ns before the sample. The decoder's output follows VDDD onto the switch gates, and the channel charge and on-resistance move with it. The extracted decoder and its supply wiring will decide this row.
+- The worst settling step at ss_hot is cycle 4 at code 63 into cycle 1 on VRLN. The first run, with the schematic-level decoder, read 3.02 ns there. The sizing's network model gave 3.63 ns for the worst legal step with its wiring and decoder estimates.
+- The supply row has the least margin, 0.40 LSB of 0.5 at ss_hot, for a step landing 4 ns after the edge, 1 ns before the sample. The decoder's output follows VDDD onto the switch gates, and the channel charge and on-resistance move with it. The extracted decoder and its supply wiring will decide this row once the ladder is laid out.
 - The INL over 30 mismatch samples reaches 0.24 LSB, in line with the unit's 0.8 % and the 11.3 times that the middle of the string sees.
-- The wake-up from buses at 0 V takes 5.46 ns at ss_hot, longer than any legal step, because all four buses pull from the string the same way. Idle selects the cycle-1 taps, so it happens once at power-up.
+- The wake-up from buses at 0 V takes 5.45 ns at ss_hot, longer than any legal step, because all four buses pull from the string the same way. Idle selects the cycle-1 taps, so it happens once at power-up.

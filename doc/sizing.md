@@ -11,7 +11,7 @@ We size both blocks with code that reads the device table (doc/device_table.csv,
 - The Thevenin resistance of tap k is k(128 - k)/128 units at the corner's unit resistance.
 - The switch resistance is read from the table at the drawn width and interpolated at the tap's voltage. Below 0.25 V the 0.25 V figure is taken, which reads high.
 - A bus carries cref (100 fF), 50 fF of wiring and the drains of 85 switches off. Each tap carries 14 fF (the resistor ends and two to four switch sources). The wiring and tap figures are estimates until the layout is extracted.
-- The decoder delay was budgeted at 0.5 ns, four gates at ss_hot, before the decoder was drawn. It is now the extracted decoder's worst, 0.493 ns at ss_hot (reference ladder note, Decoder layout). `make size-ladder` run again with it chose the same unit and switch, wrote the same sizes and still gives 3.63 ns for the worst legal step, so design/ladder.tcl keeps its first stamp.
+- The decoder delay was budgeted at 0.5 ns, four gates at ss_hot, before the decoder was drawn. It is now 0.493 ns, the extracted decoder's worst at ss_hot in its fourth sizing attempt (reference ladder note, Decoder layout), and the decoder as drawn reads 0.473 ns. `make size-ladder` run again with it chose the same unit and switch, wrote the same sizes and still gives 3.63 ns for the worst legal step, so design/ladder.tcl keeps its first stamp.
 - The one-pole figure takes each bus alone with an ideal ladder, as equation (1) does. The network figure solves the whole ladder, 127 taps with their capacitance and all four buses switching together, by backward Euler in 5 ps steps. It stops once every node is inside the band, because an RC network with fixed sources never leaves it again.
 - Settling is the last time a bus lies more than 0.5 LSB (0.98 mV) from its tap, plus the decoder delay.
 
@@ -130,11 +130,11 @@ The 17/12 string meets the bandwidth only with units of two or more fingers and 
 
 ## Sizing against the schematic
 
-`make compare-settle` (sizing/compare_settle.tcl) runs the settle bench on the ladder's schematic at ss_hot and holds the sizing's network model to it for one case, the step from cycle 4 at code 0 into cycle 1, which takes VRHP from tap 2 to tap 96 (design review DR5). The schematic has no wiring, so the comparison takes the sizing without its 50 fF wiring estimate. The run was made on the tree of this commit before it was committed.
+`make compare-settle` (sizing/compare_settle.tcl) runs the settle bench on the ladder's schematic at ss_hot and holds the sizing's network model to it for one case, the step from cycle 4 at code 0 into cycle 1, which takes VRHP from tap 2 to tap 96 (design review DR5). The schematic has no wiring, so the comparison takes the sizing without its 50 fF wiring estimate. The figures below are from the settle run on the schematic of commit a26e94d (the decoder of its layout), made on that tree before it was committed, with the sizing's decoder delay of 0.493 ns.
 
 | Case | Sizing | Settle bench | Difference |
 |---|---|---|---|
-| sizing without its wiring estimate | 3.27 ns | 3.02 ns | +8.1 % |
-| sizing with its wiring estimate | 3.63 ns | 3.02 ns | +20.2 % |
+| sizing without its wiring estimate | 3.26 ns | 2.95 ns | +10.4 % |
+| sizing with its wiring estimate | 3.63 ns | 2.95 ns | +22.8 % |
 
-Both take the decoder at its 0.5 ns budget, where the decoder measures 0.44 ns at ss_hot. The sizing errs slow in both, and at the schematic's own conditions it lies within the 20 % that the review asks. With its wiring estimate it lies 0.2 % past it, which stands in signoff/pending as a listed miss until the extracted ladder gives the wiring.
+The first run, on the schematic-level decoder, read 3.02 ns on the bench and +8.1 % and +20.2 %. The sizing errs slow in both, and at the schematic's own conditions it lies within the 20 % that the review asks. With its wiring estimate it lies 2.8 % past it, which stands in signoff/pending as a listed miss until the extracted ladder gives the wiring.
