@@ -74,7 +74,7 @@ proc coire::gate_cell {cell parameters} {
 proc coire::gate_geometry {cell} {
     variable gate_cells
     if {![info exists gate_cells($cell)]} {
-        error "gate_geometry: '$cell' was not built by a gate generator in this Magic process"
+        error "gate_geometry: '$cell' was not built by a gate generator in this session"
     }
     return $gate_cells($cell)
 }
