@@ -12,12 +12,12 @@ CONFIGS := primitives ladder attenuator
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 GENERATORS := $(wildcard layout/*.tcl)
 
-.PHONY: all layouts netlists benches own-checks signoff test lock images clean
+.PHONY: all layouts netlists benches extracted own-checks signoff test lock images clean
 
 # A recipe that fails leaves no half-written netlist behind
 .DELETE_ON_ERROR:
 
-all: layouts netlists benches own-checks signoff
+all: layouts netlists benches extracted own-checks signoff
 
 # LAYOUTS
 layouts: build/gds/.built
@@ -31,6 +31,22 @@ build/gds/.built: $(GENERATORS) design/primitives.tcl design/blocks.tcl design/d
 		|| { tail -n 20 build/log/blocks.log; exit 1; }
 	grep -h '^built' build/log/layouts.log build/log/blocks.log
 	touch $@
+
+# EXTRACTED LADDER
+# The sign-off simulates the ladder on this netlist. Only the string's taps,
+# its ends and the four buses carry wire resistance, and every other net is
+# extracted as capacitance only, because Magic's resistance on every net
+# (about 125,000 resistors, mostly in the supply and body meshes) leaves a
+# netlist too slow to simulate at every corner and sample in CI. VSSD holds
+# the substrate.
+LADDER_RC_NETS := VREFP,VREFN,VRHP,VRLP,VRHN,VRLN,T1..T127
+extracted: build/extracted/ladder_rc.spice
+
+build/extracted/ladder_rc.spice: build/gds/.built extract/analog_rc.tcl
+	mkdir -p build/extracted build/log
+	$(MAGIC) extract/analog_rc.tcl build/gds/ladder.gds ladder $@ $(LADDER_RC_NETS) VSSD > build/log/ladder_rc.log 2>&1 \
+		|| { tail -n 20 build/log/ladder_rc.log; exit 1; }
+	grep -h '^wrote' build/log/ladder_rc.log
 
 # NETLISTS
 netlists: $(CELLS:%=build/netlist/%.spice)
@@ -60,7 +76,7 @@ own-checks: layouts
 	$(PYTHON_EXE) rules/ring_cell.py build/gds/guard_ring_20x20_w0p6_dnw.gds guard_ring_20x20_w0p6_dnw
 
 # SIGN-OFF
-signoff: layouts netlists benches
+signoff: layouts netlists benches extracted
 	@for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $${status:-0}
 
 # OWN TESTS
@@ -129,12 +145,18 @@ $(CACE_TEMPLATES) &: cace/templates.tcl bench/ladder_linearity.sch bench/ladder_
 .PHONY: cace-ladder
 
 # SIZING AGAINST THE SETTLE BENCH
-# The step into tap 96 at ss_hot on the schematic, within 20 % (design review DR5).
-compare-settle: netlists benches
-	signoff sim signoff/ladder.toml settle --corner ss_hot --schematic
-	tclsh sizing/compare_settle.tcl build/signoff/ladder.sim.settle/spec/settle/ss_hot
+# The step into tap 96 at ss_hot on the extracted ladder, within 20 % of the
+# sizing with its wiring estimate (design review DR5). The schematic's run
+# is held to the sizing without it.
+compare-settle: layouts netlists benches extracted
+	signoff sim signoff/ladder.toml settle --corner ss_hot
+	tclsh sizing/compare_settle.tcl build/signoff/ladder.sim.settle/spec/settle/ss_hot extracted
 
-.PHONY: compare-settle
+compare-settle-schematic: netlists benches
+	signoff sim signoff/ladder.toml settle --corner ss_hot --schematic
+	tclsh sizing/compare_settle.tcl build/signoff/ladder.sim.settle/spec/settle/ss_hot schematic
+
+.PHONY: compare-settle compare-settle-schematic
 
 # DECODER SCHEMATIC
 # Writes xschem/tap_decoder.sch and the gate schematics from design/decoder.tcl,

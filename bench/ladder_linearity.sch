@@ -61,12 +61,261 @@ VB2 b2 0 0
 op
 let tap = v(vrefn)
 echo \\"0 $&tap\\" > taps.txt
-let k = 1
-while k < 128
-  let tap = v(xdut.t\{$&k\})
-  echo \\"$&k $&tap\\" >> taps.txt
-  let k = k + 1
-end
+* A line for each tap, because a loop over the taps took 14 s a run on the extracted ladder
+let tap = v(xdut.t1)
+echo \\"1 $&tap\\" >> taps.txt
+let tap = v(xdut.t2)
+echo \\"2 $&tap\\" >> taps.txt
+let tap = v(xdut.t3)
+echo \\"3 $&tap\\" >> taps.txt
+let tap = v(xdut.t4)
+echo \\"4 $&tap\\" >> taps.txt
+let tap = v(xdut.t5)
+echo \\"5 $&tap\\" >> taps.txt
+let tap = v(xdut.t6)
+echo \\"6 $&tap\\" >> taps.txt
+let tap = v(xdut.t7)
+echo \\"7 $&tap\\" >> taps.txt
+let tap = v(xdut.t8)
+echo \\"8 $&tap\\" >> taps.txt
+let tap = v(xdut.t9)
+echo \\"9 $&tap\\" >> taps.txt
+let tap = v(xdut.t10)
+echo \\"10 $&tap\\" >> taps.txt
+let tap = v(xdut.t11)
+echo \\"11 $&tap\\" >> taps.txt
+let tap = v(xdut.t12)
+echo \\"12 $&tap\\" >> taps.txt
+let tap = v(xdut.t13)
+echo \\"13 $&tap\\" >> taps.txt
+let tap = v(xdut.t14)
+echo \\"14 $&tap\\" >> taps.txt
+let tap = v(xdut.t15)
+echo \\"15 $&tap\\" >> taps.txt
+let tap = v(xdut.t16)
+echo \\"16 $&tap\\" >> taps.txt
+let tap = v(xdut.t17)
+echo \\"17 $&tap\\" >> taps.txt
+let tap = v(xdut.t18)
+echo \\"18 $&tap\\" >> taps.txt
+let tap = v(xdut.t19)
+echo \\"19 $&tap\\" >> taps.txt
+let tap = v(xdut.t20)
+echo \\"20 $&tap\\" >> taps.txt
+let tap = v(xdut.t21)
+echo \\"21 $&tap\\" >> taps.txt
+let tap = v(xdut.t22)
+echo \\"22 $&tap\\" >> taps.txt
+let tap = v(xdut.t23)
+echo \\"23 $&tap\\" >> taps.txt
+let tap = v(xdut.t24)
+echo \\"24 $&tap\\" >> taps.txt
+let tap = v(xdut.t25)
+echo \\"25 $&tap\\" >> taps.txt
+let tap = v(xdut.t26)
+echo \\"26 $&tap\\" >> taps.txt
+let tap = v(xdut.t27)
+echo \\"27 $&tap\\" >> taps.txt
+let tap = v(xdut.t28)
+echo \\"28 $&tap\\" >> taps.txt
+let tap = v(xdut.t29)
+echo \\"29 $&tap\\" >> taps.txt
+let tap = v(xdut.t30)
+echo \\"30 $&tap\\" >> taps.txt
+let tap = v(xdut.t31)
+echo \\"31 $&tap\\" >> taps.txt
+let tap = v(xdut.t32)
+echo \\"32 $&tap\\" >> taps.txt
+let tap = v(xdut.t33)
+echo \\"33 $&tap\\" >> taps.txt
+let tap = v(xdut.t34)
+echo \\"34 $&tap\\" >> taps.txt
+let tap = v(xdut.t35)
+echo \\"35 $&tap\\" >> taps.txt
+let tap = v(xdut.t36)
+echo \\"36 $&tap\\" >> taps.txt
+let tap = v(xdut.t37)
+echo \\"37 $&tap\\" >> taps.txt
+let tap = v(xdut.t38)
+echo \\"38 $&tap\\" >> taps.txt
+let tap = v(xdut.t39)
+echo \\"39 $&tap\\" >> taps.txt
+let tap = v(xdut.t40)
+echo \\"40 $&tap\\" >> taps.txt
+let tap = v(xdut.t41)
+echo \\"41 $&tap\\" >> taps.txt
+let tap = v(xdut.t42)
+echo \\"42 $&tap\\" >> taps.txt
+let tap = v(xdut.t43)
+echo \\"43 $&tap\\" >> taps.txt
+let tap = v(xdut.t44)
+echo \\"44 $&tap\\" >> taps.txt
+let tap = v(xdut.t45)
+echo \\"45 $&tap\\" >> taps.txt
+let tap = v(xdut.t46)
+echo \\"46 $&tap\\" >> taps.txt
+let tap = v(xdut.t47)
+echo \\"47 $&tap\\" >> taps.txt
+let tap = v(xdut.t48)
+echo \\"48 $&tap\\" >> taps.txt
+let tap = v(xdut.t49)
+echo \\"49 $&tap\\" >> taps.txt
+let tap = v(xdut.t50)
+echo \\"50 $&tap\\" >> taps.txt
+let tap = v(xdut.t51)
+echo \\"51 $&tap\\" >> taps.txt
+let tap = v(xdut.t52)
+echo \\"52 $&tap\\" >> taps.txt
+let tap = v(xdut.t53)
+echo \\"53 $&tap\\" >> taps.txt
+let tap = v(xdut.t54)
+echo \\"54 $&tap\\" >> taps.txt
+let tap = v(xdut.t55)
+echo \\"55 $&tap\\" >> taps.txt
+let tap = v(xdut.t56)
+echo \\"56 $&tap\\" >> taps.txt
+let tap = v(xdut.t57)
+echo \\"57 $&tap\\" >> taps.txt
+let tap = v(xdut.t58)
+echo \\"58 $&tap\\" >> taps.txt
+let tap = v(xdut.t59)
+echo \\"59 $&tap\\" >> taps.txt
+let tap = v(xdut.t60)
+echo \\"60 $&tap\\" >> taps.txt
+let tap = v(xdut.t61)
+echo \\"61 $&tap\\" >> taps.txt
+let tap = v(xdut.t62)
+echo \\"62 $&tap\\" >> taps.txt
+let tap = v(xdut.t63)
+echo \\"63 $&tap\\" >> taps.txt
+let tap = v(xdut.t64)
+echo \\"64 $&tap\\" >> taps.txt
+let tap = v(xdut.t65)
+echo \\"65 $&tap\\" >> taps.txt
+let tap = v(xdut.t66)
+echo \\"66 $&tap\\" >> taps.txt
+let tap = v(xdut.t67)
+echo \\"67 $&tap\\" >> taps.txt
+let tap = v(xdut.t68)
+echo \\"68 $&tap\\" >> taps.txt
+let tap = v(xdut.t69)
+echo \\"69 $&tap\\" >> taps.txt
+let tap = v(xdut.t70)
+echo \\"70 $&tap\\" >> taps.txt
+let tap = v(xdut.t71)
+echo \\"71 $&tap\\" >> taps.txt
+let tap = v(xdut.t72)
+echo \\"72 $&tap\\" >> taps.txt
+let tap = v(xdut.t73)
+echo \\"73 $&tap\\" >> taps.txt
+let tap = v(xdut.t74)
+echo \\"74 $&tap\\" >> taps.txt
+let tap = v(xdut.t75)
+echo \\"75 $&tap\\" >> taps.txt
+let tap = v(xdut.t76)
+echo \\"76 $&tap\\" >> taps.txt
+let tap = v(xdut.t77)
+echo \\"77 $&tap\\" >> taps.txt
+let tap = v(xdut.t78)
+echo \\"78 $&tap\\" >> taps.txt
+let tap = v(xdut.t79)
+echo \\"79 $&tap\\" >> taps.txt
+let tap = v(xdut.t80)
+echo \\"80 $&tap\\" >> taps.txt
+let tap = v(xdut.t81)
+echo \\"81 $&tap\\" >> taps.txt
+let tap = v(xdut.t82)
+echo \\"82 $&tap\\" >> taps.txt
+let tap = v(xdut.t83)
+echo \\"83 $&tap\\" >> taps.txt
+let tap = v(xdut.t84)
+echo \\"84 $&tap\\" >> taps.txt
+let tap = v(xdut.t85)
+echo \\"85 $&tap\\" >> taps.txt
+let tap = v(xdut.t86)
+echo \\"86 $&tap\\" >> taps.txt
+let tap = v(xdut.t87)
+echo \\"87 $&tap\\" >> taps.txt
+let tap = v(xdut.t88)
+echo \\"88 $&tap\\" >> taps.txt
+let tap = v(xdut.t89)
+echo \\"89 $&tap\\" >> taps.txt
+let tap = v(xdut.t90)
+echo \\"90 $&tap\\" >> taps.txt
+let tap = v(xdut.t91)
+echo \\"91 $&tap\\" >> taps.txt
+let tap = v(xdut.t92)
+echo \\"92 $&tap\\" >> taps.txt
+let tap = v(xdut.t93)
+echo \\"93 $&tap\\" >> taps.txt
+let tap = v(xdut.t94)
+echo \\"94 $&tap\\" >> taps.txt
+let tap = v(xdut.t95)
+echo \\"95 $&tap\\" >> taps.txt
+let tap = v(xdut.t96)
+echo \\"96 $&tap\\" >> taps.txt
+let tap = v(xdut.t97)
+echo \\"97 $&tap\\" >> taps.txt
+let tap = v(xdut.t98)
+echo \\"98 $&tap\\" >> taps.txt
+let tap = v(xdut.t99)
+echo \\"99 $&tap\\" >> taps.txt
+let tap = v(xdut.t100)
+echo \\"100 $&tap\\" >> taps.txt
+let tap = v(xdut.t101)
+echo \\"101 $&tap\\" >> taps.txt
+let tap = v(xdut.t102)
+echo \\"102 $&tap\\" >> taps.txt
+let tap = v(xdut.t103)
+echo \\"103 $&tap\\" >> taps.txt
+let tap = v(xdut.t104)
+echo \\"104 $&tap\\" >> taps.txt
+let tap = v(xdut.t105)
+echo \\"105 $&tap\\" >> taps.txt
+let tap = v(xdut.t106)
+echo \\"106 $&tap\\" >> taps.txt
+let tap = v(xdut.t107)
+echo \\"107 $&tap\\" >> taps.txt
+let tap = v(xdut.t108)
+echo \\"108 $&tap\\" >> taps.txt
+let tap = v(xdut.t109)
+echo \\"109 $&tap\\" >> taps.txt
+let tap = v(xdut.t110)
+echo \\"110 $&tap\\" >> taps.txt
+let tap = v(xdut.t111)
+echo \\"111 $&tap\\" >> taps.txt
+let tap = v(xdut.t112)
+echo \\"112 $&tap\\" >> taps.txt
+let tap = v(xdut.t113)
+echo \\"113 $&tap\\" >> taps.txt
+let tap = v(xdut.t114)
+echo \\"114 $&tap\\" >> taps.txt
+let tap = v(xdut.t115)
+echo \\"115 $&tap\\" >> taps.txt
+let tap = v(xdut.t116)
+echo \\"116 $&tap\\" >> taps.txt
+let tap = v(xdut.t117)
+echo \\"117 $&tap\\" >> taps.txt
+let tap = v(xdut.t118)
+echo \\"118 $&tap\\" >> taps.txt
+let tap = v(xdut.t119)
+echo \\"119 $&tap\\" >> taps.txt
+let tap = v(xdut.t120)
+echo \\"120 $&tap\\" >> taps.txt
+let tap = v(xdut.t121)
+echo \\"121 $&tap\\" >> taps.txt
+let tap = v(xdut.t122)
+echo \\"122 $&tap\\" >> taps.txt
+let tap = v(xdut.t123)
+echo \\"123 $&tap\\" >> taps.txt
+let tap = v(xdut.t124)
+echo \\"124 $&tap\\" >> taps.txt
+let tap = v(xdut.t125)
+echo \\"125 $&tap\\" >> taps.txt
+let tap = v(xdut.t126)
+echo \\"126 $&tap\\" >> taps.txt
+let tap = v(xdut.t127)
+echo \\"127 $&tap\\" >> taps.txt
 let tap = v(vrefp)
 echo \\"128 $&tap\\" >> taps.txt
 let ladder_ma = -1000 * i(vvrefp)

@@ -60,7 +60,7 @@ VB4 b4 0 PWL(0 0 48n 0 48.1n \{vdd\})
 VB3 b3 0 PWL(0 0 56n 0 56.1n \{vdd\})
 VB2 b2 0 PWL(0 0 56n 0 56.1n \{vdd\})
 .control
-tran 20p 104n 0 20p
+tran 80p 104n 0 80p
 let t = 8.05e-9
 echo \\"0 $&t\\" > edges.txt
 let k = 1

@@ -63,7 +63,7 @@ VB2 b2 0 PWL(0 0 2n 0 2.1n \{vdd\})
 .control
 alterparam dv = 0
 reset
-tran 50p 7.1n 0 50p
+tran 100p 7.1n 0 100p
 meas tran sample find v(vrhp) at=7.05n
 set reference = \\"$&sample\\"
 let value = v(vrefp)[0]
@@ -77,7 +77,7 @@ foreach landing 0 1 2 3 4
       alterparam dv = 0.1
     end
     reset
-    tran 50p 7.1n 0 50p
+    tran 100p 7.1n 0 100p
     meas tran sample find v(vrhp) at=7.05n
     echo \\"$landing $direction $&sample $reference\\" >> supply.txt
   end

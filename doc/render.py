@@ -7,6 +7,7 @@ import klayout.lay as lay
 LONG_SIDE = 600  # pixels
 SHORT_SIDE = 240
 WIDEST = 900
+LABELLED = 500  # um; a longer cell is drawn without labels, which would cover it
 MARGIN = 0.04
 BACKGROUND = "#000000"  # the kit's colours are chosen for a dark canvas
 
@@ -63,7 +64,6 @@ def render(gds, png, lyp):
     view = lay.LayoutView()
     view.set_config("background-color", BACKGROUND)
     view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
     view.set_config("text-color", "#ffffff")
     view.set_config("default-font-size", "2")
 
@@ -92,6 +92,7 @@ def render(gds, png, lyp):
     box = view.cellview(index).cell.dbbox()
     if box.empty():
         raise RuntimeError(f"{gds} top cell is empty")
+    view.set_config("text-visible", "true" if max(box.width(), box.height()) < LABELLED else "false")
     box = box.enlarged(max(box.width(), box.height()) * MARGIN)
     # A long, flat cell is widened up to WIDEST so its short side stays readable
     long_side = max(box.width(), box.height())

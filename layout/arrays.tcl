@@ -67,17 +67,34 @@ proc coire::array_dummy {unit geometry x} {
 }
 
 # DUMMY-ENDED ROW
+# A row of separate units, or with series 1 a string of resistor units turned
+# across the row and joined end to end
 
 proc coire::dummy_row {parameters} {
-    set defaults {unit unit_resistor unit_parameters {} count 8 dummies 1}
+    set defaults {unit unit_resistor unit_parameters {} count 8 dummies 1 series 0}
     set p [coire::merge dummy_row $defaults $parameters]
-    set count [coire::integer dummy_row count [dict get $p count] 1 64]
+    set series [coire::integer dummy_row series [dict get $p series] 0 1]
+    set count [coire::integer dummy_row count [dict get $p count] 1 [expr {$series ? 128 : 64}]]
     set dummies [coire::integer dummy_row dummies [dict get $p dummies] 0 4]
     set unit [dict get $p unit]
+    if {$series && $unit ne "unit_resistor"} {
+        error "dummy_row: parameter 'series' needs the unit unit_resistor, not '$unit'"
+    }
+    if {$series && $dummies > 1} {
+        error "dummy_row: parameter 'dummies' = $dummies, a string takes at most one dummy at each end"
+    }
     lassign [coire::array_unit dummy_row $unit [dict get $p unit_parameters]] cell tag geometry
 
     set name row_${tag}_n${count}_d${dummies}
+    if {$series} {
+        append name _s
+    }
     if {![coire::new_cell $name]} {
+        return $name
+    }
+    if {$series} {
+        coire::series_row $cell $geometry $count $dummies
+        coire::finish
         return $name
     }
     set total [expr {$count + 2 * $dummies}]
@@ -102,6 +119,67 @@ proc coire::dummy_row {parameters} {
     coire::array_body $unit $geometry $centres [expr {$unit eq "unit_resistor" ? "SUB" : "B"}]
     coire::finish
     return $name
+}
+
+# SERIES STRING
+# Each unit is turned by 90 degrees, so its heads face its neighbours and its
+# ring pitch (twice ring_y) runs along the row. Every junction, the two at the
+# dummies included, is the same met2 bridge over the shared ring side with a
+# via1 column on each head, so that no segment carries wiring that another
+# lacks. Junction k (J0 to Jcount) lies k pitches from the first, and each
+# dummy is shorted onto the junction next to it.
+proc coire::series_row {cell geometry count dummies} {
+    set total [expr {$count + 2 * $dummies}]
+    set pitch [expr {2.0 * [dict get $geometry ring_y]}]
+    set inner [dict get $geometry inner]
+    set outer [dict get $geometry outer]
+    set span [dict get $geometry span]
+    set ring_x [dict get $geometry ring_x]
+    set centres {}
+    foreach index [coire::sequence $total] {
+        set x [expr {($index - ($total - 1) / 2.0) * $pitch}]
+        lappend centres $x
+        coire::place $cell U$index $x 0 turn
+    }
+
+    # BRIDGES
+    set bridge_x [expr {$pitch / 2.0 - ($inner + $outer) / 2.0}]
+    set half_length [expr {$span - 0.2}]
+    set port 1
+    for {set junction 0} {$junction <= $count} {incr junction} {
+        set x [expr {[lindex $centres [expr {$dummies + $junction}]] - $pitch / 2.0}]
+        coire::rect metal2 [expr {$x - $bridge_x - 0.4}] -$half_length [expr {$x + $bridge_x + 0.4}] $half_length
+        foreach side {-1 1} {
+            set via [expr {$x + $side * $bridge_x}]
+            coire::rect via1 [expr {$via - 0.3}] [expr {-$half_length + 0.1}] [expr {$via + 0.3}] [expr {$half_length - 0.1}]
+        }
+        coire::pin J$junction metal2 $port [expr {$x - 0.2}] -1 [expr {$x + 0.2}] 1
+        incr port
+    }
+
+    # DUMMIES
+    # Met1 over the body joins the two heads
+    foreach index [coire::sequence $total] {
+        if {$index >= $dummies && $index < $dummies + $count} continue
+        set x [lindex $centres $index]
+        coire::rect metal1 [expr {$x - $outer}] -$span [expr {$x + $outer}] $span
+    }
+
+    # BODY
+    # The long sides of the rings carry li only, so li, mcon and met1 are
+    # added along them to reach the body from metal. The contacts stop short
+    # of each junction, where the kit's own contacts come down the ring.
+    set left [expr {[lindex $centres 0] - $pitch / 2.0 - 0.1}]
+    set right [expr {[lindex $centres end] + $pitch / 2.0 + 0.1}]
+    foreach side {-1 1} {
+        set y [expr {$side * $ring_x}]
+        coire::rect locali $left [expr {$y - 0.145}] $right [expr {$y + 0.145}]
+        coire::rect metal1 $left [expr {$y - 0.145}] $right [expr {$y + 0.145}]
+        foreach x $centres {
+            coire::rect mcon [expr {$x - $pitch / 4.0}] [expr {$y - 0.085}] [expr {$x + $pitch / 4.0}] [expr {$y + 0.085}]
+        }
+    }
+    coire::pin SUB metal1 $port -1 [expr {-$ring_x - 0.145}] 1 [expr {-$ring_x + 0.145}]
 }
 
 proc coire::sequence {count} {

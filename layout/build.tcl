@@ -1,5 +1,5 @@
 set here [file dirname [file normalize [info script]]]
-foreach source {coire unit_resistor tap_switch guard_ring arrays gates tap_decoder} {
+foreach source {coire unit_resistor tap_switch guard_ring arrays gates tap_decoder ladder} {
     source [file join $here $source.tcl]
 }
 

@@ -96,6 +96,13 @@ proc coire::um {value} {
     return [format %.3fum $value]
 }
 
+# A label on metal that names a net without making it a port
+proc coire::net_label {name layer x1 y1 x2 y2} {
+    box values [coire::um $x1] [coire::um $y1] [coire::um $x2] [coire::um $y2]
+    paint $layer
+    label $name c $layer
+}
+
 proc coire::pin {name layer index x1 y1 x2 y2} {
     # The metal is painted again in this cell, so that a label over a kit
     # device's own metal still finds it when the cell is extracted with its hierarchy.
@@ -141,11 +148,20 @@ proc coire::free_device_name {device arguments} {
     cellname rename $name ${name}_$index
 }
 
-# Places a cell of our own centred on the point given
-proc coire::place {cell instance x y} {
+# Places a cell of our own centred on the point given, turned by 90 degrees
+# (turn) or mirrored in y (mirror) when asked
+proc coire::place {cell instance x y {orientation ""}} {
     box values 0 0 0 0
     getcell $cell
     identify $instance
+    select cell $instance
+    switch -- $orientation {
+        "" {}
+        turn {rotate 90}
+        mirror {upsidedown}
+        default {error "place: orientation '$orientation' is not turn or mirror"}
+    }
+    select clear
     select cell $instance
     lassign [box values] llx lly urx ury
     set dx [expr {round($x * 200) - ($llx + $urx) / 2}]

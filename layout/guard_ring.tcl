@@ -14,7 +14,7 @@ proc coire::guard_ring {parameters} {
 
     set half_w [expr {[dict get $p inner_width] / 2.0}]
     set half_h [expr {[dict get $p inner_height] / 2.0}]
-    set tag [format %sx%s [coire::trim [dict get $p inner_width]] [coire::trim [dict get $p inner_height]]]
+    set tag [string map {. p} [format %sx%s [coire::trim [dict get $p inner_width]] [coire::trim [dict get $p inner_height]]]]
     set name [coire::cell_name guard_ring_$tag w $width]
     if {$deep} {append name _dnw}
     if {![coire::new_cell $name]} {

@@ -43,6 +43,8 @@ proc coire::tap_decoder {parameters} {
     set placed [coire::decoder_floor $geometry $gates $pitch]
     set nets [coire::decoder_terminals $geometry $placed]
     set routing [coire::decoder_route $nets $placed $geometry $height $pitch]
+    variable decoder_routing
+    set decoder_routing($name) [dict merge $routing [list height $height]]
     set rows [dict get $routing rows]
     foreach entry $placed {
         lassign $entry instance cell row x
@@ -56,6 +58,26 @@ proc coire::tap_decoder {parameters} {
     coire::decoder_power $routing $height $pitch
     coire::finish
     return $name
+}
+
+# Where a built decoder's outputs leave its top edge ({net {x ...}}), its
+# input ports and its supply straps, for the block that places it
+proc coire::decoder_edges {name} {
+    variable decoder_routing
+    if {![info exists decoder_routing($name)]} {
+        error "tap_decoder: $name was not drawn by this Magic process, so its routing is unknown"
+    }
+    set routing $decoder_routing($name)
+    set out [dict get $routing out]
+    set edges {}
+    foreach vertical [dict get $routing verticals] {
+        lassign $vertical net x y1 y2
+        if {$y2 == $out} {
+            dict lappend edges $net $x
+        }
+    }
+    return [dict create edges $edges out $out top [expr {$out + 0.16}] ports [dict get $routing ports] \
+        rows [dict get $routing rows] height [dict get $routing height]]
 }
 
 proc coire::tap_decoder_parameters {parameters} {

@@ -14,10 +14,10 @@ set tolerance 0.2
 
 proc compare_main {arguments} {
     global root window bus tolerance slow_corner decoder_delay tap_capacitance default_table
-    if {[llength $arguments] != 1} {
-        error "usage: tclsh sizing/compare_settle.tcl RUN_FOLDER (the settle bench at $slow_corner)"
+    if {[llength $arguments] != 2 || [lindex $arguments 1] ni {schematic extracted}} {
+        error "usage: tclsh sizing/compare_settle.tcl RUN_FOLDER schematic|extracted (the settle bench at $slow_corner)"
     }
-    set folder [lindex $arguments 0]
+    lassign $arguments folder view
     set measured [figures eval [list apply {{folder} {
         lassign [read_wave [file join $folder wave.txt]] times buses
         set edges [read_edges [file join $folder edges.txt]]
@@ -38,7 +38,8 @@ proc compare_main {arguments} {
         lappend start [tap_voltage $tap]
     }
     # The schematic has no wiring, so the sizing is held to it without its
-    # wiring estimate. The figure with the estimate is printed beside it.
+    # wiring estimate, and to the extracted ladder with it. Both figures are
+    # printed.
     global wiring
     set unit [unit_resistance $table $slow_corner $fingers $length]
     foreach case {with without} {
@@ -59,9 +60,11 @@ proc compare_main {arguments} {
         puts [format "step into tap 96 (VRHP, cycle 4 code 0 into cycle 1) at %s: sizing %s its wiring estimate %.2f ns, settle bench %.2f ns, sizing %+.1f %%" \
             $slow_corner $case [expr {$value * 1e9}] [expr {$measured * 1e9}] [expr {100 * ($value - $measured) / $measured}]]
     }
-    set difference [expr {([dict get $sized without] - $measured) / $measured}]
+    set judged [expr {$view eq "schematic" ? "without" : "with"}]
+    set difference [expr {([dict get $sized $judged] - $measured) / $measured}]
     if {abs($difference) > $tolerance} {
-        error [format "the sizing lies %.1f %% from the bench, more than %.0f %%" [expr {100 * abs($difference)}] [expr {100 * $tolerance}]]
+        error [format "the sizing %s its wiring estimate lies %.1f %% from the %s bench, more than %.0f %%" \
+            $judged [expr {100 * abs($difference)}] $view [expr {100 * $tolerance}]]
     }
 }
 

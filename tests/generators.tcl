@@ -256,6 +256,64 @@ proc check_array {unit unit_parameters order cell} {
     return ""
 }
 
+# Junction ports J0 to Jcount of a string
+proc junctions {count} {
+    set ports {}
+    for {set junction 0} {$junction <= $count} {incr junction} {
+        lappend ports J$junction metal2
+    }
+    return $ports
+}
+
+# The fingers of unit k of a string lie between junctions k - 1 and k, and
+# those of each dummy are shorted onto the junction at its end.
+proc check_series {fingers count cell} {
+    set devices [devices_of $cell]
+    set expected [expr {$fingers * ($count + 2)}]
+    if {[llength $devices] != $expected} {
+        return "[llength $devices] devices, expected $expected"
+    }
+    set found {}
+    foreach device $devices {
+        lassign $device model nodes
+        if {$model ne "sky130_fd_pr__res_high_po_5p73" || [lindex $nodes 2] ne "SUB"} {
+            return "device {$device} is not a unit finger on the body SUB"
+        }
+        dict incr found [lsort -dictionary [lrange $nodes 0 1]]
+    }
+    set wanted [dict create {J0 J0} $fingers [list J$count J$count] $fingers]
+    for {set unit 1} {$unit <= $count} {incr unit} {
+        dict set wanted [list J[expr {$unit - 1}] J$unit] $fingers
+    }
+    foreach key [lsort -dictionary [dict keys $wanted]] {
+        if {![dict exists $found $key] || [dict get $found $key] != [dict get $wanted $key]} {
+            return "fingers between {$key}: [expr {[dict exists $found $key] ? [dict get $found $key] : 0}], expected [dict get $wanted $key]"
+        }
+    }
+    if {[dict size $found] != [dict size $wanted]} {
+        return "fingers lie between {[dict keys $found]}, expected {[dict keys $wanted]}"
+    }
+    return ""
+}
+
+# A string is as long as its units turned across it at twice ring_y, plus
+# the overhang of the unit's ring
+proc check_series_width {total cell} {
+    set geometry [coire::unit_resistor_geometry [coire::unit_resistor_parameters {}]]
+    set pitch [expr {2.0 * [dict get $geometry ring_y]}]
+    load [coire::unit_resistor {}]
+    select top cell
+    lassign [box values] llx lly urx ury
+    select clear
+    set overhang [expr {($ury - $lly) * 0.005 - $pitch}]
+    set expected [expr {$total * $pitch + $overhang}]
+    set found [width_of $cell]
+    if {![near $found $expected]} {
+        return [format "cell is %.3f um long, expected %.3f um" $found $expected]
+    }
+    return ""
+}
+
 # The array is as wide as its units at the ring pitch, plus the margin by
 # which the unit cell itself overhangs its own ring pitch.
 proc check_width {unit unit_parameters total cell} {
@@ -472,6 +530,7 @@ proc labels_of {cell} {
 proc check_port_order {expected cell} {
     set order {}
     dict for {name label} [labels_of $cell] {
+        if {[lindex $label 0] eq ""} continue
         lappend order [list [lindex $label 0] $name]
     }
     set found {}
@@ -744,6 +803,15 @@ proc run_cases {} {
     } {
         rejects dummy_row $parameters $words
     }
+    foreach {parameters words} {
+        {series 2} series
+        {series yes} series
+        {series 1 count 129} count
+        {series 1 dummies 2} dummies
+        {series 1 unit tap_switch unit_parameters {width 4}} {series tap_switch}
+    } {
+        rejects dummy_row $parameters $words
+    }
     rejects matched_pair {count 0} count
     rejects matched_pair {count 9} count
     rejects matched_pair {unit tap_switch unit_parameters {width 2.3}} {width 2.36}
@@ -773,6 +841,12 @@ proc run_cases {} {
         [concat [numbered 3 {D metal1 G metal1 S metal2}] {B metal1}] {
             devices {check_array tap_switch {width 4} {0 0 1 2 3 0 0}}
             width {check_width tap_switch {width 4} 7}
+        }
+
+    check_variant dummy_row {count 4 series 1} row_res_f4_l0p51_n4_d1_s \
+        [concat [junctions 4] {SUB metal1}] {
+            devices {check_series 4 4}
+            width {check_series_width 6}
         }
 
     check_variant matched_pair {count 2} pair_res_f4_l0p51_c2 \
@@ -959,11 +1033,71 @@ proc run_decoder_cases {} {
     check "two kit device cells with one hash keep their own devices" check_hash_twins
 }
 
+# LADDER
+
+proc ladder_ports {} {
+    return {VREFP metal2 VREFN metal2 VRHP metal4 VRLP metal4 VRHN metal4 VRLN metal4
+        P2 metal4 P3 metal4 P4 metal4 B7 metal4 B6 metal4 B5 metal4 B4 metal4 B3 metal4 B2 metal4
+        VDDD metal4 VSSD metal4 VDDA metal1 VSSA metal1}
+}
+
+# Every inner tap is named in the top cell, at x = k pitches, and is no port
+proc check_ladder_taps {cell} {
+    set pitch [expr {[coire::tap_pair_pitch] / 2.0}]
+    set labels [labels_of $cell]
+    for {set tap 1} {$tap < 128} {incr tap} {
+        if {![dict exists $labels T$tap]} {
+            return "tap T$tap is not labelled"
+        }
+        lassign [dict get $labels T$tap] index x1 y1 x2 y2
+        if {$index ne ""} {
+            return "tap T$tap is a port"
+        }
+        set x [expr {($x1 + $x2) * 0.0025}]
+        if {abs($x - $tap * $pitch) > 1e-6} {
+            return [format "tap T%d is labelled at x = %.3f um, not %.3f um" $tap $x [expr {$tap * $pitch}]]
+        }
+    }
+    return ""
+}
+
+# Gate routes of two nets closer than 0.46 um, where they overlap in
+# height, stop the generator. The same net, or lines apart in height, pass.
+proc check_ladder_clearance {} {
+    foreach {verticals fails} {
+        {{S4_1 10.0 30 26} {S4_2 10.45 30 27}} 1
+        {{S4_2 10.45 30 27} {S4_1 10.0 30 26}} 1
+        {{S4_1 10.0 30 26} {S4_2 10.46 30 27}} 0
+        {{S4_1 10.0 30 26} {S4_1 10.2 30 27}} 0
+        {{S4_1 10.0 30 29} {S4_2 10.2 28.4 26}} 0
+        {{S4_1 10.0 30 29} {S4_2 10.2 28.8 26}} 1
+    } {
+        set failed [catch {coire::ladder_clearance $verticals} message]
+        if {$failed != $fails} {
+            return "{$verticals}: [expr {$failed ? "stopped ($message)" : "passed"}]"
+        }
+        if {$failed && ![string match "*S4_1*S4_2*" $message] && ![string match "*S4_2*S4_1*" $message]} {
+            return "{$verticals}: the message does not name both nets: $message"
+        }
+    }
+    return ""
+}
+
+proc run_ladder_cases {} {
+    rejects ladder {colour red} colour
+    rejects ladder {kit nokit} nokit
+    check "ladder gate routes keep their clearance" check_ladder_clearance
+    check_variant ladder {} ladder [ladder_ports] {
+        taps check_ladder_taps
+        order {check_port_order {VREFP VREFN VRHP VRLP VRHN VRLN P2 P3 P4 B7 B6 B5 B4 B3 B2 VDDD VSSD VDDA VSSA}}
+    }
+}
+
 # MAIN
 
 set scratch ""
 set broken [catch {
-    foreach source {coire unit_resistor tap_switch guard_ring arrays gates tap_decoder} {
+    foreach source {coire unit_resistor tap_switch guard_ring arrays gates tap_decoder ladder} {
         source [file join [file dirname $here] layout $source.tcl]
     }
     close [file tempfile scratch coire_generators]
@@ -973,6 +1107,7 @@ set broken [catch {
     run_cases
     run_gate_cases
     run_decoder_cases
+    run_ladder_cases
 } problem]
 cd $here
 if {$scratch ne ""} {

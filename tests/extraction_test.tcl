@@ -1,0 +1,170 @@
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here common.tcl]
+
+proc magic {script args} {
+    global env
+    set kit [file join $env(PDK_ROOT) [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}] libs.tech magic]
+    set rcfile [file join $kit [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}].magicrc]
+    set failed [catch {exec magic -dnull -noconsole -rcfile $rcfile $script {*}$args < /dev/null 2>@1} output]
+    return [list $failed $output]
+}
+
+proc extract {gds cell out nets {substrate SUB}} {
+    global root
+    return [magic [file join $root extract analog_rc.tcl] $gds $cell $out $nets $substrate]
+}
+
+# A case that must stop names its reason and leaves no netlist behind
+proc stops {name gds cell nets words {substrate SUB}} {
+    global scratch
+    set out [file join $scratch stopped.spice]
+    file delete $out
+    lassign [extract $gds $cell $out $nets $substrate] failed output
+    if {!$failed} {
+        result $name "exited with status 0"
+        return
+    }
+    foreach word $words {
+        if {[string first $word $output] < 0} {
+            result $name "the output does not say '$word': [lindex [split [string trim $output] \n] end]"
+            return
+        }
+    }
+    if {[file exists $out]} {
+        result $name "a netlist was written"
+        return
+    }
+    result $name ""
+}
+
+# Nodes of every resistor, the subcircuit's name and ports, and the
+# capacitance of each net to all others in fF, a piece (J0_t3) counting
+# for its net
+proc read_netlist {path} {
+    set file [open $path]
+    set text [string map {"\n+" " "} [read $file]]
+    close $file
+    set resistors {}
+    set subcircuit {}
+    set totals {}
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        switch -glob -- [lindex $fields 0] {
+            .subckt {set subcircuit [lrange $fields 1 end]}
+            R* {lappend resistors [lrange $fields 1 2]}
+            C* {
+                lassign $fields - first second value
+                if {![regexp {^([0-9.eE+-]+)f$} $value -> femtofarads]} {
+                    error "unparsed capacitance in $path: $line"
+                }
+                set ends [list [regsub {_[tn]\d+$} $first ""] [regsub {_[tn]\d+$} $second ""]]
+                if {[lindex $ends 0] ne [lindex $ends 1]} {
+                    foreach net $ends {
+                        dict set totals $net [expr {([dict exists $totals $net] ? [dict get $totals $net] : 0) + $femtofarads}]
+                    }
+                }
+            }
+        }
+    }
+    return [list $subcircuit $resistors $totals]
+}
+
+# A plain extraction of the same cell, capacitance only
+proc plain_extraction {gds cell} {
+    global scratch
+    set script [file join $scratch plain.tcl]
+    set file [open $script w]
+    puts $file [list gds read $gds]
+    puts $file [list load $cell]
+    puts $file "select top cell\nflatten plain\nload plain\nselect top cell\nextract do local"
+    puts $file "ext2spice lvs\next2spice hierarchy off\next2spice subcircuit top on\next2spice cthresh 0"
+    puts $file "extract all\next2spice -o plain.spice\nquit -noprompt"
+    close $file
+    set here [pwd]
+    cd $scratch
+    lassign [magic $script] failed output
+    cd $here
+    if {$failed} {
+        error "the plain extraction failed: $output"
+    }
+    return [lindex [read_netlist [file join $scratch plain.spice]] 2]
+}
+
+# The string of four units: its junctions get wire resistance and its body
+# stays one node.
+proc check_string {gds cell} {
+    global scratch
+    set out [file join $scratch string.spice]
+    lassign [extract $gds $cell $out J0..J4] failed output
+    if {$failed} {
+        return "stopped: [lindex [split [string trim $output] \n] end]"
+    }
+    lassign [read_netlist $out] subcircuit resistors totals
+    if {$subcircuit ne [list $cell J0 J1 J2 J3 J4 SUB]} {
+        return "subcircuit is {$subcircuit}"
+    }
+    set plain [plain_extraction $gds $cell]
+    foreach net {J0 J1 J2 J3 J4 SUB} {
+        set found [expr {[dict exists $totals $net] ? [dict get $totals $net] : 0}]
+        set wanted [expr {[dict exists $plain $net] ? [dict get $plain $net] : 0}]
+        if {$wanted <= 0 || abs($found - $wanted) > 0.01} {
+            return [format "%s holds %.3f fF, and %.3f fF in a plain extraction" $net $found $wanted]
+        }
+    }
+    set nets {}
+    foreach resistor $resistors {
+        foreach node $resistor {
+            if {![regexp {^(J\d)(_[tn]\d+)?$} $node -> net]} {
+                return "a resistor reaches $node, which is no piece of a junction"
+            }
+            dict set nets $net 1
+        }
+    }
+    if {[lsort [dict keys $nets]] ne {J0 J1 J2 J3 J4}} {
+        return "resistance on {[lsort [dict keys $nets]]}, expected J0 to J4"
+    }
+    return ""
+}
+
+set scratch ""
+set broken [catch {
+    close [file tempfile scratch coire_extraction]
+    file delete $scratch
+    file mkdir $scratch
+
+    # LAYOUT
+    set design [file join $scratch design.tcl]
+    set file [open $design w]
+    puts $file {set primitives {dummy_row {count 4 series 1}}}
+    close $file
+    lassign [magic [file join $root layout build.tcl] $design $scratch] stopped output
+    set cell row_res_f4_l0p51_n4_d1_s
+    set gds [file join $scratch $cell.gds]
+    if {$stopped || ![file isfile $gds]} {
+        error "the string of four units did not build: $output"
+    }
+
+    # CASES
+    check "string of four units gets resistance on its junctions alone" [list check_string $gds $cell]
+    stops "missing layout stops" [file join $scratch none.gds] $cell J0..J4 {none.gds is missing}
+    stops "cell not in the layout stops" $gds nocell J0..J4 {holds no cell nocell}
+    stops "net with no wiring stops" $gds $cell J0..J5 {J5 has no wire resistance}
+    stops "falling range stops" $gds $cell J4..J0 {not a range}
+    stops "range of two names stops" $gds $cell J0..K4 {not a range}
+    stops "garbled net name stops" $gds $cell J-1 {not a net name}
+    stops "substrate that is no port stops" $gds $cell J0..J4 {no port VSSD} VSSD
+    check "missing arguments stop" {
+        lassign [magic [file join $root extract analog_rc.tcl]] stopped output
+        expr {$stopped && [string match *usage* $output] ? "" : "status $stopped: $output"}
+    }
+} problem]
+if {$scratch ne ""} {
+    file delete -force $scratch
+}
+if {$broken} {
+    result "extraction suite" $problem
+    exit 1
+}
+puts DONE
+exit [expr {$failed > 0}]

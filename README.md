@@ -15,6 +15,8 @@ make test   # runs our own tests, ending with 'N passed, N failed'
 
 `make cace-ladder` runs the ladder's CACE datasheet (cace/ladder.yaml) on the schematic. It installs CACE 2.13.0 into build/cace/venv when it is missing and keeps every run under build/cace/runs. The datasheet drives the linearity and settle benches over VDD 1.62, 1.8 and 1.98 V, -40, 27 and 125 C and the tt, ss and ff corners, and the linearity over 30 mismatch samples at each corner, all against the sign-off limits. cace/templates.tcl writes its templates from the benches, and the figures come from bench/figures.tcl as in sign-off. It is not part of `make` or CI and takes 35 to 55 minutes on 8 cores.
 
+`make extracted` writes build/extracted/ladder_rc.spice, the ladder extracted by Magic with wire resistance on its taps, ends and buses and capacitance on every net (extract/analog_rc.tcl), which the ladder's sign-off simulates. `make` and CI build it.
+
 `make images` renders the datasheet pictures in doc/images from the built layouts, and `make lock` copies the locked limits from the steering folder (CI never does).
 
 ## Sign-off
@@ -45,6 +47,7 @@ The sky130A kit is read from $PDK_ROOT (default /opt/pdk), and PDK selects it (d
 | xschem/ | schematics and symbols of the signed-off cells |
 | bench/ | testbench schematics |
 | rules/ | our own layout checks |
+| extract/ | our own extraction of a block for its sign-off |
 | signoff/ | signoff configurations, locked limits and the pending list |
 | tests/ | our own tests, with cases/ for inputs we write and fixtures/ for files from elsewhere |
 | doc/ | datasheets and design notes |

@@ -1,6 +1,6 @@
 # Reference ladder
 
-The ladder is a Kelvin string of 128 unit resistors between VREFP and VREFN, with four buses that each take one tap through an nfet_01v8 tap switch. The middle comparator of the ADC interpolates between VRH and VRL, so 128 taps give 8 bits ("An 8-b 400-MS/s 2-b-Per-Cycle SAR ADC With Resistive DAC", Section III-B). This note covers the schematic level, which is drawn and signed off against every row of the specification. The layout is not drawn yet.
+The ladder is a Kelvin string of 128 unit resistors between VREFP and VREFN, with four buses that each take one tap through an nfet_01v8 tap switch. The middle comparator of the ADC interpolates between VRH and VRL, so 128 taps give 8 bits ("An 8-b 400-MS/s 2-b-Per-Cycle SAR ADC With Resistive DAC", Section III-B). This note covers the schematic, the layout and the sign-off of every row of the specification on the extracted ladder.
 
 ## Schematic
 
@@ -74,7 +74,7 @@ The floorplan was fixed before any of the ladder was drawn, so that the decoder 
 - **Folds.** The string has no fold. Every junction, including those at the two dummies and at VREFP and VREFN, is the same met2 bridge over the shared ring, so no segment carries wiring that another lacks (architecture, Layout). A folded string would not shorten the buses, which must pass every tap either way, and it would put one fold's switches out of reach of their decoder column.
 - **Switches.** The switches of a tap sit beside it, the positive side above the string and the negative side below. Each side has one switch on every tap for cycle 4, and a second switch on the even taps that cycles 1 to 3 select (42 of them), 170 in all. Two switches of 2.63 um fit side by side in the 5.80 um pitch.
 - **Buses.** VRLP and VRHP run along the positive switch band on met3, 2 um wide at 2 um spacing, between the switches and the string. VRHN and VRLN mirror them below. Each switch drain (the shared middle strip) drops to its bus, and each tap reaches its switch sources on met2, crossing the two buses of its side.
-- **Decoders.** Each side has one tap_decoder on the substrate outside the deep n-well, in its own p+ ring tied to VSSD, the negative one mirrored in y. The decoder's column j lies over tap pair j (taps 2j + 1 and 2j + 2) at a pitch of 11.6 um, which is two unit pitches. The negative decoder's output S4_c also serves taps 2c + 1 and 2c + 2, because its bits are inverted and its buses swapped (design review DR3), so both decoders have the same columns.
+- **Decoders.** Each side has one tap_decoder on the substrate outside the deep n-well, in its own p+ ring tied to VSSD, the positive one mirrored in y so that its outputs face the switches below it. The decoder's column j lies over tap pair j (taps 2j + 1 and 2j + 2) at a pitch of 11.6 um, which is two unit pitches. The negative decoder's output S4_c also serves taps 2c + 1 and 2c + 2, because its bits are inverted and its buses swapped (design review DR3), so both decoders have the same columns.
 - **Deep n-well and rings.** One deep n-well holds the string, the switches and the buses. Its n-well ring is tied to VDDA and the block's p+ ring (guard_ring with deep_nwell 1, sized to the block) runs around the whole deep n-well, as the guard ring rule needs. The isolated p-well is tied to VSSA by the unit and switch body contacts. VSSD taps only the substrate, inside the decoder rings.
 - **Decoder outputs.** Each output leaves the decoder's edge on met2 and runs straight across the rings to the switch gates of its column, then along a short spur to the second switch of the pair. No decoder output crosses a bus. The outputs of cycles 1 to 3 run along the decoder in its own channel to the two columns they serve (S3_c to columns 4c and 4c + 2, S2_c to 16c + 3 and 16c + 11, S1 to 15 and 47) and leave it there.
 
@@ -166,6 +166,47 @@ Attempt 5 answers the ladder's settle run on the schematic. With attempt 4 it re
 ### Delay against a second simulation
 
 The delay figure was held once against the last stage alone, on the extracted cell of attempt 4. A one-stage ngspice run of dec_inv_out at ss_hot, driven by the NAND output's own edge (77 ps falling, 114 ps rising, 10 % to 90 %) and loaded as in the bench, gives 39.9 ps rising and 42.1 ps falling. The timing bench's wave gives 38.9 ps and 44.4 ps for the same stage (S4_61_n to S4_61), so each edge agrees within 6 %. A plain 0.69 RC from the stage's on-resistances (1.64 kOhm pfet, 1.37 kOhm nfet) and its 13 fF reads 15.2 ps and 12.7 ps, a third of the wave, because it leaves out the input edge. With a 5 ps input step the stage takes 20.2 ps and 22.1 ps. The one-stage runs were made for this comparison and are not in the project.
+
+## Ladder layout
+
+`coire::ladder` (layout/ladder.tcl) draws the cell `ladder` from the sizes file design/ladder.tcl, following the floorplan above. The cell is 808.9 um by 252.3 um, and signoff gives 204,340 um² (ladder.area_um2), six times the stretch row's 33,600 um², which scales the paper's DAC from 65 nm. The string alone is 754 um by 26 um, so the ladder's area is set by the decoders and the string's length at the pitch of its four-finger units.
+
+![ladder](images/ladder.png)
+
+- **String.** The row generator with `series 1` (`coire::dummy_row`) turns each unit by 90 degrees and abuts them at the shared side of their rings, one dummy at each end shorted onto VREFN or VREFP. Every junction, the two beside the dummies included, is one met2 bridge with a via1 column on each head. Li, mcon and met1 strips along the two long sides of the rings carry the units' body to VSSA.
+- **Switches.** Each tap has two slots a side, 1.45 um left and right of it. The cycle-4 switch takes the left slot and the second switch of an even tap the right one. The switches of the negative side are mirrored in y. Each drain drops on met2 from the end of its strip to a via2 on its bus, and each tap climbs on a met2 line from its bridge, under both buses, to a bar through the sources of its switches.
+- **Gates.** Each gate is reached from the nearest point where its output leaves the decoder. Where that point is not straight above the gate, the route takes a met3 track above the switches, one for each net over its span, packed by the left edge as in the decoder's channels. Both sides need 2 tracks. The generator stops with an error when two met2 lines of different nets come closer than 0.46 um.
+- **Decoders.** Column j of each decoder lies over taps 2j + 1 and 2j + 2, half a unit pitch right of the string's tap 0. The positive decoder is mirrored in y, and both sit 4 um outside the block ring.
+- **Inputs.** Every input, the negative side's inverted bits and both supplies run on met4 lines at the VREFN end, past both decoders, and each decoder input is reached on met3 from its line. The six bit inverters (dec_inv_in) sit in a row beside the lines, on the substrate.
+- **Deep n-well and ring.** The guard ring generator, sized to the block, draws the deep n-well, its n-well ring on VDDA and the block's p+ ring around it with its label RING. The p+ ring taps the substrate, which VSSD holds through the decoders' rings. VSSA reaches the isolated p-well through the unit and switch rings alone, so VSSA and VSSD stay apart in extraction.
+
+| Port | Metal and place |
+|---|---|
+| VREFP, VREFN | met2, on the bridges of taps 128 and 0 |
+| VRHP, VRLP, VRHN, VRLN | met3, on the buses at the VREFP end |
+| P2 to P4, B7 to B2, VDDD, VSSD | met4, on their lines at the VREFN end |
+| VDDA | met1, on the n-well ring |
+| VSSA | met1, on the body strip of the positive switches |
+
+The inner taps are labelled T1 to T127 on their bridges and are not ports. The same generator draws a switch narrower than 2.4 um, which the quartered-switch faults need, by taking its drain out past the end of the diffusion on met1 to a via beside it. The quartered layout was checked clean in DRC with `signoff run --only drc` on a scratch configuration, and is not part of CI.
+
+## Extraction
+
+The sign-off simulates the ladder on our own extraction, `make extracted` (extract/analog_rc.tcl), named by `extracted` in signoff/ladder.toml. Magic extracts the flattened ladder with the settings of the sign-off's own resistance extraction, but gives wire resistance only to the 133 analog nets: the taps T1 to T127, VREFP, VREFN and the four buses. Every other net, the supplies, the body and the decoder's logic among them, is extracted as capacitance only, as the decoder itself is signed off.
+
+The sign-off's own resistance extraction (`parasitics = "rc"`) gives the ladder 125,094 resistors, 109,000 of them in the meshes of VSSD, VSSA and VDDD that the kit's device rings, the gate cells' taps and the decoder rails make. It took 8 minutes to extract, an operating point on it took 75 s, and a settle run at ss_hot had not finished after 14 minutes, when it was killed for memory by other runs on the machine. The rows take 48 runs at the three corners and the 30 samples, the tap plan's with 85 operating points each, so that netlist cannot be simulated within CI's hour on two cores. Ours takes about a minute and gives 10,064 resistors on the 133 nets.
+
+Magic spreads the whole capacitance of a net with resistance over its pieces as capacitance to the substrate, and writes the net's coupling to its neighbours as well, so the coupling of the 133 nets counted twice (28,056 fF in all). The script scales the substrate share of each named net back to its total less the coupling. The netlist then holds 23,666 fF, the same as Magic's extraction without resistance, and every one of the 133 nets agrees within 0.001 fF with the sign-off's own resistance extraction of the first layout. tests/extraction_test.tcl holds a string of four units to a plain extraction in the same way.
+
+The extraction was held once against the sign-off's own. On the first layout, with the buses on met3, the linearity bench at tt gave every tap within 10 uV (0.005 LSB) on both netlists. The settle bench was not compared, because the run on the full netlist did not finish.
+
+| Net | Extracted wiring | Floorplan estimate | Sizing |
+|---|---|---|---|
+| VRHP, VRLN (far bus) | 183 fF | about 95 fF | 50 fF |
+| VRLP, VRHN (near bus) | 215 fF | about 95 fF | 50 fF |
+| inner tap | 25.6 fF to 29.1 fF | | 14 fF with the devices |
+
+About 80 fF to 104 fF of each bus couples to the taps, most of it between the drains and sources of its 85 switches inside the tap switch's own cell (0.66 fF a switch, from a plain extraction of tap_switch_w4_l0p15), which the floorplan left out. Another 58 fF to 67 fF runs to the p-well below and 20 fF to the other bus.
 
 ## Benches
 
