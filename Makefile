@@ -148,12 +148,14 @@ $(CACE_TEMPLATES) &: cace/templates.tcl bench/ladder_linearity.sch bench/ladder_
 # The step into tap 96 at ss_hot on the extracted ladder, within 20 % of the
 # sizing with its wiring estimate (design review DR5). The schematic's run
 # is held to the sizing without it.
+# The sim exits non-zero when the settle row misses, and the comparison
+# still stands, so its status is left to the script, which fails without a run.
 compare-settle: layouts netlists benches extracted
-	signoff sim signoff/ladder.toml settle --corner ss_hot
+	-signoff sim signoff/ladder.toml settle --corner ss_hot
 	tclsh sizing/compare_settle.tcl build/signoff/ladder.sim.settle/spec/settle/ss_hot extracted
 
 compare-settle-schematic: netlists benches
-	signoff sim signoff/ladder.toml settle --corner ss_hot --schematic
+	-signoff sim signoff/ladder.toml settle --corner ss_hot --schematic
 	tclsh sizing/compare_settle.tcl build/signoff/ladder.sim.settle/spec/settle/ss_hot schematic
 
 .PHONY: compare-settle compare-settle-schematic

@@ -47,18 +47,19 @@ C {capa.sym} 1000 -140 0 0 {name=CNL m=1 value=\{cref\} footprint=1206 device="c
 C {lab_pin.sym} 1000 -170 0 0 {name=lc7 sig_type=std_logic lab=vrln}
 C {lab_pin.sym} 1000 -110 0 0 {name=lc8 sig_type=std_logic lab=0}
 T {Cycle 1 (idle), then every code of cycles 2, 3 and 4 with the bits that the cycle has resolved. The figure library compares the four outputs and the three differential thresholds with the tap plan.} -400 -380 0 0 0.25 0.25 {}
-T {Every operating point makes a new plot, so values that outlive one are kept in shell variables. A DC sweep of a state source took several times as long a point here.} -400 -355 0 0 0.25 0.25 {}
+T {Every operating point makes a new plot, so values that outlive one are kept in shell variables. A DC sweep of a state source took several times as long a point here. The states are set by alterparam and reset, because on the extracted ladder an operating point after alter took five times as long as one after reset.} -400 -355 0 0 0.25 0.25 {}
 C {code_shown.sym} -400 300 0 0 {name=stimulus only_toplevel=false value="
 VVDDD vddd 0 \{vdd\}
-VP2 p2 0 0
-VP3 p3 0 0
-VP4 p4 0 0
-VB7 b7 0 0
-VB6 b6 0 0
-VB5 b5 0 0
-VB4 b4 0 0
-VB3 b3 0 0
-VB2 b2 0 0
+.param p2level=0 p3level=0 p4level=0 b7level=0 b6level=0 b5level=0 b4level=0 b3level=0 b2level=0
+VP2 p2 0 \{p2level\}
+VP3 p3 0 \{p3level\}
+VP4 p4 0 \{p4level\}
+VB7 b7 0 \{b7level\}
+VB6 b6 0 \{b6level\}
+VB5 b5 0 \{b5level\}
+VB4 b4 0 \{b4level\}
+VB3 b3 0 \{b3level\}
+VB2 b2 0 \{b2level\}
 .control
 op
 let value = v(vddd)
@@ -84,26 +85,27 @@ foreach cycle 2 3 4
     set shift = 1
   end
   let level = ($cycle = 2) * $high
-  alter vp2 = $&level
+  alterparam p2level = $&level
   let level = ($cycle = 3) * $high
-  alter vp3 = $&level
+  alterparam p3level = $&level
   let level = ($cycle = 4) * $high
-  alter vp4 = $&level
+  alterparam p4level = $&level
   foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
     if $code < $count
       let full = $code * $shift
       let level = (floor(full / 32) - 2 * floor(full / 64)) * $high
-      alter vb7 = $&level
+      alterparam b7level = $&level
       let level = (floor(full / 16) - 2 * floor(full / 32)) * $high
-      alter vb6 = $&level
+      alterparam b6level = $&level
       let level = (floor(full / 8) - 2 * floor(full / 16)) * $high
-      alter vb5 = $&level
+      alterparam b5level = $&level
       let level = (floor(full / 4) - 2 * floor(full / 8)) * $high
-      alter vb4 = $&level
+      alterparam b4level = $&level
       let level = (floor(full / 2) - 2 * floor(full / 4)) * $high
-      alter vb3 = $&level
+      alterparam b3level = $&level
       let level = (full - 2 * floor(full / 2)) * $high
-      alter vb2 = $&level
+      alterparam b2level = $&level
+      reset
       op
       let a = v(vrlp)
       let b = v(vrhp)

@@ -369,27 +369,7 @@ proc coire::ladder_gates {sign routes frame} {
         lassign $vertical net x y1 y2
         coire::ladder_box metal2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
     }
-    coire::ladder_clearance $verticals
-}
-
-# Two met2 lines of different nets must stay 0.46 um apart where they overlap
-# in height, or the via pads on them come closer than the spacing rule.
-proc coire::ladder_clearance {verticals} {
-    set sorted [lsort -real -index 1 $verticals]
-    set count [llength $sorted]
-    for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $sorted $i] net x y1 y2
-        set low [expr {min($y1, $y2) - 0.3}]
-        set high [expr {max($y1, $y2) + 0.3}]
-        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            lassign [lindex $sorted $j] other ox oy1 oy2
-            if {$ox - $x >= 0.46} break
-            if {$other eq $net} continue
-            if {max($oy1, $oy2) > $low && min($oy1, $oy2) < $high} {
-                error [format "ladder: gate routes %s and %s run %.3f um apart at x = %.3f" $net $other [expr {$ox - $x}] $x]
-            }
-        }
-    }
+    coire::met2_clearance ladder $verticals
 }
 
 # DECODERS

@@ -1072,7 +1072,7 @@ proc check_ladder_clearance {} {
         {{S4_1 10.0 30 29} {S4_2 10.2 28.4 26}} 0
         {{S4_1 10.0 30 29} {S4_2 10.2 28.8 26}} 1
     } {
-        set failed [catch {coire::ladder_clearance $verticals} message]
+        set failed [catch {coire::met2_clearance ladder $verticals} message]
         if {$failed != $fails} {
             return "{$verticals}: [expr {$failed ? "stopped ($message)" : "passed"}]"
         }

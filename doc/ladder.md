@@ -56,15 +56,15 @@ tests/decoder_test.tcl checks on the schematic at tt that exactly the planned ou
 
 ## Floorplan
 
-The floorplan was fixed before any of the ladder was drawn, so that the decoder could be laid out first at the pitch that the string gives it. Distances are in um along the string (x) and across it (y).
+The floorplan was fixed before any of the ladder was drawn, so that the decoder could be laid out first at the pitch that the string gives it, and the layout follows it except for the buses, which moved to met4 (see Settling on the extracted ladder). Distances are in um along the string (x) and across it (y).
 
 ```
  y
  ^   VSSD ring  | positive decoder, outputs facing down   |
  |   block ring | positive tap switches                    |
- |              | VRLP, VRHP (met3)                        |   deep n-well,
+ |              | VRHP, VRLP (met4)                        |   deep n-well,
  |              | string: dummy, units 1 to 128, dummy     |   p-well on VSSA
- |              | VRHN, VRLN (met3)                        |
+ |              | VRHN, VRLN (met4)                        |
  |   block ring | negative tap switches                    |
  |   VSSD ring  | negative decoder, outputs facing up      |
  +--> x   VREFN end                                 VREFP end
@@ -73,16 +73,17 @@ The floorplan was fixed before any of the ladder was drawn, so that the decoder 
 - **String.** The 128 units lie in one straight row along x, with one dummy unit at each end. Each unit_resistor_f4_l0p51 is turned by 90 degrees, so its fingers run across the row and its 5.80 um ring pitch runs along it. The row is 754 um long and 26 um high. Tap k is the junction of units k and k + 1, at x = 5.80 k from the VREFN end.
 - **Folds.** The string has no fold. Every junction, including those at the two dummies and at VREFP and VREFN, is the same met2 bridge over the shared ring, so no segment carries wiring that another lacks (architecture, Layout). A folded string would not shorten the buses, which must pass every tap either way, and it would put one fold's switches out of reach of their decoder column.
 - **Switches.** The switches of a tap sit beside it, the positive side above the string and the negative side below. Each side has one switch on every tap for cycle 4, and a second switch on the even taps that cycles 1 to 3 select (42 of them), 170 in all. Two switches of 2.63 um fit side by side in the 5.80 um pitch.
-- **Buses.** VRLP and VRHP run along the positive switch band on met3, 2 um wide at 2 um spacing, between the switches and the string. VRHN and VRLN mirror them below. Each switch drain (the shared middle strip) drops to its bus, and each tap reaches its switch sources on met2, crossing the two buses of its side.
+- **Buses.** VRLP and VRHP run along the positive switch band on met4, 1 um wide at 4 um spacing, between the switches and the string, VRLP next to the string. VRHN and VRLN mirror them below, VRHN next to the string. Each switch drain (the shared middle strip) drops to its bus, and each tap reaches its switch sources on met2, passing under the two buses of its side. The plan and the first layout had the buses on met3, 2 um wide at 2 um spacing.
 - **Decoders.** Each side has one tap_decoder on the substrate outside the deep n-well, in its own p+ ring tied to VSSD, the positive one mirrored in y so that its outputs face the switches below it. The decoder's column j lies over tap pair j (taps 2j + 1 and 2j + 2) at a pitch of 11.6 um, which is two unit pitches. The negative decoder's output S4_c also serves taps 2c + 1 and 2c + 2, because its bits are inverted and its buses swapped (design review DR3), so both decoders have the same columns.
 - **Deep n-well and rings.** One deep n-well holds the string, the switches and the buses. Its n-well ring is tied to VDDA and the block's p+ ring (guard_ring with deep_nwell 1, sized to the block) runs around the whole deep n-well, as the guard ring rule needs. The isolated p-well is tied to VSSA by the unit and switch body contacts. VSSD taps only the substrate, inside the decoder rings.
-- **Decoder outputs.** Each output leaves the decoder's edge on met2 and runs straight across the rings to the switch gates of its column, then along a short spur to the second switch of the pair. No decoder output crosses a bus. The outputs of cycles 1 to 3 run along the decoder in its own channel to the two columns they serve (S3_c to columns 4c and 4c + 2, S2_c to 16c + 3 and 16c + 11, S1 to 15 and 47) and leave it there.
+- **Decoder outputs.** Each output leaves the decoder's edge on met2, runs across the rings to a met3 track above the switches and drops on met2 to the gates that it serves. No decoder output crosses a bus. The outputs of cycles 1 to 3 run along the decoder in its own channel to the two columns they serve (S3_c to columns 4c and 4c + 2, S2_c to 16c + 3 and 16c + 11, S1 to 15 and 47) and leave it there.
 
 | Layer | Carries |
 |---|---|
 | li, met1 | devices, gate cells, supply rails, rings |
-| met2 | vertical: decoder pins to their channel tracks, decoder outputs, tap lines to the switch sources |
-| met3 | horizontal: decoder channel tracks, the four buses |
+| met2 | vertical: decoder pins to their channel tracks, decoder outputs, tap lines to the switch sources, switch drains |
+| met3 | horizontal: decoder channel tracks, gate tracks above the switches, decoder inputs |
+| met4 | the four buses (horizontal), the input and supply lines at the VREFN end (vertical) |
 
 ### Wiring estimates
 
@@ -97,7 +98,7 @@ Capacitance per um comes from Magic's extraction of test wires on sky130A (the e
 | longest predecode line (B32_x, B54_x) | 742 um of met3 track | about 100 fF | drives 16 cycle-4 NAND3 inputs, about 80 fF of gates |
 | bridge at every junction | 24 um of met2 over two via1 columns of about 40 cuts | 0.23 Ohm | the same at every junction, 0.9 % of a unit |
 
-The decoder bench loads every output with the gates of its two switches and 2 fF of wiring, the larger estimate above rounded up. The wiring inside the decoder, the S1 track and the predecode lines among it, comes from the extracted cell itself. The buses at about 95 fF carry nearly twice the sizing's 50 fF, which lengthens the bus time constant by about 10 %. The settle row has 2 ns of margin at ss_hot on the schematic, so the next layout step is held to this estimate rather than to the sizing's.
+The decoder bench loads every output with the gates of its two switches and 2 fF of wiring, the larger estimate above rounded up. The wiring inside the decoder, the S1 track and the predecode lines among it, comes from the extracted cell itself. The buses at about 95 fF carry nearly twice the sizing's 50 fF, which lengthens the bus time constant by about 10 %. The settle row has 2 ns of margin at ss_hot on the schematic, so the next layout step is held to this estimate rather than to the sizing's. The extracted buses carry about twice this estimate again (see Extraction).
 
 ## Decoder layout
 
@@ -208,6 +209,21 @@ The extraction was held once against the sign-off's own. On the first layout, wi
 
 About 80 fF to 104 fF of each bus couples to the taps, most of it between the drains and sources of its 85 switches inside the tap switch's own cell (0.66 fF a switch, from a plain extraction of tap_switch_w4_l0p15), which the floorplan left out. Another 58 fF to 67 fF runs to the p-well below and 20 fF to the other bus.
 
+## Settling on the extracted ladder
+
+The settle row misses at ss_hot on the extracted ladder. The schematic settled in 2.96 ns there, and the layout adds about 200 fF of wiring to each bus, whose load was 100 fF of cref and the drains of 85 switches, so the time constant of a bus more than doubles. The worst step is still cycle 4 into cycle 1, the largest swing, on each of the four buses. Each attempt below was built, checked in DRC and LVS (the first and the second) or built on a scratch copy (the third), extracted with `make extracted` and run on the settle bench at ss_hot.
+
+| Attempt | Change | settle at ss_hot |
+|---|---|---|
+| first layout | buses on met3, 2 um wide at 2 um spacing, 247 fF and 270 fF of wiring | 5.93 ns |
+| 1 | buses on met4, 1 um wide at 4 um spacing, 183 fF and 215 fF | 5.52 ns |
+| 2 | attempt 1 with a five-finger unit in a scratch copy of the sizes file | 4.89 ns |
+| 3 | attempt 1 with an 8 um switch, on the sizing's model only | 6.50 ns |
+
+The sizing's network model agrees with the bench once it takes the extracted wiring. For the step into tap 96 at ss_hot it gives 5.35 ns with 183 fF a bus and 44 fF a tap (the extracted 29 fF of wiring, rounded up, and the sizing's 14 fF for the devices), against 5.43 ns on the bench, and 5.58 ns for the worst legal step with 211 fF, against 5.52 ns. A wider switch loses, because its drains add more to every bus than its channel takes off one step. Lower resistance in the string helps, and with the extracted figures the sizing finds no unit and switch of its table that settles every legal step within its target of 4 ns, 80 % of the row, and at the row's 5 ns it picks the five-finger unit (4.80 ns on its model, 4.89 ns on the bench).
+
+The five-finger unit meets the row with 2 % to spare, not the 20 % that the sizing aims for, and it raises the ladder current from 0.133 mA to 0.166 mA at ss_hot on the sizing's model. It changes the unit variant that the primitives configuration signs off, the sizes file, the ladder's schematic and the limits of the output resistance rows, so it is left for the next step and the row stays open in signoff/pending with its figure. Most of the remaining wiring lies in the tap switch's own cell (see Extraction), so a switch cell with less coupling between its drain and sources is the other way to win the margin back.
+
 ## Benches
 
 Each bench is an xschem testbench (bench/ladder_*.sch, and bench/decoder_*.sch written by `make decoder-benches`) whose netlist is a plain ngspice deck. It takes vdd, vrefp and cref from the corner, loads each bus with cref, writes its data in the run folder, and bench/figures.tcl turns the data into the figures.
@@ -229,7 +245,14 @@ The figure library (tests/figures_test.tcl holds its cases):
 - Settling is measured from the 50 % point of the code edge to the last entry into 0.5 LSB of the final value. The final value is the bus at the end of its window, which ends 0.2 ns before the next edge, because the next edge's ramp starts 50 ps before its 50 % point and a gate can switch below half the supply. A window must hold 1 ns inside the band after the last entry, or the run fails rather than print a figure.
 - A bus counts against the tap plan when it lies more than 0.5 LSB from its tap, and a threshold when it lies more than 0.5 LSB from its ideal value.
 
-The settle deck steps at most 20 ps. At 50 ps the step into cycle 1 read up to 5 % slow against 10 ps, where 20 ps agreed within 0.5 %. The tap plan takes an operating point a state, because a DC sweep of one state source took several times as long a point. The ladder's configuration sets KLU as the solver, which ran a third faster than SPARSE on these decks.
+The benches were shortened for the extracted ladder, whose runs take two to three times as long as the schematic's, so that CI stays within its hour on two cores. None of the corners, samples or rows changed.
+
+- The settle deck steps at most 80 ps, in place of 20 ps. On the extracted ladder 80 ps agreed with 20 ps within 0.3 % at every corner: 4.5082 ns against 4.4969 ns at tt and 3.8218 ns against 3.8274 ns at ff_cold on the present layout, and 5.9320 ns against 5.9254 ns at ss_hot on the first layout (5.9248 ns at 40 ps). A run at 20 ps took about 13 minutes on a shared machine, and one at 80 ps about 5. On the schematic, where the buses settle faster, 50 ps read 1.5 % fast against 20 ps, so the schematic's runs (`make compare-settle-schematic`) are held to 1 % only at 40 ps and below (2.9553 ns at 20 ps, 2.9480 ns at 40 ps).
+- The supply deck steps at most 100 ps, in place of 50 ps. On the extracted first layout at ss_hot it read 0.2949 LSB against 0.2954 LSB, within 0.2 %.
+- The linearity deck writes each tap on a line of its own in place of a loop, which took 14 s of a 37 s run on the extracted ladder.
+- The ladder's configuration sets noopiter next to KLU. Every operating point of the extracted ladder failed its plain Newton iterations and ended in gmin stepping, and noopiter goes there at once. It gave the same taps to the last digit in 66 iterations in place of 167 (3.8 s in place of 9.1 s an operating point).
+
+The tap plan takes an operating point a state, because a DC sweep of one state source took several times as long a point on the schematic. KLU ran a third faster than SPARSE on these decks.
 
 ## Figures on the schematic
 

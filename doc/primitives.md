@@ -79,6 +79,8 @@ The signed-off variant is guard_ring_20x20_w0p6_dnw, with an area of 640.6 um².
 
 `coire::dummy_row` abuts N unit cells at the shared side of their rings, with D dummies at each end. Every terminal of a dummy is tied to the body, and a met1 strip over the bottom side of the rings joins the body contacts of all units. The units are not wired to each other, so the block decides how they connect.
 
+With `series 1` the row is a string of resistor units (up to 128, at most one dummy at each end) for the ladder. Each unit is turned by 90 degrees, so that its heads face its neighbours, and every junction, the two beside the dummies included, is the same met2 bridge with a via1 column on each head (ports J0 to JN). Each dummy is shorted onto the junction beside it, and li, mcon and met1 along the long sides of the rings carry the body (SUB). This variant is signed off inside the ladder, not alone.
+
 | Parameter | Range | Default |
 |---|---|---|
 | unit | unit_resistor or tap_switch | unit_resistor |

@@ -130,11 +130,23 @@ The 17/12 string meets the bandwidth only with units of two or more fingers and 
 
 ## Sizing against the schematic
 
-`make compare-settle` (sizing/compare_settle.tcl) runs the settle bench on the ladder's schematic at ss_hot and holds the sizing's network model to it for one case, the step from cycle 4 at code 0 into cycle 1, which takes VRHP from tap 2 to tap 96 (design review DR5). The schematic has no wiring, so the comparison takes the sizing without its 50 fF wiring estimate. The figures below are from the settle run on the schematic of commit a26e94d (the decoder of its layout), made on that tree before it was committed, with the sizing's decoder delay of 0.493 ns.
+`make compare-settle-schematic` (sizing/compare_settle.tcl) runs the settle bench on the ladder's schematic at ss_hot and holds the sizing's network model to it for one case, the step from cycle 4 at code 0 into cycle 1, which takes VRHP from tap 2 to tap 96 (design review DR5). The schematic has no wiring, so the comparison takes the sizing without its 50 fF wiring estimate. The figures below are from the settle run on the schematic of commit a26e94d (the decoder of its layout), made on that tree before it was committed, with the sizing's decoder delay of 0.493 ns.
 
 | Case | Sizing | Settle bench | Difference |
 |---|---|---|---|
 | sizing without its wiring estimate | 3.26 ns | 2.95 ns | +10.4 % |
 | sizing with its wiring estimate | 3.63 ns | 2.95 ns | +22.8 % |
 
-The first run, on the schematic-level decoder, read 3.02 ns on the bench and +8.1 % and +20.2 %. The sizing errs slow in both, and at the schematic's own conditions it lies within the 20 % that the review asks. With its wiring estimate it lies 2.8 % past it, which stands in signoff/pending as a listed miss until the extracted ladder gives the wiring.
+The first run, on the schematic-level decoder, read 3.02 ns on the bench and +8.1 % and +20.2 %. The sizing errs slow in both, and at the schematic's own conditions it lies within the 20 % that the review asks. The settle deck now steps at 80 ps, which was held to the 20 ps runs on the extracted ladder only (50 ps read 1.5 % fast on the schematic, ladder note, Benches), so these figures stand from the 20 ps runs above.
+
+## Sizing against the layout
+
+`make compare-settle` runs the same case on the extracted ladder and holds the sizing with its wiring estimate to it. The settle run was made on the tree of commit e9b2b0a before it was committed, with the buses on met4.
+
+| Case | Sizing | Settle bench, extracted | Difference |
+|---|---|---|---|
+| sizing with its 50 fF wiring estimate | 3.63 ns | 5.43 ns | -33.2 % |
+| sizing without it | 3.26 ns | 5.43 ns | -39.9 % |
+| sizing with the extracted wiring, 183 fF a bus and 44 fF a tap | 5.35 ns | 5.43 ns | -1.5 % |
+
+The extracted buses carry 183 fF and 215 fF of wiring, four times the estimate, and each tap 26 fF to 29 fF next to the 14 fF that the estimate gave the tap with its devices (ladder note, Extraction). With its own estimate the sizing lies 33 % fast, past the 20 % of the review, and stands in signoff/pending as a listed miss. With the extracted figures the model lies within 2 %, so the network model holds and the estimate did not. With those figures no unit and switch of the table settles every legal step within the sizing's 4 ns target, and at the row's 5 ns it picks a five-finger unit with the same 4 um switch. The sizes file was not regenerated in this step (ladder note, Settling on the extracted ladder).
