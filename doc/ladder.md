@@ -170,7 +170,7 @@ The delay figure was held once against the last stage alone, on the extracted ce
 
 ## Ladder layout
 
-`coire::ladder` (layout/ladder.tcl) draws the cell `ladder` from the sizes file design/ladder.tcl, following the floorplan above. The cell is 808.9 um by 252.3 um, and signoff gives 204,340 um² (ladder.area_um2), six times the stretch row's 33,600 um², which scales the paper's DAC from 65 nm. The string alone is 754 um by 26 um, so the ladder's area is set by the decoders and the string's length at the pitch of its four-finger units.
+`coire::ladder` (layout/ladder.tcl) draws the cell `ladder` from the sizes file design/ladder.tcl, following the floorplan above. The cell is 808.9 um by 253.3 um, about 204,900 um², six times the stretch row's 33,600 um², which scales the paper's DAC from 65 nm. The string alone is 754 um by 26 um, so the ladder's area is set by the decoders and the string's length at the pitch of its four-finger units.
 
 ![ladder](images/ladder.png)
 
@@ -254,26 +254,33 @@ The benches were shortened for the extracted ladder, whose runs take two to thre
 
 The tap plan takes an operating point a state, because a DC sweep of one state source took several times as long a point on the schematic. KLU ran a third faster than SPARSE on these decks.
 
-## Figures on the schematic
+## Figures
 
-From `signoff run signoff/ladder.toml` in `.ci/run` on a fresh clone at commit c3e0c99, with the decoder of its layout in the schematic. Every row is met on the schematic at every corner, and each stays open in signoff/pending until the layout exists.
+The extracted figures are from `signoff run signoff/ladder.toml -j 6` on the tree of commit 5115204, and the schematic's, in parentheses, from `.ci/run` on a fresh clone at commit c3e0c99, with the decoder of its layout in the schematic. The tap plan's runs had not finished when this note was written, so the closing run of `.ci/run` gives that row on the extracted ladder. Every other row holds on the extracted ladder at every corner except the settle row at ss_hot.
 
 | Row | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| inl (LSB) | 0.0003 | 0.0004 | 0.0003 | 0.5 |
-| inl_mismatch, worst of 30 (LSB) | 0.242 | | | 0.5 |
-| dnl (LSB) | 0.0002 | 0.0002 | 0.0002 | 0.5 |
-| dnl_mismatch, worst of 30 (LSB) | 0.034 | | | 0.5 |
-| settle (ns) | 2.36 | 2.96 | 1.62 | 5 |
-| current (mA) | 0.154 | 0.133 | 0.179 | 1.5 |
-| supply_step (LSB) | 0.374 | 0.396 | 0.337 | 0.5 |
-| tap_plan (errors) | 0 | 0 | 0 | 0 |
-| rout_064 (Ohm) | 1052.5 | 1359.0 | 847.0 | 2093 |
-| rout_096 (Ohm) | 887.0 | 1221.0 | 689.0 | 1897 |
-| rout_128 (Ohm) | 338.0 | 699.5 | 188.0 | 1105 |
-| wake, printed only (ns) | 4.27 | 5.45 | 3.34 | 5, for reference |
+| inl (LSB) | 0.0005 (0.0003) | 0.0058 (0.0004) | 0.0006 (0.0003) | 0.5 |
+| inl_mismatch, worst of 30 (LSB) | 0.243 (0.242) | | | 0.5 |
+| dnl (LSB) | 0.0005 (0.0002) | 0.0005 (0.0002) | 0.0005 (0.0002) | 0.5 |
+| dnl_mismatch, worst of 30 (LSB) | 0.027 (0.034) | | | 0.5 |
+| settle (ns) | 4.51 (2.36) | 5.52 (2.96) | 3.82 (1.62) | 5 |
+| current (mA) | 0.145 (0.154) | 0.126 (0.133) | 0.168 (0.179) | 1.5 |
+| supply_step (LSB) | 0.297 (0.374) | 0.296 (0.396) | 0.296 (0.337) | 0.5 |
+| tap_plan (errors) | not finished (0) | not finished (0) | not finished (0) | 0 |
+| rout_064 (Ohm) | 1187.5 (1052.5) | 1496.5 (1359.0) | 981.5 (847.0) | 2093 |
+| rout_096 (Ohm) | 1010.0 (887.0) | 1348.0 (1221.0) | 811.0 (689.0) | 1897 |
+| rout_128 (Ohm) | 424.5 (338.0) | 793.5 (699.5) | 274.0 (188.0) | 1105 |
+| wake, printed only (ns) | 9.55 (4.27) | 11.79 (5.45) | 7.67 (3.34) | 5, for reference |
+| area, printed only (um²) | about 204,900 | | | 33,600 |
 
-- The worst settling step at ss_hot is cycle 4 at code 63 into cycle 1 on VRLN. The first run, with the schematic-level decoder, read 3.02 ns there. The sizing's network model gave 3.63 ns for the worst legal step with its wiring and decoder estimates.
-- The supply row has the least margin, 0.40 LSB of 0.5 at ss_hot, for a step landing 4 ns after the edge, 1 ns before the sample. The decoder's output follows VDDD onto the switch gates, and the channel charge and on-resistance move with it. The extracted decoder and its supply wiring will decide this row once the ladder is laid out.
-- The INL over 30 mismatch samples reaches 0.24 LSB, in line with the unit's 0.8 % and the 11.3 times that the middle of the string sees.
-- The wake-up from buses at 0 V takes 5.45 ns at ss_hot, longer than any legal step, because all four buses pull from the string the same way. Idle selects the cycle-1 taps, so it happens once at power-up.
+- The settle row misses at ss_hot by 0.52 ns (see Settling on the extracted ladder). The worst step at every corner is cycle 4 into cycle 1, where each bus swings furthest.
+- The supply row reads 0.30 LSB at every corner, less than on the schematic, because the same charge from the switch gates now lands on a bus of about twice the capacitance. VDDD and VSSD are extracted as capacitance only, so the drop along the decoder's rails is not in the figure.
+- The INL at ss_hot rises to 0.006 LSB, because the extraction brings the switches' drain and source areas and with them their leakage at 125 C. The schematic's netlist had no areas and missed it.
+- The output resistance grows by 86 Ohm to 138 Ohm, the wiring of the tap line, the bar and the bus in series with the switch, and keeps its margin at every tap.
+- The wake-up from buses at 0 V takes 11.8 ns at ss_hot. It happens once at power-up, and the row is printed only.
+- The ladder is 808.9 um by 253.3 um. The area is six times the stretch row, which scales the paper's 65 nm DAC, because the string is one row of 130 four-finger units at a 5.8 um pitch and each decoder is as long as the string.
+
+## CI time
+
+The ladder stage is the longest of `.ci/run`. A run under `taskset -c 0,1` on a fresh clone of commit e9b2b0a, with the tap plan still setting its states by alter, took 7 s to install, 129 s for the tests, 64 s to build (the extraction among it) and 27 s for the primitives. In the ladder stage the 33 linearity runs took 1129 s of the two cores, the three settle runs about 285 s each and the supply runs 215 s to 298 s each. The tap plan then took 17 s an operating point, 85 of them a corner, which would have carried the run past its hour, so the run was stopped there and the plan bench was changed to alterparam and reset (Benches). The figure for the whole of `.ci/run` on two cores comes from the closing run of this step.
