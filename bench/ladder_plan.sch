@@ -47,9 +47,10 @@ C {capa.sym} 1000 -140 0 0 {name=CNL m=1 value=\{cref\} footprint=1206 device="c
 C {lab_pin.sym} 1000 -170 0 0 {name=lc7 sig_type=std_logic lab=vrln}
 C {lab_pin.sym} 1000 -110 0 0 {name=lc8 sig_type=std_logic lab=0}
 T {Cycle 1 (idle), then every code of cycles 2, 3 and 4 with the bits that the cycle has resolved. The figure library compares the four outputs and the three differential thresholds with the tap plan.} -400 -380 0 0 0.25 0.25 {}
-T {Every operating point makes a new plot, so values that outlive one are kept in shell variables. A DC sweep of a state source took several times as long a point here. The states are set by alterparam and reset, because on the extracted ladder an operating point after alter took five times as long as one after reset.} -400 -355 0 0 0.25 0.25 {}
+T {Each cycle sweeps its two lowest bits in one DC sweep and sets the bits above them by alterparam and reset, which loads the circuit again (5 s on the extracted ladder), so that four states share a reset. A sweep point does not converge from the last one and is solved from the start. Source stepping (srcsteps=1) solves each point in about 120 iterations at every corner. Gmin stepping took 405 at ff_cold, and source stepping in fixed steps failed at some states at ss_hot. Values that outlive a plot are kept in shell variables.} -400 -355 0 0 0.25 0.25 {}
 C {code_shown.sym} -400 300 0 0 {name=stimulus only_toplevel=false value="
 VVDDD vddd 0 \{vdd\}
+.option gminsteps=0 srcsteps=1
 .param p2level=0 p3level=0 p4level=0 b7level=0 b6level=0 b5level=0 b4level=0 b3level=0 b2level=0
 VP2 p2 0 \{p2level\}
 VP3 p3 0 \{p3level\}
@@ -73,16 +74,22 @@ let d = v(vrhn)
 echo \\"1 0 $&a $&b $&c $&d\\" >> plan.txt
 foreach cycle 2 3 4
   if $cycle = 2
-    set count = 4
+    set count = 1
     set shift = 16
+    set inner = vb6
+    set outer = vb7
   end
   if $cycle = 3
-    set count = 16
+    set count = 4
     set shift = 4
+    set inner = vb4
+    set outer = vb5
   end
   if $cycle = 4
-    set count = 64
+    set count = 16
     set shift = 1
+    set inner = vb2
+    set outer = vb3
   end
   let level = ($cycle = 2) * $high
   alterparam p2level = $&level
@@ -90,9 +97,9 @@ foreach cycle 2 3 4
   alterparam p3level = $&level
   let level = ($cycle = 4) * $high
   alterparam p4level = $&level
-  foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
-    if $code < $count
-      let full = $code * $shift
+  foreach top 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    if $top < $count
+      let full = 4 * $top * $shift
       let level = (floor(full / 32) - 2 * floor(full / 64)) * $high
       alterparam b7level = $&level
       let level = (floor(full / 16) - 2 * floor(full / 32)) * $high
@@ -106,12 +113,15 @@ foreach cycle 2 3 4
       let level = (full - 2 * floor(full / 2)) * $high
       alterparam b2level = $&level
       reset
-      op
-      let a = v(vrlp)
-      let b = v(vrhp)
-      let c = v(vrln)
-      let d = v(vrhn)
-      echo \\"$cycle $code $&a $&b $&c $&d\\" >> plan.txt
+      dc $inner 0 $high $high $outer 0 $high $high
+      foreach point 0 1 2 3
+        let code = 4 * $top + $point
+        let a = v(vrlp)[$point]
+        let b = v(vrhp)[$point]
+        let c = v(vrln)[$point]
+        let d = v(vrhn)[$point]
+        echo \\"$cycle $&code $&a $&b $&c $&d\\" >> plan.txt
+      end
     end
   end
 end
