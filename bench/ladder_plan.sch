@@ -47,10 +47,9 @@ C {capa.sym} 1000 -140 0 0 {name=CNL m=1 value=\{cref\} footprint=1206 device="c
 C {lab_pin.sym} 1000 -170 0 0 {name=lc7 sig_type=std_logic lab=vrln}
 C {lab_pin.sym} 1000 -110 0 0 {name=lc8 sig_type=std_logic lab=0}
 T {Cycle 1 (idle), then every code of cycles 2, 3 and 4 with the bits that the cycle has resolved. The figure library compares the four outputs and the three differential thresholds with the tap plan.} -400 -380 0 0 0.25 0.25 {}
-T {Each cycle sweeps its two lowest bits in one DC sweep and sets the bits above them by alterparam and reset, which loads the circuit again (5 s on the extracted ladder), so that four states share a reset. A sweep point does not converge from the last one and is solved from the start. Source stepping (srcsteps=1) solves each point in about 120 iterations at every corner. Gmin stepping took 405 at ff_cold, and source stepping in fixed steps failed at some states at ss_hot. Values that outlive a plot are kept in shell variables.} -400 -355 0 0 0.25 0.25 {}
+T {Each cycle sweeps its two lowest bits in one DC sweep and sets the bits above them by alterparam and reset, which loads the circuit again (5 s on the extracted ladder), so that four states share a reset. A sweep point does not converge from the last one and is solved from the start, by gmin stepping with the configuration's options. Values that outlive a plot are kept in shell variables.} -400 -355 0 0 0.25 0.25 {}
 C {code_shown.sym} -400 300 0 0 {name=stimulus only_toplevel=false value="
 VVDDD vddd 0 \{vdd\}
-.option gminsteps=0 srcsteps=1
 .param p2level=0 p3level=0 p4level=0 b7level=0 b6level=0 b5level=0 b4level=0 b3level=0 b2level=0
 VP2 p2 0 \{p2level\}
 VP3 p3 0 \{p3level\}

@@ -47,45 +47,43 @@ C {capa.sym} 1000 -140 0 0 {name=CNL m=1 value=\{cref\} footprint=1206 device="c
 C {lab_pin.sym} 1000 -170 0 0 {name=lc7 sig_type=std_logic lab=vrln}
 C {lab_pin.sym} 1000 -110 0 0 {name=lc8 sig_type=std_logic lab=0}
 T {Tap 96 is VRHP in cycle 1, tap 64 in cycle 4 at code 31 and tap 128 in cycle 4 at code 63.} -400 -380 0 0 0.25 0.25 {}
+T {Each selection is set by alterparam and reset and takes one DC sweep of the probe current, whose second point goes on from the first. On the extracted ladder an operating point after alter took several times as long as one after reset.} -400 -355 0 0 0.25 0.25 {}
 C {code_shown.sym} -400 300 0 0 {name=stimulus only_toplevel=false value="
 VVDDD vddd 0 \{vdd\}
 IPROBE 0 vrhp 0
+.param p4level=0 b7level=0 b6level=0 b5level=0 b4level=0 b3level=0 b2level=0
 VP2 p2 0 0
 VP3 p3 0 0
-VP4 p4 0 0
-VB7 b7 0 0
-VB6 b6 0 0
-VB5 b5 0 0
-VB4 b4 0 0
-VB3 b3 0 0
-VB2 b2 0 0
+VP4 p4 0 \{p4level\}
+VB7 b7 0 \{b7level\}
+VB6 b6 0 \{b6level\}
+VB5 b5 0 \{b5level\}
+VB4 b4 0 \{b4level\}
+VB3 b3 0 \{b3level\}
+VB2 b2 0 \{b2level\}
 .control
-op
-let value = v(vddd)
+let value = @vvddd[dc]
 set high = \\"$&value\\"
 foreach tap 96 64 128
   if $tap = 64
-    alter vp4 = $high
-    alter vb6 = $high
-    alter vb5 = $high
-    alter vb4 = $high
-    alter vb3 = $high
-    alter vb2 = $high
+    alterparam p4level = $high
+    alterparam b6level = $high
+    alterparam b5level = $high
+    alterparam b4level = $high
+    alterparam b3level = $high
+    alterparam b2level = $high
   end
   if $tap = 128
-    alter vb7 = $high
+    alterparam b7level = $high
   end
-  alter iprobe = -1e-6
-  op
-  let value = v(vrhp)
-  set first = \\"$&value\\"
-  alter iprobe = 1e-6
-  op
-  let second = v(vrhp)
+  reset
+  dc iprobe -1e-6 1e-6 2e-6
+  let first = v(vrhp)[0]
+  let second = v(vrhp)[1]
   if $tap = 96
-    echo \\"$tap -1e-6 $first 1e-6 $&second\\" > rout.txt
+    echo \\"$tap -1e-6 $&first 1e-6 $&second\\" > rout.txt
   else
-    echo \\"$tap -1e-6 $first 1e-6 $&second\\" >> rout.txt
+    echo \\"$tap -1e-6 $&first 1e-6 $&second\\" >> rout.txt
   end
 end
 .endc

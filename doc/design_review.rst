@@ -36,4 +36,4 @@ The first plan of the ladder was read against the requirements for faults in ord
      - medium
      - The first sizing scaled the switch as 1/W, took the resistors at their nominal value at ss_hot, left out the tap capacitance and claimed a margin that the legal worst case does not leave.
      - The sizing reads the switch from the device table at each width and voltage, the unit at the corner's value, and all capacitances, and one case of it is held against the ladder's own settle bench at ss_hot within 20 %.
-     - Built: the device table (``make characterise``, doc/device_table.csv) with its hand-calculation tests, and the sizing that reads it. At tt and 0.25 V the switch measures 1384, 1168, 1104 and 1065 Ohm um at 1, 2, 4 and 8 um, so it does not scale as 1/W. Also built: the comparison of the step into tap 96 with the settle bench on the schematic (``make compare-settle-schematic``, doc/sizing.md), +8.1 % without the sizing's wiring estimate and +20.2 % with it, and on the extracted ladder (``make compare-settle``), -33.2 % with the estimate, listed as a miss. The extracted buses carry 183 fF and 215 fF of wiring against the estimate's 50 fF, and with the extracted wiring the model lies -1.5 % from the bench (5.35 ns against 5.43 ns). With those figures the sizing picks a five-finger unit at the row's 5 ns and none at its 4 ns target. The sizes file was not regenerated, and the settle row stays open with 5.52 ns at ss_hot (doc/ladder.md, Settling on the extracted ladder).
+     - Built: the device table (``make characterise``, doc/device_table.csv) with its hand-calculation tests, and the sizing that reads it. At tt and 0.25 V the switch measures 1384, 1168, 1104 and 1065 Ohm um at 1, 2, 4 and 8 um, so it does not scale as 1/W. Also built: the comparison of the step into tap 96 with the settle bench on the schematic (``make compare-settle-schematic``, doc/sizing.md), +8.1 % without the sizing's wiring estimate and +20.2 % with it, and on the extracted ladder (``make compare-settle``), -33.2 % with the estimate, listed as a miss. The extracted buses carry 183 fF and 215 fF of wiring against the estimate's 50 fF, and with the extracted wiring the model lies -1.5 % from the bench (5.35 ns against 5.43 ns). With those figures the sizing picks a five-finger unit at the row's 5 ns and none at its 4 ns target, but that unit reads 17.4 Ohm at ff_cold, below the 20 Ohm floor of the unit_resistance row, so the sizes file was not regenerated, and the settle row stays open with 5.52 ns at ss_hot (doc/ladder.md, Settling on the extracted ladder).

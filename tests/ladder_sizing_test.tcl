@@ -162,4 +162,32 @@ check "target that is not a time fails" {
     expr {$status && [string match "*-target*" $output] ? "" : "status $status: $output"}
 }
 
+# WIRING STUDY
+source sizing/settle_wiring.tcl
+proc wiring_run {arguments} {
+    global root
+    set status [catch {exec [info nameofexecutable] [file join $root sizing settle_wiring.tcl] {*}$arguments 2>@1} output]
+    return [list $status $output]
+}
+check "wiring study at the extracted wiring reads the ladder note's 5.58 ns" {
+    source design/ladder.tcl
+    lassign [wiring_worst $table $ladder 211 44] worst where
+    within $worst 5.58e-9 0.01
+}
+check "wiring study leaves the sizing's estimates as they were" {
+    expr {$wiring == 50e-15 && $tap_capacitance == 14e-15 ? "" : "wiring $wiring, tap $tap_capacitance"}
+}
+check "wiring study refuses a capacitance that is not one" {
+    lassign [wiring_run {44 fast}] status output
+    expr {$status && [string match "*'fast' is not a capacitance*" $output] ? "" : "status $status: $output"}
+}
+check "wiring study refuses a negative capacitance" {
+    lassign [wiring_run {-44 211}] status output
+    expr {$status && [string match "*not a capacitance*" $output] ? "" : "status $status: $output"}
+}
+check "wiring study without a wiring fails" {
+    lassign [wiring_run {44}] status output
+    expr {$status && [string match "*usage*" $output] ? "" : "status $status: $output"}
+}
+
 puts DONE

@@ -47,6 +47,8 @@ The sky130A kit is read from $PDK_ROOT (default /opt/pdk), and PDK selects it (d
 | xschem/ | schematics and symbols of the signed-off cells |
 | bench/ | testbench schematics |
 | rules/ | our own layout checks |
+| sizing/ | the device characterisation, the ladder and attenuator sizing that write the sizes files, the settle comparison with the benches and the bus wiring study (sizing/settle_wiring.tcl) |
+| cace/ | the ladder's CACE datasheet and the script that writes its templates from the benches |
 | extract/ | our own extraction of a block for its sign-off |
 | signoff/ | signoff configurations, locked limits and the pending list |
 | tests/ | our own tests, with cases/ for inputs we write and fixtures/ for files from elsewhere |

@@ -170,7 +170,7 @@ The delay figure was held once against the last stage alone, on the extracted ce
 
 ## Ladder layout
 
-`coire::ladder` (layout/ladder.tcl) draws the cell `ladder` from the sizes file design/ladder.tcl, following the floorplan above. The cell is 808.9 um by 253.3 um, about 204,900 um², six times the stretch row's 33,600 um², which scales the paper's DAC from 65 nm. The string alone is 754 um by 26 um, so the ladder's area is set by the decoders and the string's length at the pitch of its four-finger units.
+`coire::ladder` (layout/ladder.tcl) draws the cell `ladder` from the sizes file design/ladder.tcl, following the floorplan above. The cell is 809.2 um by 253.5 um, 205,148.9 um² (ladder.area_um2 in signoff), six times the stretch row's 33,600 um², which scales the paper's DAC from 65 nm. The string alone is 754 um by 26 um, so the ladder's area is set by the decoders and the string's length at the pitch of its four-finger units.
 
 ![ladder](images/ladder.png)
 
@@ -222,7 +222,7 @@ The settle row misses at ss_hot on the extracted ladder. The schematic settled i
 
 The sizing's network model agrees with the bench once it takes the extracted wiring. For the step into tap 96 at ss_hot it gives 5.35 ns with 183 fF a bus and 44 fF a tap (the extracted 29 fF of wiring, rounded up, and the sizing's 14 fF for the devices), against 5.43 ns on the bench, and 5.58 ns for the worst legal step with 211 fF, against 5.52 ns. A wider switch loses, because its drains add more to every bus than its channel takes off one step. Lower resistance in the string helps, and with the extracted figures the sizing finds no unit and switch of its table that settles every legal step within its target of 4 ns, 80 % of the row, and at the row's 5 ns it picks the five-finger unit (4.80 ns on its model, 4.89 ns on the bench).
 
-The five-finger unit meets the row with 2 % to spare, not the 20 % that the sizing aims for, and it raises the ladder current from 0.133 mA to 0.166 mA at ss_hot on the sizing's model. It changes the unit variant that the primitives configuration signs off, the sizes file, the ladder's schematic and the limits of the output resistance rows, so it is left for the next step and the row stays open in signoff/pending with its figure. Most of the remaining wiring lies in the tap switch's own cell (see Extraction), so a switch cell with less coupling between its drain and sources is the other way to win the margin back.
+The five-finger unit meets the row with 2 % to spare, not the 20 % that the sizing aims for, and it raises the ladder current from 0.133 mA to 0.166 mA at ss_hot on the sizing's model. Its fingers lie in parallel, so it reads four fifths of the four-finger unit: 17.4 Ohm at ff_cold against 21.77 Ohm, below the 20 Ohm floor of the unit_resistance row of the primitives configuration, within which the sizing works. A unit of lower resistance at ss_hot is lower at ff_cold too, by the kit's spread of 1.35 between the two corners, so a unit can be at most 8 % below the four-finger unit at ss_hot before it leaves that row. At tap 96 at ss_hot that takes 56 Ohm off the 706 Ohm of the string and the 558 Ohm of the switch (`make size-ladder`'s table of equation (1)), 4.5 % of the time constant, which would bring 5.52 ns to about 5.3 ns by scaling the time after the decoder's 0.49 ns, so the string cannot win the row back on its own. The five-finger unit is therefore not adopted, and the row stays open in signoff/pending with its best figure, 5.52 ns. Most of the remaining wiring lies in the tap switch's own cell (see Extraction), so a switch cell with less coupling between its drain and sources is the other way to win the margin back. On the sizing's network model with 44 fF a tap, the worst legal step at ss_hot reads 5.58 ns with 211 fF of wiring a bus, 5.31 ns with 171 fF and 5.04 ns with 131 fF, so the wiring would have to fall by about 80 fF a bus, 40 %, for the row to hold with the present string (`tclsh sizing/settle_wiring.tcl 44 211 171 131`, on the tree of commit 927a8ab with that script added).
 
 ## Benches
 
@@ -233,8 +233,8 @@ Each bench is an xschem testbench (bench/ladder_*.sch, and bench/decoder_*.sch w
 | linearity | inl_lsb, dnl_lsb, ladder_ma | operating point in idle, every tap probed |
 | settle | settle_ns | three conversions (codes 0, 63 and 31), 8 ns a cycle, all four buses switching. They hold the largest swing on each bus in each direction (cycle 4 into the next cycle 1) and the step into tap 64 |
 | supply | shift_lsb | a 100 mV step on VDDD, up and down, landing 0 to 4 ns after the code edge into tap 64, VRHP sampled 5 ns after the edge, against the run without the step |
-| plan | plan_errors | an operating point for every code of every cycle, the four outputs against the tap plan and the three differential thresholds against their ideal values |
-| rout | rout_064_ohm, rout_096_ohm, rout_128_ohm | -1 uA and 1 uA into VRHP with tap 64, 96 and 128 selected |
+| plan | plan_errors | every code of every cycle at DC, a DC sweep of the two lowest bits that a cycle resolves for each setting of the bits above them, the four outputs against the tap plan and the three differential thresholds against their ideal values |
+| rout | rout_064_ohm, rout_096_ohm, rout_128_ohm | -1 uA and 1 uA into VRHP with tap 64, 96 and 128 selected, a DC sweep of the probe current for each selection |
 | decoder_logic | decode_errors | the decoder alone, every output of cycles 2 to 4 once and idle at every B7B6, held 2 ns a state, each output loaded by two switch gates and 2 fF |
 | decoder_timing | decoder_delay_ns, decoder_on_ns, decoder_off_ns | the decoder alone through three conversions, 100 ps input ramps, 1.5 ns a state, the same loads |
 | wake | wake_ns | buses at 0 V with VDDD off, VDDD rising at 1 ns, until the idle selection has settled every bus |
@@ -252,7 +252,13 @@ The benches were shortened for the extracted ladder, whose runs take two to thre
 - The linearity deck writes each tap on a line of its own in place of a loop, which took 14 s of a 37 s run on the extracted ladder.
 - The ladder's configuration sets noopiter next to KLU. Every operating point of the extracted ladder failed its plain Newton iterations and ended in gmin stepping, and noopiter goes there at once. It gave the same taps to the last digit in 66 iterations in place of 167 (3.8 s in place of 9.1 s an operating point).
 
-The tap plan takes an operating point a state, because a DC sweep of one state source took several times as long a point on the schematic. KLU ran a third faster than SPARSE on these decks.
+KLU ran a third faster than SPARSE on these decks.
+
+The tap plan needs 85 states at DC at each corner, and on the extracted ladder the first ways of setting them did not fit CI's hour. Each state was an operating point, its sources set first by alter, then by alterparam and reset. An operating point after alter took 13.6 s at tt against 2.5 s for the first, and a profile put 85 % of the second one's time in a single loop of ngspice that walks the circuit's list of 25,000 nodes to remove the devices' inner nodes before the circuit is set up again. Reset loads the circuit again in about 5 s, and the operating point then takes 2.5 s at tt but 15 s at ff_cold, where gmin stepping needed 405 iterations. In a run of `.ci/run` on a fresh clone of commit d0a52fd under `taskset -c 0,1` the plan took 1567 s at tt and 1550 s at ss_hot, and in the project's CI run of that commit it passed signoff's 30-minute limit at ff_cold. Three other ways were tried on the extracted ladder. A transient that holds each state 10 ns took 8.5 s to 9.6 s a state, and its outputs lay up to 187 uV (0.1 LSB) from the operating points at ss_hot. A DC sweep of one state source driving the bits through behavioural sources failed gmin stepping at tt and source stepping at ff_cold at its first point, and was stopped. Source stepping in three or ten fixed steps took 64 to 126 iterations but failed at some states, which then fell to a transient operating point.
+
+The bench now sweeps the two lowest bits that a cycle resolves in one DC sweep, 0 V and VDDD each, and sets the bits above them by alterparam and reset, so four states share a reset: one sweep in cycle 2, four in cycle 3 and sixteen in cycle 4. A sweep point does not converge from the one before, even for half a step of one bit, so each is solved from the start by gmin stepping. The configuration gives a gmin step at most 15 iterations (itl2=15) in place of 50, with which an operating point took 207 iterations in place of 405 at ff_cold and the same 60 to 67 at tt and ss_hot. On one core of this machine beside two other runs the 85 states took 405 s at tt, 390 s at ss_hot and 782 s at ff_cold, every point by gmin stepping, and the outputs equal those of an operating point a state from that run of commit d0a52fd to the printed digit at all 85 states at tt and ss_hot and the 65 that finished at ff_cold. Source stepping that sets its own steps (srcsteps=1, gmin stepping off) took about 120 iterations a point at every corner and 632 s, 765 s and 597 s, and agreed within 2 uV.
+
+The output resistance bench was changed in the same way: each selection is set by alterparam and reset and takes one DC sweep of the probe current, whose second point converges from the first, in place of two operating points after alter. On the extracted ladder it gave the same figures to the printed digit at tt and ff_cold (1187.5, 1010.0 and 424.5 Ohm at tt) in 60 s at tt and 109 s at ff_cold on one core beside other runs, where the run of commit d0a52fd under `taskset -c 0,1` took 117 s and 171 s.
 
 ## Figures
 
@@ -272,15 +278,21 @@ The extracted figures are from `signoff run signoff/ladder.toml -j 6` on the tre
 | rout_096 (Ohm) | 1010.0 (887.0) | 1348.0 (1221.0) | 811.0 (689.0) | 1897 |
 | rout_128 (Ohm) | 424.5 (338.0) | 793.5 (699.5) | 274.0 (188.0) | 1105 |
 | wake, printed only (ns) | 9.55 (4.27) | 11.79 (5.45) | 7.67 (3.34) | 5, for reference |
-| area, printed only (um²) | about 204,900 | | | 33,600 |
+| area, printed only (um²) | 205,148.9 | | | 33,600 |
 
 - The settle row misses at ss_hot by 0.52 ns (see Settling on the extracted ladder). The worst step at every corner is cycle 4 into cycle 1, where each bus swings furthest.
 - The supply row reads 0.30 LSB at every corner, less than on the schematic, because the same charge from the switch gates now lands on a bus of about twice the capacitance. VDDD and VSSD are extracted as capacitance only, so the drop along the decoder's rails is not in the figure.
 - The INL at ss_hot rises to 0.006 LSB, because the extraction brings the switches' drain and source areas and with them their leakage at 125 C. The schematic's netlist had no areas and missed it.
 - The output resistance grows by 86 Ohm to 138 Ohm, the wiring of the tap line, the bar and the bus in series with the switch, and keeps its margin at every tap.
 - The wake-up from buses at 0 V takes 11.8 ns at ss_hot. It happens once at power-up, and the row is printed only.
-- The ladder is 808.9 um by 253.3 um. The area is six times the stretch row, which scales the paper's 65 nm DAC, because the string is one row of 130 four-finger units at a 5.8 um pitch and each decoder is as long as the string.
+- The ladder is 809.2 um by 253.5 um. The area is six times the stretch row, which scales the paper's 65 nm DAC, because the string is one row of 130 four-finger units at a 5.8 um pitch and each decoder is as long as the string.
 
 ## CI time
 
-The ladder stage is the longest of `.ci/run`. A run under `taskset -c 0,1` on a fresh clone of commit e9b2b0a, with the tap plan still setting its states by alter, took 7 s to install, 129 s for the tests, 64 s to build (the extraction among it) and 27 s for the primitives. In the ladder stage the 33 linearity runs took 1129 s of the two cores, the three settle runs about 285 s each and the supply runs 215 s to 298 s each. The tap plan then took 17 s an operating point, 85 of them a corner, which would have carried the run past its hour, so the run was stopped there and the plan bench was changed to alterparam and reset (Benches). The figure for the whole of `.ci/run` on two cores comes from the closing run of this step.
+The ladder stage is the longest of `.ci/run`, and CI must end within the hour on two cores. Each ngspice run of the extracted ladder spends about 20 s loading the kit's models, one set a device, and holds 2.5 GB.
+
+A run under `taskset -c 0,1` on a fresh clone of commit 927a8ab, with other simulations on the machine's other six cores, ended green in 67 minutes: install 6 s, tests 136 s, build 62 s, primitives 27 s, ladder 3792 s and attenuator 1 s. In the ladder stage signoff ran the extraction, LVS and DRC beside the benches, the spec rows took 3356 s and the two faults 435 s, the quartered switch's rout runs at the three corners one after another among them. The runs of the spec rows took, summed over corners and samples, 1126 s for linearity (33 runs), 848 s for settle, 1035 s for supply, 2107 s for the tap plan (635 s at tt, 813 s at ss_hot and 659 s at ff_cold, by source stepping then), 428 s for the output resistance, 248 s for wake-up, 447 s for the decoder logic and 169 s for the decoder timing.
+
+Two changes followed, to bring the run within the hour: the output resistance bench takes one DC sweep a selection (about half its time, Benches), and the configuration sets itl2=15 (ngspice's iterations a gmin step), with which the tap plan's points are solved by gmin stepping. The closing run of `.ci/run` on two cores was made after these changes, on the commit that holds this note, so its time is not in it.
+
+An earlier run under `taskset -c 0,1` on a fresh clone of commit e9b2b0a, with the tap plan setting its states by alter, was stopped in the plan at 17 s an operating point. A run of commit d0a52fd, with the plan by alterparam and reset, took 1567 s for the plan at tt and 1550 s at ss_hot, and in the project's CI the plan at ff_cold passed signoff's 30-minute run limit.

@@ -149,4 +149,4 @@ The first run, on the schematic-level decoder, read 3.02 ns on the bench and +8.
 | sizing without it | 3.26 ns | 5.43 ns | -39.9 % |
 | sizing with the extracted wiring, 183 fF a bus and 44 fF a tap | 5.35 ns | 5.43 ns | -1.5 % |
 
-The extracted buses carry 183 fF and 215 fF of wiring, four times the estimate, and each tap 26 fF to 29 fF next to the 14 fF that the estimate gave the tap with its devices (ladder note, Extraction). With its own estimate the sizing lies 33 % fast, past the 20 % of the review, and stands in signoff/pending as a listed miss. With the extracted figures the model lies within 2 %, so the network model holds and the estimate did not. With those figures no unit and switch of the table settles every legal step within the sizing's 4 ns target, and at the row's 5 ns it picks a five-finger unit with the same 4 um switch. The sizes file was not regenerated in this step (ladder note, Settling on the extracted ladder).
+The extracted buses carry 183 fF and 215 fF of wiring, four times the estimate, and each tap 26 fF to 29 fF next to the 14 fF that the estimate gave the tap with its devices (ladder note, Extraction). With its own estimate the sizing lies 33 % fast, past the 20 % of the review, and stands in signoff/pending as a listed miss. With the extracted figures the model lies within 2 %, so the network model holds and the estimate did not. With those figures no unit and switch of the table settles every legal step within the sizing's 4 ns target, and at the row's 5 ns it picks a five-finger unit with the same 4 um switch. That unit reads 17.4 Ohm at ff_cold, below the 20 Ohm floor of the unit_resistance row, so the sizes file keeps the four-finger unit and was not regenerated (ladder note, Settling on the extracted ladder). `tclsh sizing/settle_wiring.tcl TAP_FF WIRING_FF ...` evaluates the sized unit and switch on the network model with other wiring figures: with 44 fF a tap it reads 5.58 ns at 211 fF a bus and 5.04 ns at 131 fF.
