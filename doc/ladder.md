@@ -262,7 +262,7 @@ The output resistance bench was changed in the same way: each selection is set b
 
 ## Figures
 
-The extracted figures are from `signoff run signoff/ladder.toml -j 6` on the tree of commit 5115204, and the schematic's, in parentheses, from `.ci/run` on a fresh clone at commit c3e0c99, with the decoder of its layout in the schematic. The tap plan's runs had not finished when this note was written, so the closing run of `.ci/run` gives that row on the extracted ladder. Every other row holds on the extracted ladder at every corner except the settle row at ss_hot.
+The extracted figures are from `.ci/run` on a fresh clone of commit 927a8ab under `taskset -c 0,1` (build/signoff/ladder/spec/values.csv of that run), and the schematic's, in parentheses, from `.ci/run` on a fresh clone at commit c3e0c99, with the decoder of its layout in the schematic. Every row holds on the extracted ladder at every corner except the settle row at ss_hot.
 
 | Row | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -270,17 +270,17 @@ The extracted figures are from `signoff run signoff/ladder.toml -j 6` on the tre
 | inl_mismatch, worst of 30 (LSB) | 0.243 (0.242) | | | 0.5 |
 | dnl (LSB) | 0.0005 (0.0002) | 0.0005 (0.0002) | 0.0005 (0.0002) | 0.5 |
 | dnl_mismatch, worst of 30 (LSB) | 0.027 (0.034) | | | 0.5 |
-| settle (ns) | 4.51 (2.36) | 5.52 (2.96) | 3.82 (1.62) | 5 |
+| settle (ns) | 4.51 (2.36) | 5.51 (2.96) | 3.82 (1.62) | 5 |
 | current (mA) | 0.145 (0.154) | 0.126 (0.133) | 0.168 (0.179) | 1.5 |
 | supply_step (LSB) | 0.297 (0.374) | 0.296 (0.396) | 0.296 (0.337) | 0.5 |
-| tap_plan (errors) | not finished (0) | not finished (0) | not finished (0) | 0 |
+| tap_plan (errors) | 0 (0) | 0 (0) | 0 (0) | 0 |
 | rout_064 (Ohm) | 1187.5 (1052.5) | 1496.5 (1359.0) | 981.5 (847.0) | 2093 |
 | rout_096 (Ohm) | 1010.0 (887.0) | 1348.0 (1221.0) | 811.0 (689.0) | 1897 |
 | rout_128 (Ohm) | 424.5 (338.0) | 793.5 (699.5) | 274.0 (188.0) | 1105 |
 | wake, printed only (ns) | 9.55 (4.27) | 11.79 (5.45) | 7.67 (3.34) | 5, for reference |
 | area, printed only (um²) | 205,148.9 | | | 33,600 |
 
-- The settle row misses at ss_hot by 0.52 ns (see Settling on the extracted ladder). The worst step at every corner is cycle 4 into cycle 1, where each bus swings furthest.
+- The settle row misses at ss_hot by 0.51 ns (see Settling on the extracted ladder). Runs of commits 5115204 and d0a52fd on the same layout read 5.52 ns, within the deck's 80 ps step. The worst step at every corner is cycle 4 into cycle 1, where each bus swings furthest.
 - The supply row reads 0.30 LSB at every corner, less than on the schematic, because the same charge from the switch gates now lands on a bus of about twice the capacitance. VDDD and VSSD are extracted as capacitance only, so the drop along the decoder's rails is not in the figure.
 - The INL at ss_hot rises to 0.006 LSB, because the extraction brings the switches' drain and source areas and with them their leakage at 125 C. The schematic's netlist had no areas and missed it.
 - The output resistance grows by 86 Ohm to 138 Ohm, the wiring of the tap line, the bar and the bus in series with the switch, and keeps its margin at every tap.
