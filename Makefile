@@ -71,9 +71,11 @@ build/bench/%.spice: bench/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	@! grep -n 'IS MISSING' $@ || { echo "a symbol of $* is missing"; rm -f $@; exit 1; }
 
 # OWN CHECKS
-# The sign-off LVS refuses a cell with no device, so the guard ring's own check stands in.
+# The sign-off LVS refuses a cell with no device, so the guard ring cell's own
+# check stands in. The block guard ring deck runs on every guarded block.
 own-checks: layouts
 	$(PYTHON_EXE) rules/ring_cell.py build/gds/guard_ring_20x20_w0p6_dnw.gds guard_ring_20x20_w0p6_dnw
+	$(PYTHON_EXE) rules/guard_ring.py build/gds/ladder.gds ladder
 
 # SIGN-OFF
 signoff: layouts netlists benches extracted
@@ -117,22 +119,32 @@ size-attenuator:
 .PHONY: size-attenuator
 
 # CACE DATASHEET OF THE LADDER
-# Not part of all or CI. CACE runs on the schematic, so the ladder's own
-# netlist must build first, and it keeps its results under build/cace/runs.
+# Not part of all or CI. cace-ladder runs on the netlist that signoff extract
+# writes, which CACE takes as its rcx source, and cace-ladder-schematic on
+# the schematic. The runs are kept under build/cace/runs.
 CACE_VENV := build/cace/venv
-# Each ngspice run holds about 1.5 GB of kit models, so the runs at once are
-# limited to keep a shared machine within its memory.
-CACE_JOBS ?= 4
+# Each ngspice run of the extracted ladder holds about 2.5 GB, so the runs at
+# once are limited to keep a shared machine within its memory.
+CACE_JOBS ?= 2
 CACE_TEMPLATES := cace/templates/ladder_linearity.sch cace/templates/ladder_settle.sch
 
-cace-ladder: build/netlist/ladder.spice $(CACE_VENV)/bin/cace $(CACE_TEMPLATES)
-	@command -v ngspice > /dev/null || { echo "cace-ladder: ngspice is not installed"; exit 1; }
+cace-ladder: build/netlist/ladder.spice build/extracted/ladder_rc.spice build/cace/xschem/xschemrc build/cace/models/tt.spice
+	signoff extract signoff/ladder.toml ladder --out build/cace/extract --to build/cace/netlist/rcx
+	COLUMNS=150 $(CACE_VENV)/bin/cace cace/ladder.yaml --source rcx --jobs $(CACE_JOBS) --no-progress-bar \
+		|| { echo "cace-ladder: CACE failed or a row is out of its limit; see the summary above and the newest run under build/cace/runs"; exit 1; }
+
+cace-ladder-schematic: build/netlist/ladder.spice build/cace/xschem/xschemrc build/cace/models/tt.spice
+	COLUMNS=150 $(CACE_VENV)/bin/cace cace/ladder.yaml --source schematic --jobs $(CACE_JOBS) --no-progress-bar \
+		|| { echo "cace-ladder-schematic: CACE failed or a row is out of its limit; see the summary above and the newest run under build/cace/runs"; exit 1; }
+
+build/cace/models/tt.spice: cace/models.tcl
 	tclsh cace/models.tcl build/cace/models
+
+build/cace/xschem/xschemrc: $(CACE_VENV)/bin/cace $(CACE_TEMPLATES) xschem/ladder.sch xschem/ladder.sym
+	@command -v ngspice > /dev/null || { echo "cace: ngspice is not installed"; exit 1; }
 	@mkdir -p build/cace/xschem
 	ln -sf $(CURDIR)/xschem/ladder.sch $(CURDIR)/xschem/ladder.sym build/cace/xschem/
-	printf 'source %s\nappend XSCHEM_LIBRARY_PATH :%s\n' $(XSCHEMRC) $(CURDIR) > build/cace/xschem/xschemrc
-	COLUMNS=150 $(CACE_VENV)/bin/cace cace/ladder.yaml --source schematic --jobs $(CACE_JOBS) --no-progress-bar \
-		|| { echo "cace-ladder: CACE failed or a row is out of its limit; see the summary above and the newest run under build/cace/runs"; exit 1; }
+	printf 'source %s\nappend XSCHEM_LIBRARY_PATH :%s\n' $(XSCHEMRC) $(CURDIR) > $@
 
 $(CACE_VENV)/bin/cace:
 	$(PYTHON_EXE) -m venv $(CACE_VENV) || { echo "cace-ladder: $(PYTHON_EXE) cannot make a virtual environment"; exit 1; }
@@ -142,7 +154,7 @@ $(CACE_VENV)/bin/cace:
 $(CACE_TEMPLATES) &: cace/templates.tcl bench/ladder_linearity.sch bench/ladder_settle.sch
 	tclsh cace/templates.tcl
 
-.PHONY: cace-ladder
+.PHONY: cace-ladder cace-ladder-schematic
 
 # SIZING AGAINST THE SETTLE BENCH
 # The step into tap 96 at ss_hot on the extracted ladder, within 20 % of the
@@ -159,6 +171,21 @@ compare-settle-schematic: netlists benches
 	tclsh sizing/compare_settle.tcl build/signoff/ladder.sim.settle/spec/settle/ss_hot schematic
 
 .PHONY: compare-settle compare-settle-schematic
+
+# CROSSINGS OF THE LADDER
+# Not part of all or CI. The crossings that the sign-off corners leave out
+# (signoff/ladder_crossings.toml) on the extracted ladder, with the shorter
+# benches and the settle bench at each. The sim exits non-zero when a row
+# misses, which the target passes on after the table is printed.
+CROSSING_CORNERS := ss_cold,ff_hot,ss_rc_low,ff_rc_high
+CROSSING_BENCHES := linearity rout wake decoder_timing settle
+
+crossings-ladder: layouts netlists benches extracted
+	signoff sim signoff/ladder_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 3 \
+		--out build/crossings/ladder > build/crossings-ladder.txt 2>&1; status=$$?; \
+		cat build/crossings-ladder.txt; test -s build/crossings/ladder/spec/values.csv || status=1; exit $$status
+
+.PHONY: crossings-ladder
 
 # DECODER SCHEMATIC
 # Writes xschem/tap_decoder.sch and the gate schematics from design/decoder.tcl,

@@ -7,9 +7,12 @@ authorship: {}
 
 # The schematic folder is made by make cace-ladder. It links xschem/ladder.sch
 # and ladder.sym and holds an xschemrc that puts the project on the symbol path.
+# The extracted netlist (netlist/rcx) is written by signoff extract after the
+# layout is built, so CACE finds it newer than the GDS and does not extract.
 paths:
   root: ..
   schematic: build/cace/xschem
+  layout: build/gds
   netlist: build/cace/netlist
   templates: cace/templates
   runs: build/cace/runs

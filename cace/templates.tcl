@@ -19,14 +19,15 @@ proc read_file {path} {
 
 # HEADER
 # The models, the netlist of the ladder and the sign-off corner parameters,
-# each from a CACE condition.
+# each from a CACE condition, and the solver options of signoff/ladder.toml.
 proc header {} {
     global corner_parameters
     set lines [list \
         ".include CACE\\\{root\\\}/build/cace/models/CACE\\\{corner\\\}.spice" \
         ".include CACE\\\{DUT_path\\\}" \
         ".temp CACE\\\{temperature\\\}" \
-        ".option seed=CACE\\\{seed\\\}"]
+        ".option seed=CACE\\\{seed\\\}" \
+        ".option klu noopiter itl2=15"]
     set parameters "vdd=CACE\\\{vdd\\\}"
     foreach name $corner_parameters {
         append parameters " $name=CACE\\\{$name\\\}"

@@ -7,6 +7,7 @@ cd $root
 set suites {
     generators 1 300 {magic_command tests/generators.tcl}
     ring_check 1 300 {python_command tests/ring_check_test.py}
+    guard_ring 1 180 {python_command tests/guard_ring_test.py}
     extraction 1 300 {list [info nameofexecutable] tests/extraction_test.tcl}
     characterisation 1 120 {list [info nameofexecutable] tests/characterisation_test.tcl}
     attenuator_sizing 1 180 {list [info nameofexecutable] tests/attenuator_sizing_test.tcl}

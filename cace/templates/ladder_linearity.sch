@@ -330,5 +330,6 @@ C {code_shown.sym} -400 -700 0 0 {name=cace only_toplevel=false value="
 .include CACE\{DUT_path\}
 .temp CACE\{temperature\}
 .option seed=CACE\{seed\}
+.option klu noopiter itl2=15
 .param vdd=CACE\{vdd\} vrefp=CACE\{vrefp\} vcm=CACE\{vcm\} cref=CACE\{cref\} catt=CACE\{catt\} rsource=CACE\{rsource\}
 "}

@@ -191,6 +191,39 @@ The delay figure was held once against the last stage alone, on the extracted ce
 
 The inner taps are labelled T1 to T127 on their bridges and are not ports. The same generator draws a switch narrower than 2.4 um, which the quartered-switch faults need, by taking its drain out past the end of the diffusion on met1 to a via beside it. The quartered layout was checked clean in DRC with `signoff run --only drc` on a scratch configuration, and is not part of CI.
 
+### Guard ring rule
+
+rules/guard_ring.py is our own KLayout deck for a guarded block, run on the ladder by `make own-checks` in CI. It finds the block's ring by its RING label and passes only when all of these hold:
+
+- exactly one RING label lies on met1 over a p+ tap polygon, and that polygon is one closed ring
+- licon joins the ring to li and mcon joins that li to the label's met1
+- the ring lies on the substrate, clear of every n-well and deep n-well
+- the whole deep n-well lies inside the ring's hole
+- every device that touches the deep n-well (gates, poly and diffusion resistors, diodes, MIM capacitors) lies wholly inside the hole, and at least one does
+
+Only the tap under the label must be closed. Its li and met1 may join supply straps in a block, so they are checked for their contacts and not for a ring of their own. A ring around one device fails, because it cannot enclose the deep n-well, and a block of devices that each keep their own generator ring, with no block ring, fails for want of the label (design review DR2). The kit's Magic generators at their defaults build that case (tests/cases/kit_device_block.tcl), and the other cases are drawn by tests/cases/guard_ring_cases.py.
+
+| Case | Gives |
+|---|---|
+| good block, the ring in a subcell, kit devices with a block ring | pass |
+| label on the met1 drawing or pin layer, on the ring's edge | pass |
+| deep n-well 0.01 um inside the hole, gate 0.01 um inside, ring 0.01 um clear of the n-well | pass |
+| li or met1 of the ring cut open, a gate outside the ring clear of the deep n-well | pass |
+| kit devices with no block ring (DR2), no label, label on li only | fail, 0 RING labels |
+| two RING labels | fail, 2 RING labels |
+| label on a met1 strap, on the n-well ring, 0.01 um past the tap | fail, not over p+ tap |
+| label 1 nm off met1 | fail, not on met1 |
+| label on a ring around one device | fail, ring overlaps the deep n-well, deep n-well and devices outside the hole |
+| gap of one contact or one grid step in the tap or its implant | fail, not one closed ring |
+| no licon or no mcon on the ring | fail, no licon or mcon joins |
+| ring 0.01 um over the n-well, ring inside the deep n-well | fail, overlaps the well |
+| a corner of the deep n-well outside, deep n-well 0.01 um past the hole | fail, deep n-well not inside the hole |
+| gate, resistor, diode or MIM capacitor in the deep n-well outside the hole, gate 0.01 um past | fail, device not inside the hole |
+| no device in the deep n-well | fail |
+| missing, garbled or truncated file, missing cell, missing layer | fail, with the file, cell or layer named |
+
+Every case gives what it states (tests/guard_ring_test.py, 50 cases and the built ladder). The deck reads the ladder in about a second. The fault deleted_guard_ring of signoff/ladder.toml makes the ladder generator draw the deep n-well and its n-well ring without the p+ ring, and the deck must then print "0 RING labels".
+
 ## Extraction
 
 The sign-off simulates the ladder on our own extraction, `make extracted` (extract/analog_rc.tcl), named by `extracted` in signoff/ladder.toml. Magic extracts the flattened ladder with the settings of the sign-off's own resistance extraction, but gives wire resistance only to the 133 analog nets: the taps T1 to T127, VREFP, VREFN and the four buses. Every other net, the supplies, the body and the decoder's logic among them, is extracted as capacitance only, as the decoder itself is signed off.

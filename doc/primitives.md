@@ -161,4 +161,4 @@ Each kind of figure in the table is compared with a hand calculation in tests/ch
 
 The verdict of the run is SIGNOFF OPEN, for the one open item below.
 
-The guard ring holds no device, and the sign-off command refuses to compare a schematic without one. Its LVS item is therefore left open with a `tool:` reason. In its place, rules/ring_cell.py checks that the rings are closed, that the labels sit on the right nets and that the p+ ring encloses the whole deep n-well.
+The guard ring holds no device, and the sign-off command refuses to compare a schematic without one. Its LVS item is therefore left open with a `tool:` reason. In its place, rules/ring_cell.py checks that the rings are closed, that the labels sit on the right nets and that the p+ ring encloses the whole deep n-well. The checks that a block's ring needs too (reading the GDS, the RING label, the closed p+ tap, its contacts and the deep n-well inside its hole) come from the block guard ring deck, rules/guard_ring.py, so the two cannot disagree.
