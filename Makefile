@@ -150,11 +150,17 @@ $(CACE_VENV)/bin/cace:
 	$(PYTHON_EXE) -m venv $(CACE_VENV) || { echo "cace-ladder: $(PYTHON_EXE) cannot make a virtual environment"; exit 1; }
 	$(CACE_VENV)/bin/pip install --quiet cace==2.13.0 || { rm -rf $(CACE_VENV); echo "cace-ladder: cace 2.13.0 cannot be installed"; exit 1; }
 
+# The datasheet's plots from the newest run, written into doc/images
+cace-ladder-plots: $(CACE_VENV)/bin/cace
+	@run=$$(ls -dt build/cace/runs/RUN_* 2>/dev/null | head -n 1); \
+		test -n "$$run" || { echo "cace-ladder-plots: no run under build/cace/runs"; exit 1; }; \
+		$(CACE_VENV)/bin/python cace/plots.py $$run doc/images
+
 # Written from the benches, and committed
 $(CACE_TEMPLATES) &: cace/templates.tcl bench/ladder_linearity.sch bench/ladder_settle.sch
 	tclsh cace/templates.tcl
 
-.PHONY: cace-ladder cace-ladder-schematic
+.PHONY: cace-ladder cace-ladder-schematic cace-ladder-plots
 
 # SIZING AGAINST THE SETTLE BENCH
 # The step into tap 96 at ss_hot on the extracted ladder, within 20 % of the

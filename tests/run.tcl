@@ -3,17 +3,19 @@ cd $root
 
 # SUITES
 # Each suite has a name, whether its output must end with DONE, a time limit
-# in seconds and a script that returns the command to run.
+# in seconds and a script that returns the command to run. The longest come
+# first, so that the two workers finish together.
 set suites {
+    cace_plots 1 360 {python_command tests/cace_plots_test.py}
+    attenuator_sizing 1 180 {list [info nameofexecutable] tests/attenuator_sizing_test.tcl}
+    decoder    1 300 {list [info nameofexecutable] tests/decoder_test.tcl}
+    ladder_sizing 1 120 {list [info nameofexecutable] tests/ladder_sizing_test.tcl}
+    guard_ring 1 180 {python_command tests/guard_ring_test.py}
     generators 1 300 {magic_command tests/generators.tcl}
     ring_check 1 300 {python_command tests/ring_check_test.py}
-    guard_ring 1 180 {python_command tests/guard_ring_test.py}
     extraction 1 300 {list [info nameofexecutable] tests/extraction_test.tcl}
-    characterisation 1 120 {list [info nameofexecutable] tests/characterisation_test.tcl}
-    attenuator_sizing 1 180 {list [info nameofexecutable] tests/attenuator_sizing_test.tcl}
-    ladder_sizing 1 120 {list [info nameofexecutable] tests/ladder_sizing_test.tcl}
     figures    1 120 {list [info nameofexecutable] tests/figures_test.tcl}
-    decoder    1 300 {list [info nameofexecutable] tests/decoder_test.tcl}
+    characterisation 1 120 {list [info nameofexecutable] tests/characterisation_test.tcl}
     driver     1 120 {list [info nameofexecutable] tests/run.tcl --self-test}
 }
 
@@ -55,58 +57,110 @@ proc python_command {script} {
 }
 
 # RUNNING
+# Suites run two at a time, one for each core of the CI machine. Each
+# command gets a key, and its output, state, channel and timer are kept
+# under that key.
 
-proc collect {channel} {
-    global output state
-    append output [read $channel]
-    if {[eof $channel]} {
-        set state finished
+set workers 2
+
+proc collect {key} {
+    global output state channel changed
+    append output($key) [read $channel($key)]
+    if {[eof $channel($key)]} {
+        set state($key) finished
+        set changed $key
     }
+}
+
+proc expire {key} {
+    global state changed
+    set state($key) timeout
+    set changed $key
+}
+
+proc start_command {key command seconds} {
+    global output state channel timer
+    set output($key) ""
+    set state($key) running
+    set channel($key) [open |[concat $command [list << "" 2>@1]] r]
+    fconfigure $channel($key) -blocking 0
+    fileevent $channel($key) readable [list collect $key]
+    set timer($key) [after [expr {$seconds * 1000}] [list expire $key]]
 }
 
 # Returns the merged output of the command and its exit status, or a reason
 # instead of the status when it did not exit by itself.
-proc run_command {command seconds} {
-    global output state
-    set output ""
-    set state running
-    set channel [open |[concat $command [list << "" 2>@1]] r]
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list collect $channel]
-    set timer [after [expr {$seconds * 1000}] {set state timeout}]
-    vwait state
-    after cancel $timer
+proc finish_command {key seconds} {
+    global output state channel timer
+    after cancel $timer($key)
+    set pipe $channel($key)
+    set text $output($key)
+    set ending $state($key)
+    unset output($key) state($key) channel($key) timer($key)
 
-    if {$state eq "timeout"} {
-        foreach process [pid $channel] {
+    if {$ending eq "timeout"} {
+        foreach process [pid $pipe] {
             catch {exec kill -KILL $process}
         }
-        catch {close $channel}
-        return [list $output "timed out after $seconds s"]
+        catch {close $pipe}
+        return [list $text "timed out after $seconds s"]
     }
 
     # A pipeline reports its exit status only when closed in blocking mode
-    fconfigure $channel -blocking 1
-    if {[catch {close $channel} message options]} {
+    fconfigure $pipe -blocking 1
+    if {[catch {close $pipe} message options]} {
         set code [dict get $options -errorcode]
         switch -- [lindex $code 0] {
-            CHILDSTATUS {return [list $output [lindex $code 2]]}
-            CHILDKILLED {return [list $output "killed by [lindex $code 2]"]}
-            default {return [list $output $message]}
+            CHILDSTATUS {return [list $text [lindex $code 2]]}
+            CHILDKILLED {return [list $text "killed by [lindex $code 2]"]}
+            default {return [list $text $message]}
         }
     }
-    return [list $output 0]
+    return [list $text 0]
+}
+
+# Runs {key command seconds} entries, at most count at once, and returns a
+# dict of each key and its output and status, or its error when it could
+# not start.
+proc run_commands {runs count} {
+    global state
+    set results {}
+    set running {}
+    while {[llength $runs] > 0 || [dict size $running] > 0} {
+        while {[llength $runs] > 0 && [dict size $running] < $count} {
+            set runs [lassign $runs run]
+            lassign $run key command seconds
+            if {[catch {start_command $key $command $seconds} message]} {
+                dict set results $key [list error $message]
+            } else {
+                dict set running $key $seconds
+            }
+        }
+        if {[dict size $running] == 0} {
+            break
+        }
+        vwait changed
+        dict for {key seconds} $running {
+            if {$state($key) ne "running"} {
+                dict set results $key [list done [finish_command $key $seconds]]
+                dict unset running $key
+            }
+        }
+    }
+    return $results
+}
+
+# The command of a suite, or {error reason} when its script fails
+proc suite_command {script} {
+    if {[catch {uplevel #0 $script} command]} {
+        return [list error $command]
+    }
+    return [list ok $command]
 }
 
 # Returns the cases as {name reason} pairs with an empty reason for a pass,
 # the problems that make the suite count as one failed case, and the output.
-proc run_suite {needs_done seconds script} {
-    if {[catch {uplevel #0 $script} command]} {
-        return [list {} [list $command] ""]
-    }
-    if {[catch {run_command $command $seconds} outcome]} {
-        return [list {} [list "could not start ($outcome)"] ""]
-    }
+proc judge_suite {needs_done outcome} {
     lassign $outcome output status
 
     set cases {}
@@ -149,6 +203,37 @@ proc run_suite {needs_done seconds script} {
     return [list $cases $problems $output]
 }
 
+# Runs suites given as {name needs_done seconds script}, count at once, and
+# returns the judgement of each in the same order.
+proc run_suites {suites count} {
+    set runs {}
+    set refused {}
+    foreach {name needs_done seconds script} $suites {
+        lassign [suite_command $script] kind command
+        if {$kind eq "error"} {
+            dict set refused $name $command
+        } else {
+            lappend runs [list $name $command $seconds]
+        }
+    }
+    set results [run_commands $runs $count]
+
+    set judged {}
+    foreach {name needs_done seconds script} $suites {
+        if {[dict exists $refused $name]} {
+            lappend judged [list {} [list [dict get $refused $name]] ""]
+            continue
+        }
+        lassign [dict get $results $name] kind outcome
+        if {$kind eq "error"} {
+            lappend judged [list {} [list "could not start ($outcome)"] ""]
+        } else {
+            lappend judged [judge_suite $needs_done $outcome]
+        }
+    }
+    return $judged
+}
+
 # DRIVER SELF-TEST
 
 proc fake {ending args} {
@@ -175,10 +260,15 @@ set self_cases {
 }
 
 proc self_test {} {
-    global self_cases
+    global self_cases workers
     set status 0
+    set suites {}
     foreach {name script needs_done expected} $self_cases {
-        lassign [run_suite $needs_done 3 $script] cases problems
+        lappend suites $name $needs_done 3 $script
+    }
+    set judged [run_suites $suites $workers]
+    foreach {name script needs_done expected} $self_cases judgement $judged {
+        lassign $judgement cases problems
         set failures 0
         foreach case $cases {
             if {[lindex $case 1] ne ""} {
@@ -205,8 +295,8 @@ if {$argv eq "--self-test"} {
 
 set passed 0
 set failed 0
-foreach {suite needs_done seconds script} $suites {
-    lassign [run_suite $needs_done $seconds $script] cases problems output
+foreach {suite needs_done seconds script} $suites judgement [run_suites $suites $workers] {
+    lassign $judgement cases problems text
     foreach case $cases {
         lassign $case name reason
         if {$reason eq ""} {
@@ -220,7 +310,7 @@ foreach {suite needs_done seconds script} $suites {
     if {[llength $problems] > 0} {
         incr failed
         puts "FAIL: $suite: [join $problems {, }]"
-        foreach line [lrange [split [string trimright $output] \n] end-9 end] {
+        foreach line [lrange [split [string trimright $text] \n] end-9 end] {
             puts "    $line"
         }
     }

@@ -10,10 +10,12 @@ On a fresh machine with the tools below:
 
 ```
 make        # builds every layout and netlist, runs the own checks and signoff run on every configuration
-make test   # runs our own tests, ending with 'N passed, N failed'
+make test   # runs our own tests, two suites at a time, ending with 'N passed, N failed'
 ```
 
-`make cace-ladder` runs the ladder's CACE datasheet (cace/ladder.yaml) on the schematic. It installs CACE 2.13.0 into build/cace/venv when it is missing and keeps every run under build/cace/runs. The datasheet drives the linearity and settle benches over VDD 1.62, 1.8 and 1.98 V, -40, 27 and 125 C and the tt, ss and ff corners, and the linearity over 30 mismatch samples at each corner, all against the sign-off limits. cace/templates.tcl writes its templates from the benches, and the figures come from bench/figures.tcl as in sign-off. It is not part of `make` or CI and takes 35 to 55 minutes on 8 cores.
+`make cace-ladder` runs the ladder's CACE datasheet (cace/ladder.yaml) on the extracted ladder, the netlist that `signoff extract signoff/ladder.toml ladder` writes, and `make cace-ladder-schematic` on the schematic. Either installs CACE 2.13.0 into build/cace/venv when it is missing and keeps every run under build/cace/runs. The datasheet drives the linearity and settle benches over VDD 1.62, 1.8 and 1.98 V, -40, 27 and 125 C and the tt, ss and ff corners, and the linearity over 30 mismatch samples at each corner, all against the sign-off limits. cace/templates.tcl writes its templates from the benches, and the figures come from bench/figures.tcl as in sign-off. `make cace-ladder-plots` draws the datasheet's two plots from the newest run (cace/plots.py). None of these is part of `make` or CI. Two simulations run at a time (CACE_JOBS), because each run of the extracted ladder holds about 2.5 GB.
+
+`make crossings-ladder` runs the ladder's benches at the crossings that the sign-off corners leave out (signoff/ladder_crossings.toml, doc/crossings.md) with `signoff sim`, outside CI.
 
 `make extracted` writes build/extracted/ladder_rc.spice, the ladder extracted by Magic with wire resistance on its taps, ends and buses and capacitance on every net (extract/analog_rc.tcl), which the ladder's sign-off simulates. `make` and CI build it.
 
@@ -32,7 +34,8 @@ The project needs the `signoff` command. Only its last line, SIGNOFF PASS, is si
 | netgen 1.5 | LVS (through signoff) | on the machine image; Debian's netgen-lvs is the nearest package (Debian's netgen is a mesh generator) |
 | xschem 3.4 | schematics, symbols and testbench netlists | on the machine image; Debian serves xschem 3.4.4 |
 | ngspice 45 | simulation (through signoff) | on the machine image; Debian serves ngspice 44.2 |
-| KLayout 0.30 | the own ring check and the datasheet pictures (Python module) | pip install klayout==0.30.12 into $PYTHON_EXE; Debian serves klayout 0.30.8 |
+| KLayout 0.30 | the guard ring decks and the datasheet pictures (Python module) | pip install klayout==0.30.12 into $PYTHON_EXE; Debian serves klayout 0.30.8 |
+| Matplotlib 3.11 | the CACE datasheet's plots and their tests | pip install matplotlib==3.11.2 into $PYTHON_EXE; CACE brings its own into build/cace/venv |
 | CACE 2.13 | the ladder's datasheet over wider conditions than the sign-off corners | pip install cace==2.13.0 into build/cace/venv, by `make cace-ladder` |
 | make, tclsh 8.6, tcllib | build and tests | apt-get install make tcl8.6 tcllib |
 
@@ -46,9 +49,9 @@ The sky130A kit is read from $PDK_ROOT (default /opt/pdk), and PDK selects it (d
 | design/ | the sizes of each design, read by the generators and the schematics |
 | xschem/ | schematics and symbols of the signed-off cells |
 | bench/ | testbench schematics |
-| rules/ | our own layout checks |
+| rules/ | our own layout checks: the block guard ring deck and the guard ring cell's check |
 | sizing/ | the device characterisation, the ladder and attenuator sizing that write the sizes files, the settle comparison with the benches and the bus wiring study (sizing/settle_wiring.tcl) |
-| cace/ | the ladder's CACE datasheet and the script that writes its templates from the benches |
+| cace/ | the ladder's CACE datasheet, the script that writes its templates from the benches and the script that draws its plots |
 | extract/ | our own extraction of a block for its sign-off |
 | signoff/ | signoff configurations, locked limits and the pending list |
 | tests/ | our own tests, with cases/ for inputs we write and fixtures/ for files from elsewhere |
