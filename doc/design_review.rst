@@ -21,7 +21,7 @@ The first plan of the ladder was read against the requirements for faults in ord
      - high
      - The guard ring rule is met by the rings around each device. The kit's generators close a p+ ring around every device, so with the block ring deleted every device still lies in a closed ring, and DRC and LVS pass too.
      - The rule requires the block's own ring, found by its RING label, closed, and enclosing the whole deep n-well with every device in it. A ring around one device never counts.
-     - Built: the guard ring cell places its p+ ring on the substrate around the whole deep n-well, and rules/ring_cell.py checks that on the cell, with its own cases (``make test``). Not built: the block-level rule deck, its test on generator-default devices with no block ring, and the deleted-guard-ring fault, which come with the first guarded block (release:fault:deleted_guard_ring).
+     - Built: the block guard ring deck rules/guard_ring.py, run on the ladder by ``make own-checks`` in CI, with its cases in ``make test``, among them a block of the kit's generator-default devices with no block ring, which fails with "0 RING labels". The ladder's deleted_guard_ring fault makes its generator skip the p+ ring and is caught by the deck in every CI run. The guard ring cell's own check, rules/ring_cell.py, takes its shared parts from the deck. Not built: the attenuator's fault, which comes with its layout (release:fault:deleted_guard_ring).
    * - DR3
      - medium
      - Reusing the positive decoder for the negative side puts VRLN and VRHN on the wrong taps. Both outer thresholds then fall on the middle one, and no bench that reads taps or compares outputs with their own final values notices.

@@ -299,7 +299,7 @@ The extracted figures are from `.ci/run` on a fresh clone of commit 927a8ab unde
 
 | Row | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| inl (LSB) | 0.0005 (0.0003) | 0.0058 (0.0004) | 0.0006 (0.0003) | 0.5 |
+| inl (LSB) | 0.0005 (0.0003) | 0.0059 (0.0004) | 0.0006 (0.0003) | 0.5 |
 | inl_mismatch, worst of 30 (LSB) | 0.243 (0.242) | | | 0.5 |
 | dnl (LSB) | 0.0005 (0.0002) | 0.0005 (0.0002) | 0.0005 (0.0002) | 0.5 |
 | dnl_mismatch, worst of 30 (LSB) | 0.027 (0.034) | | | 0.5 |
