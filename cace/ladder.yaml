@@ -200,7 +200,7 @@ parameters:
 
   settle:
     display: Settling
-    description: Three conversions with all four buses switching, 10 ns a cycle, cref on each bus
+    description: Three conversions with all four buses switching, 8 ns a cycle, cref on each bus
     spec:
       settle:
         display: Settling time

@@ -10,9 +10,9 @@ set suites {
     attenuator_sizing 1 180 {list [info nameofexecutable] tests/attenuator_sizing_test.tcl}
     decoder    1 300 {list [info nameofexecutable] tests/decoder_test.tcl}
     ladder_sizing 1 120 {list [info nameofexecutable] tests/ladder_sizing_test.tcl}
-    guard_ring 1 180 {python_command tests/guard_ring_test.py}
+    guard_ring 1 180 {python_command tests/ring_deck_test.py guard_ring}
     generators 1 300 {magic_command tests/generators.tcl}
-    ring_check 1 300 {python_command tests/ring_check_test.py}
+    ring_check 1 300 {python_command tests/ring_deck_test.py ring_cell}
     extraction 1 300 {list [info nameofexecutable] tests/extraction_test.tcl}
     figures    1 120 {list [info nameofexecutable] tests/figures_test.tcl}
     characterisation 1 120 {list [info nameofexecutable] tests/characterisation_test.tcl}
@@ -51,9 +51,9 @@ proc magic_command {script} {
     return [list magic -dnull -noconsole -rcfile $startup $script]
 }
 
-proc python_command {script} {
+proc python_command {script args} {
     require_file $script
-    return [list [setting PYTHON_EXE python3] $script]
+    return [list [setting PYTHON_EXE python3] $script {*}$args]
 }
 
 # RUNNING

@@ -8,23 +8,26 @@ import tempfile
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tests", "cases"))
 
-CHECK = os.path.join(ROOT, "rules", "ring_cell.py")
-BUILT = ("build/gds/guard_ring_20x20_w0p6_dnw.gds", "guard_ring_20x20_w0p6_dnw")
+# Each deck with its script, its cases and a built cell that must pass
+DECKS = {
+    "ring_cell": ("rules/ring_cell.py", "ring_cases", ("build/gds/guard_ring_20x20_w0p6_dnw.gds", "guard_ring_20x20_w0p6_dnw")),
+    "guard_ring": ("rules/guard_ring.py", "guard_ring_cases", ("build/gds/ladder.gds", "ladder")),
+}
 TIMEOUT = 120  # seconds for one run of the check
 
 
-def run_check(gds, cell):
-    result = subprocess.run([sys.executable, CHECK, gds, cell], capture_output=True, text=True, timeout=TIMEOUT)
+def run_check(check, gds, cell):
+    result = subprocess.run([sys.executable, check, gds, cell], capture_output=True, text=True, timeout=TIMEOUT)
     return result.returncode, result.stdout.splitlines(), " ".join(result.stderr.split())
 
 
-def judge(gds, cell, expect_pass, expect_text):
+def judge(deck, gds, cell, expect_pass, expect_text):
     try:
-        code, lines, errors = run_check(gds, cell)
+        code, lines, errors = run_check(os.path.join(ROOT, DECKS[deck][0]), gds, cell)
     except subprocess.TimeoutExpired:
         return f"check ran past {TIMEOUT} s"
     said = " | ".join(lines) or f"no output, stderr: {errors or 'empty'}"
-    prefix = f"ring_cell {cell}: "
+    prefix = f"{deck} {cell}: "
 
     if expect_pass:
         if code != 0 or lines != [prefix + "pass"]:
@@ -39,16 +42,21 @@ def judge(gds, cell, expect_pass, expect_text):
     return None
 
 
-def main():
+def main(argv):
+    if len(argv) != 2 or argv[1] not in DECKS:
+        print(f"FAIL: usage: ring_deck_test.py {'|'.join(DECKS)}: deck not named")
+        print("DONE")
+        return 1
+    deck = argv[1]
+    script, module, built = DECKS[deck]
     try:
-        import ring_cases
-        cases = ring_cases.cases()
+        cases = __import__(module).cases()
     except Exception as error:
-        print(f"FAIL: ring_cases: cannot load the cases: {type(error).__name__}: {error}")
+        print(f"FAIL: {module}: cannot load the cases: {type(error).__name__}: {error}")
         print("DONE")
         return 1
 
-    scratch = tempfile.mkdtemp(prefix="ring_check_")
+    scratch = tempfile.mkdtemp(prefix=deck + "_")
     failures = 0
     try:
         # DRAWN CASES
@@ -56,7 +64,7 @@ def main():
             gds = os.path.join(scratch, name + ".gds")
             try:
                 write(gds)
-                problem = judge(gds, cell, expect_pass, expect_text)
+                problem = judge(deck, gds, cell, expect_pass, expect_text)
             except Exception as error:
                 problem = f"case could not run: {type(error).__name__}: {error}"
             if problem:
@@ -65,14 +73,14 @@ def main():
             else:
                 print(f"PASS: {name}")
 
-        # BUILT GUARD RING
-        gds, cell = BUILT
+        # BUILT CELL
+        gds, cell = built
         path = os.path.join(ROOT, gds)
         if not os.path.isfile(path):
             problem = f"{gds} is missing, run make layouts"
         else:
             try:
-                problem = judge(path, cell, True, None)
+                problem = judge(deck, path, cell, True, None)
             except Exception as error:
                 problem = f"case could not run: {type(error).__name__}: {error}"
         if problem:
@@ -87,4 +95,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -222,7 +222,7 @@ Only the tap under the label must be closed. Its li and met1 may join supply str
 | no device in the deep n-well | fail |
 | missing, garbled or truncated file, missing cell, missing layer | fail, with the file, cell or layer named |
 
-Every case gives what it states (tests/guard_ring_test.py, 50 cases and the built ladder). The deck reads the ladder in about a second. The fault deleted_guard_ring of signoff/ladder.toml makes the ladder generator draw the deep n-well and its n-well ring without the p+ ring, and the deck must then print "0 RING labels".
+Every case gives what it states (`tests/ring_deck_test.py guard_ring` in `make test`, 50 cases and the built ladder). The deck reads the ladder in about a second. The fault deleted_guard_ring of signoff/ladder.toml makes the ladder generator draw the deep n-well and its n-well ring without the p+ ring, and the deck must then print "0 RING labels".
 
 ## Extraction
 
@@ -320,12 +320,34 @@ The extracted figures are from `.ci/run` on a fresh clone of commit 927a8ab unde
 - The wake-up from buses at 0 V takes 11.8 ns at ss_hot. It happens once at power-up, and the row is printed only.
 - The ladder is 809.2 um by 253.5 um. The area is six times the stretch row, which scales the paper's 65 nm DAC, because the string is one row of 130 four-finger units at a 5.8 um pitch and each decoder is as long as the string.
 
+## CACE datasheet
+
+cace/ladder.yaml runs the linearity and settle benches on the extracted ladder, the netlist that `signoff extract signoff/ladder.toml ladder` writes, over VDD 1.62, 1.8 and 1.98 V, -40, 27 and 125 C and the tt, ss and ff corners (ss with high and ff with low resistors and capacitors, as in sign-off), and the linearity over 30 mismatch samples at each corner. The figures below are from `make cace-ladder` on the tree of commit 80de96f (build/cace/runs/RUN_2026-12-21_12-09-30), which ran all 144 conditions, two at a time, in 88 minutes. The settle condition at ss, 125 C and 1.62 V, which had not run on the schematic, ran here.
+
+| Figure | Conditions | Worst | Where | Limit | Status |
+|---|---|---|---|---|---|
+| INL (LSB) | 27 | 0.0059 | ss, 1.62 V, 125 C | 0.5 | pass |
+| DNL (LSB) | 27 | 0.0005 | ff, 1.62 V, -40 C | 0.5 | pass |
+| Ladder current (mA) | 27 | 0.168 | ff, -40 C, at every VDD | 1.5 | pass |
+| INL with mismatch (LSB) | 90 | 0.243 | seed 6, at tt, ss and ff | 0.5 | pass |
+| DNL with mismatch (LSB) | 90 | 0.027 | seed 26, at tt, ss and ff | 0.5 | pass |
+| Settling time (ns) | 27 | 5.52 | ss, 1.62 V, 125 C | 5 | fail |
+
+![INL against code over the mismatch samples](images/ladder_inl_mismatch.png)
+
+![Settling time against temperature](images/ladder_settle_temperature.png)
+
+- The settle figure fails at 8 of its 27 conditions, every ss condition but 1.98 V and -40 C (5.00 ns). The worst is the sign-off corner ss_hot. The earlier CACE run on the schematic found its worst settling at ss and -40 C (3.89 ns), but on the extracted ladder the buses' wiring sets the time, and ss at -40 C and 1.62 V reads 5.33 ns, below ss_hot. tt and ff hold at every supply and temperature, tt at most 4.86 ns (1.62 V, 125 C).
+- The seeds give the same mismatch draw at every corner, so the INL with mismatch moves by less than 0.002 LSB between corners. The worst sample, seed 6, is sample 6 of the sign-off's inl_mismatch row.
+- CACE builds its corner models itself (cace/models.tcl), and the figures agree with signoff's runs at the same conditions. Against the run of `.ci/run` on commit 13b03a8, settle reads 4.5082 ns at tt on both and 5.5186 ns against 5.5185 ns at ss, 1.62 V, 125 C, the INL at ss_hot and seed 6 at tt agree to the printed digit (0.005851 and 0.24264 LSB), and settle at ss, 1.62 V, -40 C equals the ss_cold crossing (5.3283 ns, Crossings note).
+- The plots are drawn from the run by `make cace-ladder-plots` (cace/plots.py), which computes each level's INL as bench/figures.tcl does and stops when its largest |INL| differs from the run's figure.
+
 ## CI time
 
-The ladder stage is the longest of `.ci/run`, and CI must end within the hour on two cores. Each ngspice run of the extracted ladder spends about 20 s loading the kit's models, one set a device, and holds 2.5 GB.
+The ladder stage is the longest of `.ci/run`, and CI must end within the hour on two cores. Each ngspice run of the extracted ladder spends about 20 s reading the netlist and setting up a model instance for each of its devices, and holds 2.5 GB.
 
-A run under `taskset -c 0,1` on a fresh clone of commit 927a8ab, with other simulations on the machine's other six cores, ended green in 67 minutes: install 6 s, tests 136 s, build 62 s, primitives 27 s, ladder 3792 s and attenuator 1 s. In the ladder stage signoff ran the extraction, LVS and DRC beside the benches, the spec rows took 3356 s and the two faults 435 s, the quartered switch's rout runs at the three corners one after another among them. The runs of the spec rows took, summed over corners and samples, 1126 s for linearity (33 runs), 848 s for settle, 1035 s for supply, 2107 s for the tap plan (635 s at tt, 813 s at ss_hot and 659 s at ff_cold, by source stepping then), 428 s for the output resistance, 248 s for wake-up, 447 s for the decoder logic and 169 s for the decoder timing.
+A run of `.ci/run` under `taskset -c 0,1` on a fresh clone of commit 13b03a8, with the CACE run of the ladder on other cores of the machine, ended green in 56 minutes: install 7 s, tests 132 s, build 54 s, own checks 1 s, primitives 24 s, ladder 3162 s and attenuator 1 s. In the ladder stage, DRC took 130 s, extraction and LVS 180 s each beside the benches, the spec rows 2877 s and the three faults 217 s. The runs of the spec rows took, summed over corners and samples, 964 s for linearity (33 runs), 896 s for settle, 858 s for supply, 1831 s for the tap plan, 199 s for the output resistance, 195 s for wake-up, 409 s for the decoder logic and 149 s for the decoder timing.
 
-Two changes followed, to bring the run within the hour: the output resistance bench takes one DC sweep a selection (about half its time, Benches), and the configuration sets itl2=15 (ngspice's iterations a gmin step), with which the tap plan's points are solved by gmin stepping. The closing run of `.ci/run` on two cores was made after these changes, on the commit that holds this note, so its time is not in it.
+The own tests run two suites at a time (tests/run.tcl), which took the test stage from 174 s in the closing run of commit fdc00b9 to 132 s, with the guard ring and plot suites added. The deleted guard ring fault builds the layouts in 17 s and runs the deck in about a second, beside the quartered switch's fault, so it adds little to the faults.
 
-An earlier run under `taskset -c 0,1` on a fresh clone of commit e9b2b0a, with the tap plan setting its states by alter, was stopped in the plan at 17 s an operating point. A run of commit d0a52fd, with the plan by alterparam and reset, took 1567 s for the plan at tt and 1550 s at ss_hot, and in the project's CI the plan at ff_cold passed signoff's 30-minute run limit.
+Earlier runs brought the ladder within the hour. A run on commit 927a8ab, with other simulations on the machine's other six cores, took 67 minutes, and the output resistance bench then moved to one DC sweep a selection and the configuration to itl2=15 (ngspice's iterations a gmin step). A run on commit e9b2b0a, with the tap plan setting its states by alter, was stopped in the plan at 17 s an operating point, and a run of commit d0a52fd, with the plan by alterparam and reset, took 1567 s for the plan at tt and 1550 s at ss_hot, and in the project's CI the plan at ff_cold passed signoff's 30-minute run limit.
