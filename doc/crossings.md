@@ -25,7 +25,7 @@ The shortest benches of the ladder (linearity, output resistance, wake-up and de
 | wake, printed only (ns) | 11.07 | 8.38 | 9.23 | 10.06 | 11.79 at ss_hot | 5, for reference |
 | decoder_delay_ns (ns) | 0.515 | 0.371 | 0.473 | 0.280 | 0.473 at ss_hot | 0.5 |
 
-- The decoder is slowest at ss_cold, 0.515 ns against 0.473 ns at ss_hot, and misses its own row there by 15 ps. At 1.62 V and -40 C the slow transistors' threshold rises further than their mobility gains. The row is the decoder's share of the settle row's 5 ns, and the settle bench, which holds the decoder's delay in its own figure, reads 5.33 ns at ss_cold, less than at ss_hot. This miss is listed in signoff/pending with its figure.
+- The decoder is slowest at ss_cold, 0.515 ns against 0.473 ns at ss_hot, and misses its own row there by 15 ps. At 1.62 V and -40 C the slow transistors' threshold rises further than their mobility gains. The row is the decoder's share of the settle row's 5 ns, and the settle bench, which holds the decoder's delay in its own figure, reads 5.33 ns at ss_cold, less than at ss_hot. This miss is listed in signoff/pending with its figure, as miss:crossings_ladder_decoder_delay, a miss of this study: the ladder's configuration has no crossings check for signoff to key it on.
 - The settle row misses at ss_cold as it does at ss_hot, by less. The CACE run on the schematic found its worst settling at ss and -40 C, but on the extracted ladder the buses' wiring sets the time constant, and ss_hot, with the string at its highest resistance, stays the worst.
 - The INL rises at 125 C at either transistor corner (0.005 LSB), from the switches' leakage, and is lowest at -40 C. No crossing beats ss_hot.
 - The output resistance at tap 128 is set by the switch alone, so ss_rc_low gives the ss_hot figure to the digit. The other taps read less than at ss_hot, because the string's resistance is lower or the switch is faster.
