@@ -36,9 +36,10 @@ build/gds/.built: $(GENERATORS) design/primitives.tcl design/blocks.tcl design/d
 # The sign-off simulates the ladder on this netlist. Only the string's taps,
 # its ends and the four buses carry wire resistance, and every other net is
 # extracted as capacitance only, because Magic's resistance on every net
-# (about 125,000 resistors, mostly in the supply and body meshes) leaves a
-# netlist too slow to simulate at every corner and sample in CI. VSSD holds
-# the substrate.
+# (about 396,000 resistors, most of them in the supply and body meshes)
+# leaves a netlist too slow to simulate at every corner and sample in CI.
+# VSSD holds the substrate. The nets that carry the rest of the difference
+# from the sign-off's own extraction are in doc/ladder.md (Extraction).
 LADDER_RC_NETS := VREFP,VREFN,VRHP,VRLP,VRHN,VRLN,T1..T127
 extracted: build/extracted/ladder_rc.spice
 
@@ -215,3 +216,44 @@ decoder-benches:
 	tclsh bench/decoder_benches.tcl
 
 .PHONY: decoder-benches
+
+# CELL PARASITICS
+# Not part of all or CI. Writes doc/cell_parasitics.csv from flat extractions
+# of the cells listed at the top of the script.
+cell-parasitics:
+	@test -f $(MAGICRC) || { echo "kit $(PDK) is not installed under $(PDK_ROOT)"; exit 1; }
+	mkdir -p build/log
+	$(MAGIC) sizing/cell_parasitics.tcl < /dev/null > build/log/cell_parasitics.log 2>&1 \
+		|| { tail -n 20 build/log/cell_parasitics.log; exit 1; }
+	grep -h '^wrote' build/log/cell_parasitics.log
+
+.PHONY: cell-parasitics
+
+# LADDER WIRING FOR THE SIZING
+# Not part of all or CI. Writes doc/ladder_wiring.csv, the capacitance of the
+# buses, taps and switch gates of the extracted ladder, which the sizing reads.
+ladder-wiring: extracted
+	tclsh sizing/wiring.tcl build/extracted/ladder_rc.spice doc/ladder_wiring.csv
+
+.PHONY: ladder-wiring
+
+# SETTLING CANDIDATES
+# Not part of all or CI. Prints the settling study's candidates on the
+# sizing's network model (doc/sizing.md, Candidates).
+candidates:
+	tclsh sizing/candidates.tcl
+
+.PHONY: candidates
+
+# EXTRACTION AGAINST THE SIGN-OFF'S OWN
+# Not part of all or CI. The settle and supply benches at ss_hot on the
+# sign-off's own resistance extraction (signoff/ladder_rc.toml) and on make
+# extracted, two runs at a time, held within 1 % (settle also within 20 ps).
+# A sim exits non-zero when the settle row misses, and the comparison still
+# stands, so the status is left to the comparison.
+compare-extraction: layouts netlists benches extracted
+	-signoff sim signoff/ladder_rc.toml settle supply --corner ss_hot -j 2 --out build/compare/rc
+	-signoff sim signoff/ladder.toml settle supply --corner ss_hot -j 2 --out build/compare/extracted
+	tclsh extract/compare.tcl build/compare/rc/spec/values.csv build/compare/extracted/spec/values.csv ss_hot
+
+.PHONY: compare-extraction

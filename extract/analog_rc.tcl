@@ -1,6 +1,7 @@
-# The net of a node: a named net for any of its pieces (VRHP.t5), else the node
+# The net of a node: a named net for any of its pieces (VRHP.t5, XDN.S1.n3),
+# else the node
 proc coire_net {node nets} {
-    regexp {^[^.]+} $node base
+    set base [regsub {\.[nt][0-9]+$} $node ""]
     return [expr {$base in $nets ? $base : $node}]
 }
 
@@ -22,13 +23,14 @@ if {[catch {
     # after this script
     set arguments [lrange $argv [expr {[lsearch -glob $argv *analog_rc.tcl] + 1}] end]
     if {[llength $arguments] != 5} {
-        error "usage: magic -dnull -noconsole -rcfile KIT.magicrc extract/analog_rc.tcl GDS CELL OUT NET,NET,... SUBSTRATE (T1..T127 names a range)"
+        error "usage: magic -dnull -noconsole -rcfile KIT.magicrc extract/analog_rc.tcl GDS CELL OUT NET,NET,... SUBSTRATE (T1..T127 names a range, XDN.S* every net that matches)"
     }
     lassign $arguments gds cell out names substrate
     if {![file isfile $gds]} {
         error "$gds is missing"
     }
     set nets {}
+    set patterns {}
     foreach name [split $names ,] {
         if {[regexp {^([A-Za-z_]+)(\d+)\.\.([A-Za-z_]+)(\d+)$} $name -> base first other last]} {
             if {$base ne $other || $first > $last} {
@@ -39,6 +41,8 @@ if {[catch {
             }
         } elseif {[regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
             lappend nets $name
+        } elseif {[regexp {^[A-Za-z_*?][A-Za-z0-9_.*?]*$} $name] && [regexp {[*?]} $name]} {
+            lappend patterns $name
         } else {
             error "'$name' is not a net name or a range"
         }
@@ -58,6 +62,16 @@ if {[catch {
     set folder [file dirname $out]
     file mkdir $folder
     cd $folder
+    # Only the cell's own labels are kept, as in the sign-off's flattened
+    # layout. With every subcell's labels flattened in as well, Magic took a
+    # bus for one node and put its resistance in each drain's branch (44 Ohm
+    # to every drain in place of 57 Ohm to 92 Ohm along the bus).
+    foreach subcell [cellname list allcells] {
+        if {$subcell eq $cell || $subcell eq "(UNNAMED)"} continue
+        load $subcell
+        select top cell
+        erase labels
+    }
     load $cell
     select top cell
     flatten ${cell}_flat
@@ -71,12 +85,40 @@ if {[catch {
     ext2spice cthresh 0
     extresist simplify off
     extract all
+
+    set named $nets
+
+    # A pattern names every net of the flattened cell that it matches, by the
+    # names of the node lines that Magic wrote
+    if {$patterns ne {}} {
+        set file [open ${cell}_flat.ext]
+        set all {}
+        foreach line [split [read $file] \n] {
+            if {[regexp {^node "([^"]+)"} $line -> node]} {
+                lappend all $node
+            }
+        }
+        close $file
+        foreach pattern $patterns {
+            set matched [lsearch -all -inline -glob $all $pattern]
+            if {$matched eq {}} {
+                error "no net of $cell matches '$pattern'"
+            }
+            foreach net $matched {
+                if {$net ni $nets} {
+                    lappend nets $net
+                }
+            }
+        }
+    }
     extresist threshold 0
     extresist tolerance 1e-6
-    # Magic takes one net for each include
+    # Magic takes one net for each include. A generated name ends in # in
+    # the .ext file, where include looks for it, and loses it in the netlist.
     foreach net $nets {
         extresist include $net
     }
+    set nets [lmap net $nets {string trimright $net #}]
     extresist all
     ext2spice extresist on
     ext2spice -o ${cell}_flat.spice
@@ -119,7 +161,7 @@ if {[catch {
                 set nodes {1 2}
                 if {$kind eq "R"} {
                     foreach index $nodes {
-                        regexp {^[^.]+} [lindex $fields $index] net
+                        set net [regsub {\.[nt][0-9]+$} [lindex $fields $index] ""]
                         dict set resistors $net 1
                     }
                 } else {
@@ -154,7 +196,7 @@ if {[catch {
     if {![info exists ports]} {
         error "Magic wrote no subcircuit for $cell"
     }
-    foreach net $nets {
+    foreach net $named {
         if {![dict exists $resistors $net]} {
             error "the net $net has no wire resistance in the extraction"
         }
@@ -164,6 +206,14 @@ if {[catch {
             error "the net $net was extracted with resistance, and is not named"
         }
     }
+    # A net that a pattern matched and Magic left as one node keeps its plain
+    # capacitance, so only the nets with resistance are scaled below.
+    # The substrate net keeps every capacitance to it on its port node, so it
+    # is not scaled either.
+    set nets [lmap net $nets {
+        if {![dict exists $resistors $net] || $net eq $substrate} continue
+        set net
+    }]
     # SUBSTRATE CAPACITANCE
     # Magic spreads the whole capacitance of a net with resistance over its
     # pieces as capacitance to the substrate, and writes its coupling to

@@ -2,6 +2,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 
 # SWEEP
 set limits_file signoff/primitives.limits.toml
+set crossings_file signoff/ladder_crossings.toml
+set crossing_corners {ss_cold}
 set run_folder build/characterise
 set default_table doc/device_table.csv
 
@@ -16,8 +18,15 @@ set probe_frequency 1e6
 
 set resistor_model sky130_fd_pr__res_high_po_5p73
 set resistor_width 5.73
-set resistor_fingers {1 2 3 4 5}
+set resistor_fingers {1 2 3 4 5 6 8 10 12}
 set resistor_lengths {0.51 1 2}
+
+# The sizing scripts read the unit through the names above, so the narrower
+# device is kept under names of its own and only enters the table.
+set narrow_resistor_model sky130_fd_pr__res_high_po_2p85
+set narrow_resistor_width 2.85
+set narrow_resistor_fingers {2 4 8 12 16}
+set narrow_resistor_lengths {0.51}
 set common_mode 0.25
 set resistor_current 100e-6 ;# as in the resistor bench
 
@@ -83,6 +92,34 @@ proc read_corners {path} {
     return $checked
 }
 
+# The corners of a file that are named, in the order named.
+proc named_corners {path names} {
+    set corners [read_corners $path]
+    set found {}
+    foreach name $names {
+        set index [lsearch -exact [lmap corner $corners {dict get $corner name}] $name]
+        if {$index < 0} {
+            error "$path has no corner $name"
+        }
+        lappend found [lindex $corners $index]
+    }
+    return $found
+}
+
+# The sign-off corners, then the crossings that the table also carries.
+proc sweep_corners {} {
+    global limits_file crossings_file crossing_corners
+    set corners [read_corners $limits_file]
+    set names [lmap corner $corners {dict get $corner name}]
+    foreach corner [named_corners $crossings_file $crossing_corners] {
+        if {[dict get $corner name] in $names} {
+            error "corner [dict get $corner name] is in both $limits_file and $crossings_file"
+        }
+        lappend corners $corner
+    }
+    return $corners
+}
+
 # The model cards of the kit's combined set, in the order of its library
 # sections, with the passive corner of the corner table in place of nominal.
 proc model_files {kit_root corner} {
@@ -133,11 +170,18 @@ proc switch_rows {} {
 
 proc resistor_rows {} {
     global resistor_model resistor_width resistor_fingers resistor_lengths common_mode
+    global narrow_resistor_model narrow_resistor_width narrow_resistor_fingers narrow_resistor_lengths
     set rows {}
     foreach fingers $resistor_fingers {
         foreach length $resistor_lengths {
             lappend rows [tag r $fingers $length] \
                 [list $resistor_model r $fingers $resistor_width $length $common_mode]
+        }
+    }
+    foreach fingers $narrow_resistor_fingers {
+        foreach length $narrow_resistor_lengths {
+            lappend rows [tag rn $fingers $length] \
+                [list $narrow_resistor_model r $fingers $narrow_resistor_width $length $common_mode]
         }
     }
     return $rows
@@ -171,7 +215,7 @@ proc header {title corner files} {
 
 proc deck {corner files} {
     global switch_model switch_length switch_fingers probe_current probe_frequency
-    global resistor_model resistor_current common_mode
+    global resistor_current common_mode
 
     set lines [header "device characterisation" $corner $files]
 
@@ -198,7 +242,7 @@ proc deck {corner files} {
     foreach {name row} [resistor_rows] {
         lassign $row model figure fingers width length
         for {set finger 1} {$finger <= $fingers} {incr finger} {
-            lappend lines "x${name}_$finger ra$name rb 0 $resistor_model L=$length"
+            lappend lines "x${name}_$finger ra$name rb 0 $model L=$length"
         }
         lappend lines "i$name 0 ra$name $resistor_current"
         lappend op_prints "let $name = (v(ra$name) - v(rb)) / $resistor_current" "print $name"
@@ -392,7 +436,8 @@ proc table_value {table device figure corner fingers width length voltage} {
 # MAIN
 
 proc main {arguments} {
-    global root limits_file run_folder default_table env probe_current probe_frequency resistor_current
+    global root limits_file crossings_file crossing_corners run_folder default_table env
+    global probe_current probe_frequency resistor_current resistor_model narrow_resistor_model
     if {[llength $arguments] > 1} {
         error "usage: tclsh sizing/characterise.tcl ?table?"
     }
@@ -412,7 +457,7 @@ proc main {arguments} {
     }
     set commit [revision]
 
-    set corners [read_corners $limits_file]
+    set corners [sweep_corners]
     set files {}
     foreach corner $corners {
         dict set files [dict get $corner name] [model_files $kit_root $corner]
@@ -426,17 +471,23 @@ proc main {arguments} {
     }
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
 
-    set corner_names {}
+    set signoff {}
+    set crossings {}
     foreach corner $corners {
-        lappend corner_names [format "%s (%s, %g V, %g C, res %s, cap %s)" [dict get $corner name] \
+        set text [format "%s (%s, %g V, %g C, res %s, cap %s)" [dict get $corner name] \
             [dict get $corner process] [dict get $corner vdd] [dict get $corner temp] [dict get $corner res] [dict get $corner cap]]
+        if {[dict get $corner name] in $crossing_corners} {
+            lappend crossings $text
+        } else {
+            lappend signoff $text
+        }
     }
     set header [list \
         "Generated by tclsh sizing/characterise.tcl (make characterise) at commit $commit. Do not edit it, run the command again." \
-        "Kit $kit, combined models. Corners from $limits_file: [join $corner_names {, }]." \
+        "Kit $kit, combined models. Corners from $limits_file: [join $signoff {, }], and from $crossings_file: [join $crossings {, }]." \
         "r_on: [format %g [expr {$probe_current * 1e6}]] uA forced into the drain, source held at voltage_v, gate at the corner's vdd, body at 0 V." \
         "c_drain_off: drain capacitance from an ac analysis at [format %g [expr {$probe_frequency / 1e6}]] MHz, gate and body at 0 V, drain and source at voltage_v." \
-        "r: resistance of fingers res_high_po_5p73 in parallel (width_um is per finger), [format %g [expr {$resistor_current * 1e6}]] uA through it, one end held at voltage_v." \
+        "r: resistance of fingers of the device ([string map {sky130_fd_pr__ {}} $resistor_model] or [string map {sky130_fd_pr__ {}} $narrow_resistor_model]) in parallel (width_um is per finger), [format %g [expr {$resistor_current * 1e6}]] uA through it, one end held at voltage_v." \
         "width_um of the nfet_01v8 is the total of both fingers, with the diffusion areas of the kit's symbol (shared drain)."]
     write_table $table $header $results
     puts [format "wrote %s from %d corners in %.1f s" $table [llength $corners] $seconds]

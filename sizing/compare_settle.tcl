@@ -37,8 +37,8 @@ proc compare_main {arguments} {
     foreach tap $from {
         lappend start [tap_voltage $tap]
     }
-    # The schematic has no wiring, so the sizing is held to it without its
-    # wiring estimate, and to the extracted ladder with it. Both figures are
+    # The schematic has no wiring, so the sizing is held to it without the
+    # extracted wiring, and to the extracted ladder with it. Both figures are
     # printed.
     global wiring
     set unit [unit_resistance $table $slow_corner $fingers $length]
@@ -57,13 +57,13 @@ proc compare_main {arguments} {
     }
     foreach case {with without} {
         set value [dict get $sized $case]
-        puts [format "step into tap 96 (VRHP, cycle 4 code 0 into cycle 1) at %s: sizing %s its wiring estimate %.2f ns, settle bench %.2f ns, sizing %+.1f %%" \
+        puts [format "step into tap 96 (VRHP, cycle 4 code 0 into cycle 1) at %s: sizing %s the extracted wiring %.2f ns, settle bench %.2f ns, sizing %+.1f %%" \
             $slow_corner $case [expr {$value * 1e9}] [expr {$measured * 1e9}] [expr {100 * ($value - $measured) / $measured}]]
     }
     set judged [expr {$view eq "schematic" ? "without" : "with"}]
     set difference [expr {([dict get $sized $judged] - $measured) / $measured}]
     if {abs($difference) > $tolerance} {
-        error [format "the sizing %s its wiring estimate lies %.1f %% from the %s bench, more than %.0f %%" \
+        error [format "the sizing %s the extracted wiring lies %.1f %% from the %s bench, more than %.0f %%" \
             $judged [expr {100 * abs($difference)}] $view [expr {100 * $tolerance}]]
     }
 }

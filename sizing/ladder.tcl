@@ -1,5 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root sizing characterise.tcl]
+source [file join $root sizing wiring.tcl]
 
 # SPECIFICATION AND ESTIMATES
 set ladder_units 128
@@ -11,14 +12,25 @@ set load 100e-15                ;# corner parameter cref, the sampling network
 set switches_on_bus 85
 set switch_length 0.15
 
-# Until the ladder is laid out, the bus wiring and the capacitance on each tap
-# (the resistor ends and two to four switch sources) are estimates. The decoder
-# delay is the extracted tap_decoder's worst at ss_hot on the decoder_timing
-# bench in its fourth sizing attempt. The decoder now reads less, so the
-# figure errs slow.
-set wiring 50e-15
-set tap_capacitance 14e-15
-set decoder_delay 0.493e-9
+# The bus wiring and the wiring on each tap come from the extraction of the
+# present layout (doc/ladder_wiring.csv, make ladder-wiring). Every bus takes
+# the largest of the four, and each tap adds the sizing's estimate for the
+# resistor ends and its two to four switch sources to its extracted mean. The
+# decoder delay is the extracted tap_decoder's worst on the decoder_timing
+# bench at each corner of the study.
+set wiring_table doc/ladder_wiring.csv
+set tap_devices 14e-15
+set decoder_delays {ss_hot 0.473e-9 ss_cold 0.515e-9}
+
+proc extracted_wiring {path} {
+    global buses tap_devices
+    set table [read_wiring $path]
+    set largest [tcl::mathfunc::max {*}[lmap bus $buses {wiring_value $table bus_all $bus}]]
+    return [list [expr {$largest * 1e-15}] [expr {[wiring_value $table tap_wiring mean] * 1e-15 + $tap_devices}]]
+}
+
+lassign [extracted_wiring [file join $root $wiring_table]] wiring tap_capacitance
+set decoder_delay [dict get $decoder_delays ss_hot]
 set margin 0.8                  ;# sized to settle in 80 % of the limit
 
 set slow_corner ss_hot
@@ -127,23 +139,55 @@ proc settle_single {unit resistances capacitance from to} {
 # (0 to 3 for VRLP VRHP VRLN VRHN) lies outside the band, or -1 when it has
 # not settled within the time span.
 proc settle_network {unit resistances capacitance tap_cap from to start {watch {0 1 2 3}}} {
+    set chains {}
+    set voltages {}
+    foreach resistance $resistances voltage $start {
+        lappend chains [list [expr {1.0 / $resistance}] $capacitance]
+        lappend voltages [list $voltage]
+    }
+    return [settle_chains $unit $chains $tap_cap $to $voltages $watch]
+}
+
+# The same network with each bus a chain of sections from its tap outwards,
+# {conductance capacitance ...}, such as a switch onto a local bus and a
+# group switch onto the bus. The last node of a chain is the bus, and start
+# holds a list of node voltages for each chain. Each chain is folded into its
+# tap's equation from its far end, so the matrix stays tridiagonal.
+proc settle_chains {unit chains tap_cap to start {watch {0 1 2 3}}} {
     global ladder_units vrefp band time_step time_span
     set inner [expr {$ladder_units - 1}]
     set g [expr {1.0 / $unit}]
     set c_tap [expr {$tap_cap / $time_step}]
-    set c_bus [expr {$capacitance / $time_step}]
 
-    # Bus terms, tap 128 is VREFP itself
+    # Chain terms, tap 128 is VREFP itself
     set diagonal [lrepeat $inner [expr {$c_tap + 2.0 * $g}]]
     set buses {}
-    foreach tap $to resistance $resistances voltage $start {
-        set g_switch [expr {1.0 / $resistance}]
-        set g_fold [expr {$g_switch * $c_bus / ($g_switch + $c_bus)}]
+    foreach tap $to chain $chains voltages $start {
+        if {[llength $chain] % 2 || [llength $chain] != 2 * [llength $voltages]} {
+            error "a chain of {$chain} with node voltages {$voltages}"
+        }
+        set conductances {}
+        set steps {}
+        foreach {conductance capacitance} $chain {
+            lappend conductances $conductance
+            lappend steps [expr {$capacitance / $time_step}]
+        }
+        # Pivots from the far end: a(i) = C(i) + g(i) + g(i+1) - g(i+1)^2 / a(i+1)
+        set pivots {}
+        set outer 0.0
+        set outer_pivot 1.0
+        for {set node [expr {[llength $conductances] - 1}]} {$node >= 0} {incr node -1} {
+            set node_pivot [expr {[lindex $steps $node] + [lindex $conductances $node] + $outer - $outer * $outer / $outer_pivot}]
+            set pivots [linsert $pivots 0 $node_pivot]
+            set outer [lindex $conductances $node]
+            set outer_pivot $node_pivot
+        }
+        set g_first [lindex $conductances 0]
         if {$tap < $ladder_units} {
             set index [expr {$tap - 1}]
-            lset diagonal $index [expr {[lindex $diagonal $index] + $g_fold}]
+            lset diagonal $index [expr {[lindex $diagonal $index] + $g_first - $g_first * $g_first / [lindex $pivots 0]}]
         }
-        lappend buses [list $tap $g_switch $g_fold $voltage [tap_voltage $tap]]
+        lappend buses [list $tap $conductances $steps $pivots $voltages [tap_voltage $tap]]
     }
 
     # Forward elimination factors, fixed for the whole run
@@ -169,11 +213,22 @@ proc settle_network {unit resistances capacitance tap_cap from to start {watch {
             lappend rhs [expr {$c_tap * $v}]
         }
         lset rhs end [expr {[lindex $rhs end] + $g * $vrefp}]
+
+        # Source terms of each chain, b(i) = C(i) v(i) + g(i+1) b(i+1) / a(i+1)
+        set sources {}
         foreach bus $buses {
-            lassign $bus tap g_switch g_fold voltage
+            lassign $bus tap conductances capacitances pivots voltages
+            set terms {}
+            set carried 0.0
+            for {set node [expr {[llength $voltages] - 1}]} {$node >= 0} {incr node -1} {
+                set term [expr {[lindex $capacitances $node] * [lindex $voltages $node] + $carried}]
+                set terms [linsert $terms 0 $term]
+                set carried [expr {[lindex $conductances $node] * $term / [lindex $pivots $node]}]
+            }
+            lappend sources $terms
             if {$tap < $ladder_units} {
                 set index [expr {$tap - 1}]
-                lset rhs $index [expr {[lindex $rhs $index] + $g_fold * $voltage}]
+                lset rhs $index [expr {[lindex $rhs $index] + $carried}]
             }
         }
 
@@ -190,23 +245,27 @@ proc settle_network {unit resistances capacitance tap_cap from to start {watch {
             lset taps $index $next
         }
 
-        # Buses from their taps
+        # Chains from their taps outwards, v(i) = (b(i) + g(i) v(i-1)) / a(i)
         set outside 0
         set moving 0
         set updated {}
         set index 0
-        foreach bus $buses {
-            lassign $bus tap g_switch g_fold voltage final
-            set v_tap [expr {$tap < $ladder_units ? [lindex $taps [expr {$tap - 1}]] : $vrefp}]
-            set voltage [expr {($c_bus * $voltage + $g_switch * $v_tap) / ($c_bus + $g_switch)}]
-            if {abs($voltage - $final) > $band} {
+        foreach bus $buses terms $sources {
+            lassign $bus tap conductances capacitances pivots voltages final
+            set v [expr {$tap < $ladder_units ? [lindex $taps [expr {$tap - 1}]] : $vrefp}]
+            set voltages {}
+            foreach term $terms conductance $conductances node_pivot $pivots {
+                set v [expr {($term + $conductance * $v) / $node_pivot}]
+                lappend voltages $v
+            }
+            if {abs($v - $final) > $band} {
                 set moving 1
                 if {$index in $watch} {
                     set outside 1
                 }
             }
             incr index
-            lappend updated [list $tap $g_switch $g_fold $voltage $final]
+            lappend updated [list $tap $conductances $capacitances $pivots $voltages $final]
         }
         set buses $updated
         if {$outside} {
@@ -228,6 +287,13 @@ proc settle_network {unit resistances capacitance tap_cap from to start {watch {
                     break
                 }
                 incr index
+            }
+            foreach bus $buses {
+                foreach v [lindex $bus 4] {
+                    if {abs($v - [lindex $bus 5]) > $band} {
+                        set inside 0
+                    }
+                }
             }
             if {$inside} {
                 return $last
@@ -395,7 +461,7 @@ proc ns {seconds} {
 
 proc main {arguments} {
     global root default_table settle_limit margin slow_corner decoder_delay switch_widths switch_length
-    global limits_file ladder_units vrefp load wiring tap_capacitance switches_on_bus
+    global limits_file ladder_units vrefp load wiring tap_capacitance switches_on_bus wiring_table
 
     set table_path [file join $root $default_table]
     set output [file join $root design ladder.tcl]
@@ -432,8 +498,11 @@ proc main {arguments} {
     }
 
     puts [format "Chosen: unit of %d fingers, l = %s um; switch of %s um, l = %s um" $fingers $length $width $switch_length]
-    puts [format "Estimates: cref %.0f fF, bus wiring %.0f fF, %d drains a bus, %.0f fF a tap, decoder %.2f ns" \
+    puts [format "Loads: cref %.0f fF, bus wiring %.1f fF, %d drains a bus, %.1f fF a tap, decoder %.3f ns" \
         [expr {$load * 1e15}] [expr {$wiring * 1e15}] $switches_on_bus [expr {$tap_capacitance * 1e15}] [expr {$decoder_delay * 1e9}]]
+    set file [open [file join $root $wiring_table]]
+    puts "Wiring: [string range [gets $file] 2 end]"
+    close $file
     puts ""
 
     # Equation (1) at the three taps of the output resistance row

@@ -220,21 +220,24 @@ proc binned {card scope name length width} {
 
 # HAND CALCULATIONS
 
-# Resistance of fingers of res_high_po_5p73 in parallel, each the head
+# Resistance of fingers of a res_high_po device in parallel, each the head
 # resistor in series with the body resistor of the kit's subcircuit, with the
-# temperature terms of each resistor model.
-proc hand_resistance {kit_root corner fingers length} {
+# temperature terms of each resistor model. The width is the table's, and the
+# device must draw exactly that.
+proc hand_resistance {kit_root corner model table_width fingers length} {
     set files [model_files $kit_root $corner]
     set scope [kit_scope $files]
     set combined [file join $kit_root libs.tech combined]
 
-    set wrapper [subcircuit [statements [read_model [file join $combined rescap sky130_fd_pr__model__res.model.spice]]] \
-        sky130_fd_pr__res_high_po_5p73]
+    set wrapper [subcircuit [statements [read_model [file join $combined rescap sky130_fd_pr__model__res.model.spice]]] $model]
     lassign [element [lrange $wrapper 1 end] x0] inner instance
     if {$inner ne "sky130_fd_pr__res_high_po" || ![dict exists $instance w]} {
-        error "res_high_po_5p73 is not a res_high_po of fixed width"
+        error "$model is not a res_high_po of fixed width"
     }
     set width [evaluate [dict get $instance w] $scope]
+    if {abs($width - $table_width) > 1e-9} {
+        error "$model has w = $width, the table $table_width"
+    }
 
     set body [subcircuit [statements [read_model [lsearch -inline -glob $files */models_resistors.spice]]] sky130_fd_pr__res_high_po]
     set scope [dict merge $scope [pairs [lindex $body 0]] [dict create w $width l $length mult 1]]
@@ -442,6 +445,7 @@ proc run_cases {} {
     global root scratch committed_table corners kit_root env
     global resistance_tolerance on_resistance_tolerance capacitance_tolerance
     global switch_model resistor_model resistor_width switch_length switch_fingers
+    global narrow_resistor_model narrow_resistor_width limits_file crossings_file
     global on_hand capacitance_hand
     set on_hand ""
     set capacitance_hand ""
@@ -449,8 +453,25 @@ proc run_cases {} {
     # corners
     check "locked corners read" {
         set names {}
-        foreach corner $corners {lappend names [dict get $corner name]}
+        foreach corner [read_corners $limits_file] {lappend names [dict get $corner name]}
         expr {$names eq {tt ss_hot ff_cold} ? "" : "corners are $names"}
+    }
+    check "crossings file read past its include line" {
+        set names [lmap corner [read_corners $crossings_file] {dict get $corner name}]
+        expr {$names eq {ss_cold ff_hot ss_rc_low ff_rc_high} ? "" : "corners are $names"}
+    }
+    check "sweep takes the sign-off corners, then ss_cold" {
+        set names [lmap corner $corners {dict get $corner name}]
+        set cold [dict remove [corner_named $corners ss_cold] params]
+        set expected {name ss_cold process ss vdd 1.62 temp -40 res high cap high}
+        if {$names ne {tt ss_hot ff_cold ss_cold}} {
+            set problem "corners are $names"
+        } elseif {[lsort -stride 2 $cold] ne [lsort -stride 2 $expected]} {
+            set problem "ss_cold reads $cold"
+        } else {
+            set problem ""
+        }
+        set problem
     }
     set good "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.8\ntemp = 27\n"
     write_text [file join $scratch no_vdd.toml] [string map {"vdd = 1.8\n" ""} $good]
@@ -462,6 +483,35 @@ proc run_cases {} {
     refuses "unparsed corner line is refused" [list read_corners [file join $scratch odd_line.toml]] "unparsed corner line"
     refuses "limits without a corner are refused" [list read_corners [file join $scratch no_corner.toml]] "no corner"
     refuses "missing limits file is refused" [list read_corners [file join $scratch none.toml]] "missing"
+
+    # crossing corner by name
+    set crossings "include = \"signoff/ladder.toml\"\n\n\[\[corner\]\]\nname = \"ff_hot\"\nprocess = \"ff\"\nvdd = 1.62\ntemp = 125\nres = \"low\"\ncap = \"low\"\n"
+    set no_cold [write_text [file join $scratch no_ss_cold.toml] $crossings]
+    set twice [write_text [file join $scratch tt_twice.toml] "$crossings$good"]
+    refuses "crossings file without ss_cold is refused" [list named_corners $no_cold {ss_cold}] "has no corner ss_cold"
+    refuses "sweep on a crossings file without ss_cold is refused" [list apply {{path} {
+        global crossings_file
+        set saved $crossings_file
+        set crossings_file $path
+        set failed [catch {sweep_corners} message]
+        set crossings_file $saved
+        if {$failed} {
+            error $message
+        }
+        return $message
+    }} $no_cold] "no_ss_cold.toml has no corner ss_cold"
+    refuses "crossing corner that is also a sign-off corner is refused" [list apply {{path} {
+        global crossings_file crossing_corners
+        set saved [list $crossings_file $crossing_corners]
+        set crossings_file $path
+        set crossing_corners {tt}
+        set failed [catch {sweep_corners} message]
+        lassign $saved crossings_file crossing_corners
+        if {$failed} {
+            error $message
+        }
+        return $message
+    }} $twice] "corner tt is in both"
 
     # sweep logs
     set names {ron_4_0p25 r_4_0p51}
@@ -497,6 +547,26 @@ proc run_cases {} {
     }
 
     # committed table
+    check "completeness expects the wider units, the 2.85 um rows and ss_cold" {
+        set keys [expected_keys $corners]
+        set problems {}
+        if {[llength $keys] != 192} {
+            lappend problems "[llength $keys] rows"
+        }
+        foreach key [list \
+                [list $resistor_model r tt 12 5.73 0.51 0.25] \
+                [list $resistor_model r ss_cold 6 5.73 2 0.25] \
+                [list $narrow_resistor_model r ff_cold 16 2.85 0.51 0.25] \
+                [list $switch_model c_drain_off ss_cold 2 8 0.15 0.25]] {
+            if {$key ni $keys} {
+                lappend problems "no {$key}"
+            }
+        }
+        if {[lsearch -glob $keys "$narrow_resistor_model r * * 2.85 1 *"] >= 0} {
+            lappend problems "2.85 um rows at l = 1"
+        }
+        join $problems "; "
+    }
     check "committed table reads and holds every row" [list read_and_complete $committed_table]
     refuses "missing table is refused" [list read_and_complete [file join $scratch none.csv]] "is missing"
     refuses "empty table is refused" [list read_and_complete [write_text [file join $scratch empty.csv] ""]] "does not begin"
@@ -508,6 +578,8 @@ proc run_cases {} {
     refuses "table with a wrong unit is refused" [list read_and_complete [garbled unit {,(0\.638146),fF$} {,\1,F}]] "in 'F'"
     refuses "table with a repeated row is refused" [list read_and_complete [garbled repeated {^(sky130_fd_pr__nfet_01v8,r_on,tt,2,4,0\.15,0\.25,.*)$} "\\1\n\\1"]] "repeats"
     refuses "table missing a row is refused" [list read_and_complete [garbled missing_row {^sky130_fd_pr__res_high_po_5p73,r,ss_hot,5,5\.73,2,.*\n} ""]] "1 rows missing"
+    refuses "table missing a 2.85 um row is refused" [list read_and_complete [garbled missing_narrow {^sky130_fd_pr__res_high_po_2p85,r,ss_cold,16,2\.85,0\.51,.*\n} ""]] "1 rows missing"
+    refuses "table without ss_cold is refused" [list read_and_complete [garbled no_ss_cold {^[^,]*,[^,]*,ss_cold,.*\n} "" 48]] "48 rows missing"
     refuses "table with an extra corner is refused" [list read_and_complete [garbled extra {^(sky130_fd_pr__nfet_01v8,r_on),tt,(2,4,0\.15,0\.25,.*)$} "\\1,tt,\\2\n\\1,sf,\\2"]] "1 not expected"
 
     if {[catch {read_table $committed_table} table]} {
@@ -516,19 +588,31 @@ proc run_cases {} {
     }
 
     # resistance against the res_high_po model
-    foreach {corner_name fingers length} {tt 4 0.51 ss_hot 4 0.51 ff_cold 4 0.51 tt 3 2} {
-        check "unit resistance f$fingers l$length at $corner_name against head and body" [list apply {{table corner fingers length} {
-            global kit_root resistor_model resistor_width common_mode resistance_tolerance
-            set measured [table_value $table $resistor_model r [dict get $corner name] $fingers $resistor_width $length $common_mode]
-            set expected [hand_resistance $kit_root $corner $fingers $length]
-            note "r f$fingers l$length [dict get $corner name]" $measured $expected
+    set wide [list $resistor_model $resistor_width]
+    set narrow [list $narrow_resistor_model $narrow_resistor_width]
+    foreach {device corner_name fingers length} [list \
+            $wide tt 4 0.51 $wide ss_hot 4 0.51 $wide ff_cold 4 0.51 $wide tt 3 2 \
+            $wide ss_cold 4 0.51 $wide tt 12 0.51 $wide ss_hot 8 1 $wide ss_cold 10 2 \
+            $narrow tt 16 0.51 $narrow ss_hot 2 0.51 $narrow ss_cold 8 0.51] {
+        lassign $device model width
+        set label "f$fingers l$length"
+        if {$model ne $resistor_model} {
+            set label "w$width $label"
+        }
+        check "unit resistance $label at $corner_name against head and body" [list apply {{table corner model width fingers length label} {
+            global kit_root common_mode resistance_tolerance
+            set measured [table_value $table $model r [dict get $corner name] $fingers $width $length $common_mode]
+            set expected [hand_resistance $kit_root $corner $model $width $fingers $length]
+            note "r $label [dict get $corner name]" $measured $expected
             compare $measured $expected $resistance_tolerance
-        }} $table [corner_named $corners $corner_name] $fingers $length]
+        }} $table [corner_named $corners $corner_name] $model $width $fingers $length $label]
     }
+    refuses "hand resistance at a width the device does not draw is refused" \
+        [list hand_resistance $kit_root [corner_named $corners tt] $resistor_model $narrow_resistor_width 4 0.51] "has w = 5.73"
 
     # on-resistance against the square law
     set tt [corner_named $corners tt]
-    foreach corner_name {tt ss_hot} {
+    foreach corner_name {tt ss_hot ss_cold} {
         check "on-resistance w4 at 0.25 V at $corner_name against the square law" [list apply {{table corner} {
             global kit_root scratch switch_model switch_fingers switch_length on_resistance_tolerance on_hand
             set name [dict get $corner name]
@@ -548,7 +632,7 @@ proc run_cases {} {
     }
 
     # drain capacitance against junctions and overlap
-    foreach corner_name {tt ss_hot} {
+    foreach corner_name {tt ss_hot ss_cold} {
         check "off drain capacitance w4 at $corner_name against junctions and overlap" [list apply {{table corner} {
             global kit_root switch_model switch_fingers switch_length capacitance_tolerance capacitance_hand
             set name [dict get $corner name]
@@ -563,7 +647,7 @@ proc run_cases {} {
     }
 
     # each comparison bites just past its limit
-    set resistance_hand [expr {[catch {hand_resistance $kit_root $tt 4 0.51} value] ? "" : $value}]
+    set resistance_hand [expr {[catch {hand_resistance $kit_root $tt $resistor_model $resistor_width 4 0.51} value] ? "" : $value}]
     foreach {kind hand tolerance} [list resistance $resistance_hand $resistance_tolerance \
             on-resistance $on_hand $on_resistance_tolerance capacitance $capacitance_hand $capacitance_tolerance] {
         foreach {label factor expect_pass} [list \
@@ -589,10 +673,10 @@ proc run_cases {} {
 
     # model files
     set nokit [file join $scratch nokit]
-    refuses "resistance from the kit nokit is refused" [list hand_resistance $nokit $tt 4 0.51] "is missing"
+    refuses "resistance from the kit nokit is refused" [list hand_resistance $nokit $tt $resistor_model $resistor_width 4 0.51] "is missing"
     refuses "nfet card from the kit nokit is refused" [list nfet_card $nokit $tt 4 0.15 2] "is missing"
     check "garbled resistor model is refused" [list apply {{tt} {
-        global kit_root scratch
+        global kit_root scratch resistor_model resistor_width
         set copy [file join $scratch garbled_kit]
         file mkdir [file join $copy libs.tech]
         file copy [file join $kit_root libs.tech combined] [file join $copy libs.tech combined]
@@ -601,7 +685,7 @@ proc run_cases {} {
         set text [read $file]
         close $file
         write_text $path [string map {"rhead r0 rb rhead_model" "rtop r0 rb rhead_model"} $text]
-        if {![catch {hand_resistance $copy $tt 4 0.51} message]} {
+        if {![catch {hand_resistance $copy $tt $resistor_model $resistor_width 4 0.51} message]} {
             return "accepted it: $message"
         }
         return [expr {[string match "*no element rhead*" $message] ? "" : "refused for another reason: $message"}]
@@ -618,7 +702,7 @@ set broken [catch {
         error "PDK_ROOT is not set"
     }
     set kit_root [file join $env(PDK_ROOT) [expr {[info exists env(PDK)] && $env(PDK) ne "" ? $env(PDK) : "sky130A"}]]
-    set corners [read_corners $limits_file]
+    set corners [sweep_corners]
     close [file tempfile scratch coire_characterisation]
     file delete $scratch
     file mkdir $scratch

@@ -93,10 +93,10 @@ proc plain_extraction {gds cell} {
 
 # The string of four units: its junctions get wire resistance and its body
 # stays one node.
-proc check_string {gds cell} {
+proc check_string {gds cell {nets J0..J4}} {
     global scratch
     set out [file join $scratch string.spice]
-    lassign [extract $gds $cell $out J0..J4] failed output
+    lassign [extract $gds $cell $out $nets] failed output
     if {$failed} {
         return "stopped: [lindex [split [string trim $output] \n] end]"
     }
@@ -127,6 +127,82 @@ proc check_string {gds cell} {
     return ""
 }
 
+# Resistance between two nodes of a netlist's resistors, by nodal analysis
+# with the second node grounded and 1 A into the first
+proc resistance_between {resistors values from to} {
+    set nodes [lsort -unique [concat {*}$resistors]]
+    if {$from ni $nodes || $to ni $nodes} {
+        error "no resistor reaches $from or $to"
+    }
+    set free [lsearch -all -inline -not -exact $nodes $to]
+    set count [llength $free]
+    set matrix [lrepeat $count [lrepeat [expr {$count + 1}] 0.0]]
+    foreach resistor $resistors value $values {
+        set conductance [expr {1.0 / $value}]
+        lassign $resistor a b
+        set i [lsearch -exact $free $a]
+        set j [lsearch -exact $free $b]
+        foreach {p q} [list $i $j $j $i] {
+            if {$p < 0} continue
+            lset matrix $p $p [expr {[lindex $matrix $p $p] + $conductance}]
+            if {$q >= 0} {
+                lset matrix $p $q [expr {[lindex $matrix $p $q] - $conductance}]
+            }
+        }
+    }
+    lset matrix [lsearch -exact $free $from] $count 1.0
+    for {set k 0} {$k < $count} {incr k} {
+        for {set row [expr {$k + 1}]} {$row < $count} {incr row} {
+            set factor [expr {[lindex $matrix $row $k] / [lindex $matrix $k $k]}]
+            for {set column $k} {$column <= $count} {incr column} {
+                lset matrix $row $column [expr {[lindex $matrix $row $column] - $factor * [lindex $matrix $k $column]}]
+            }
+        }
+    }
+    set voltages [lrepeat $count 0.0]
+    for {set k [expr {$count - 1}]} {$k >= 0} {incr k -1} {
+        set sum [lindex $matrix $k $count]
+        for {set column [expr {$k + 1}]} {$column < $count} {incr column} {
+            set sum [expr {$sum - [lindex $matrix $k $column] * [lindex $voltages $column]}]
+        }
+        lset voltages $k [expr {$sum / [lindex $matrix $k $k]}]
+    }
+    return [lindex $voltages [lsearch -exact $free $from]]
+}
+
+# The met2 bus of 200 um by 0.5 um is 400 squares of 0.125 Ohm, 50 Ohm, and
+# the via and the head add a few Ohm. Subcells that label pieces of the bus
+# must not make it one node.
+proc check_labelled_bus {gds} {
+    global scratch
+    set out [file join $scratch bus.spice]
+    lassign [extract $gds labelled_bus $out BUS] failed output
+    if {$failed} {
+        return "stopped: [lindex [split [string trim $output] \n] end]"
+    }
+    set file [open $out]
+    set lines [split [read $file] \n]
+    close $file
+    set resistors {}
+    set values {}
+    set head ""
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        switch -glob -- [lindex $fields 0] {
+            R* {
+                lappend resistors [lrange $fields 1 2]
+                lappend values [lindex $fields 3]
+            }
+            X* {set head [lindex $fields 1]}
+        }
+    }
+    set ohms [resistance_between $resistors $values $head BUS]
+    if {$ohms < 50 || $ohms > 60} {
+        return [format "%.2f Ohm from BUS to the unit, expected 50 Ohm to 60 Ohm" $ohms]
+    }
+    return ""
+}
+
 set scratch ""
 set broken [catch {
     close [file tempfile scratch coire_extraction]
@@ -145,8 +221,28 @@ set broken [catch {
         error "the string of four units did not build: $output"
     }
 
+    set bus_gds [file join $scratch labelled_bus.gds]
+    lassign [magic [file join $root tests cases labelled_bus.tcl] $bus_gds] stopped output
+    if {$stopped || ![file isfile $bus_gds]} {
+        error "the labelled bus did not build: $output"
+    }
+
     # CASES
     check "string of four units gets resistance on its junctions alone" [list check_string $gds $cell]
+    check "bus labelled in its subcells keeps its resistance along its length" [list check_labelled_bus $bus_gds]
+    check "pattern names the junctions as the range does" [list check_string $gds $cell J*]
+    check "substrate named with the junctions keeps its plain capacitance" {
+        set out [file join $scratch substrate.spice]
+        lassign [extract $gds $cell $out J0..J4,SUB] failed output
+        if {$failed} {
+            error "stopped: [lindex [split [string trim $output] \n] end]"
+        }
+        lassign [read_netlist $out] subcircuit resistors totals
+        set plain [plain_extraction $gds $cell]
+        set found [dict get $totals SUB]
+        expr {abs($found - [dict get $plain SUB]) <= 0.01 ? "" : "SUB holds $found fF, plain [dict get $plain SUB] fF"}
+    }
+    stops "pattern that matches no net stops" $gds $cell J0..J4,K* [list "no net of $cell matches 'K*'"]
     stops "missing layout stops" [file join $scratch none.gds] $cell J0..J4 {none.gds is missing}
     stops "cell not in the layout stops" $gds nocell J0..J4 {holds no cell nocell}
     stops "net with no wiring stops" $gds $cell J0..J5 {J5 has no wire resistance}

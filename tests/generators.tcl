@@ -754,10 +754,12 @@ proc run_cases {} {
         length 0.145 length
         length 0.255 length
         length 0.152 length
+        strips metal2 strips
     } {
         rejects tap_switch [list $key $value] $word
     }
     rejects tap_switch {width} ""
+    rejects tap_switch {width 2 strips li} {strips width}
 
     foreach {key value word} {
         colour red colour
@@ -825,6 +827,9 @@ proc run_cases {} {
         {D metal1 G metal1 S metal2 B metal1} {devices {check_switch 4 0.15}}
     check_variant tap_switch {width 1.2 length 0.2} tap_switch_w1p2_l0p2 \
         {D metal1 G metal1 S metal2 B metal1} {devices {check_switch 1.2 0.2}}
+    build tap_switch {strips metal1} tap_switch_w4_l0p15
+    check_variant tap_switch {strips li} tap_switch_w4_l0p15_li \
+        {D metal1 G metal1 S metal2 B metal1} {devices {check_switch 4 0.15}}
 
     set size [ring_size 20 0.6 1]
     check_variant guard_ring {} guard_ring_20x20_w0p6_dnw \

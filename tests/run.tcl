@@ -16,6 +16,10 @@ set suites {
     extraction 1 300 {list [info nameofexecutable] tests/extraction_test.tcl}
     figures    1 120 {list [info nameofexecutable] tests/figures_test.tcl}
     characterisation 1 120 {list [info nameofexecutable] tests/characterisation_test.tcl}
+    cell_parasitics 1 40 {list [info nameofexecutable] tests/cell_parasitics_test.tcl}
+    wiring     1 10 {list [info nameofexecutable] tests/wiring_test.tcl}
+    compare_extraction 1 10 {list [info nameofexecutable] tests/compare_extraction_test.tcl}
+    candidates 1 10 {list [info nameofexecutable] tests/candidates_test.tcl}
     driver     1 120 {list [info nameofexecutable] tests/run.tcl --self-test}
 }
 

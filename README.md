@@ -17,9 +17,11 @@ make test   # runs our own tests, two suites at a time, ending with 'N passed, N
 
 `make crossings-ladder` runs the ladder's benches at the crossings that the sign-off corners leave out (signoff/ladder_crossings.toml, doc/crossings.md) with `signoff sim`, outside CI.
 
-`make extracted` writes build/extracted/ladder_rc.spice, the ladder extracted by Magic with wire resistance on its taps, ends and buses and capacitance on every net (extract/analog_rc.tcl), which the ladder's sign-off simulates. `make` and CI build it.
+`make extracted` writes build/extracted/ladder_rc.spice, the ladder extracted by Magic with wire resistance on its taps, ends and buses and capacitance on every net (extract/analog_rc.tcl), which the ladder's sign-off simulates. `make` and CI build it. `make compare-extraction` holds it to the sign-off's own resistance extraction (signoff/ladder_rc.toml) on the settle and supply benches at ss_hot, outside CI.
 
-`make images` renders the datasheet pictures in doc/images from the built layouts, and `make lock` copies the locked limits from the steering folder (CI never does).
+The settling study runs outside CI too: `make cell-parasitics` writes doc/cell_parasitics.csv from plain extractions of the candidate cells, `make ladder-wiring` writes doc/ladder_wiring.csv, the wiring of the extracted ladder that the sizing reads, and `make candidates` prints the candidates of doc/sizing.md on the sizing's network model.
+
+`make images` renders the datasheet pictures in doc/images from the built layouts, and `make lock` copies the locked limits from ../shared/lock, the folder beside the project that holds them (CI never does).
 
 ## Sign-off
 
@@ -50,9 +52,9 @@ The sky130A kit is read from $PDK_ROOT (default /opt/pdk), and PDK selects it (d
 | xschem/ | schematics and symbols of the signed-off cells |
 | bench/ | testbench schematics |
 | rules/ | our own layout checks: the block guard ring deck and the guard ring cell's check |
-| sizing/ | the device characterisation, the ladder and attenuator sizing that write the sizes files, the settle comparison with the benches and the bus wiring study (sizing/settle_wiring.tcl) |
+| sizing/ | the device characterisation, the ladder and attenuator sizing that write the sizes files, the wiring of the extracted ladder and of the candidate cells, the settling candidates, the settle comparison with the benches and the bus wiring study (sizing/settle_wiring.tcl) |
 | cace/ | the ladder's CACE datasheet, the script that writes its templates from the benches and the script that draws its plots |
-| extract/ | our own extraction of a block for its sign-off |
+| extract/ | our own extraction of a block for its sign-off, and its comparison with the sign-off's own |
 | signoff/ | signoff configurations, locked limits and the pending list |
 | tests/ | our own tests, with cases/ for inputs we write and fixtures/ for files from elsewhere |
 | doc/ | datasheets and design notes |

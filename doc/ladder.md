@@ -228,19 +228,40 @@ Every case gives what it states (`tests/ring_deck_test.py guard_ring` in `make t
 
 The sign-off simulates the ladder on our own extraction, `make extracted` (extract/analog_rc.tcl), named by `extracted` in signoff/ladder.toml. Magic extracts the flattened ladder with the settings of the sign-off's own resistance extraction, but gives wire resistance only to the 133 analog nets: the taps T1 to T127, VREFP, VREFN and the four buses. Every other net, the supplies, the body and the decoder's logic among them, is extracted as capacitance only, as the decoder itself is signed off.
 
-The sign-off's own resistance extraction (`parasitics = "rc"`) gives the ladder 125,094 resistors, 109,000 of them in the meshes of VSSD, VSSA and VDDD that the kit's device rings, the gate cells' taps and the decoder rails make. It took 8 minutes to extract, an operating point on it took 75 s, and a settle run at ss_hot had not finished after 14 minutes, when it was killed for memory by other runs on the machine. The rows take 48 runs at the three corners and the 30 samples, the tap plan's with 85 operating points each, so that netlist cannot be simulated within CI's hour on two cores. Ours takes about a minute and gives 10,064 resistors on the 133 nets.
+Before it flattens the ladder, the script erases the labels of every subcell, so that the flat cell carries only the ladder's own labels, as the sign-off's flattened layout does. The first version kept them (4,150 labels, the D, G and S of every switch among them), and Magic then took each met4 bus for one node, with every drain on a branch of its own of 44 Ohm. The sign-off's extraction gives 57 Ohm to 92 Ohm from a bus's port to its drains along its length, 74 Ohm on average, and with the labels erased ours gives the same to 0.1 Ohm on every bus. The netlist now holds 4,406 resistors in place of 10,064. tests/extraction_test.tcl holds a met2 bus labelled in three subcells to the 50 Ohm of its 400 squares (57.1 Ohm with its via and head, 2.8 Ohm with the subcell labels kept).
 
-Magic spreads the whole capacitance of a net with resistance over its pieces as capacitance to the substrate, and writes the net's coupling to its neighbours as well, so the coupling of the 133 nets counted twice (28,056 fF in all). The script scales the substrate share of each named net back to its total less the coupling. The netlist then holds 23,666 fF, the same as Magic's extraction without resistance, and every one of the 133 nets agrees within 0.001 fF with the sign-off's own resistance extraction of the first layout. tests/extraction_test.tcl holds a string of four units to a plain extraction in the same way.
+Magic spreads the whole capacitance of a net with resistance over its pieces as capacitance to the substrate, and writes the net's coupling to its neighbours as well, so the coupling of the 133 nets counted twice (28,056 fF in all). The script scales the substrate share of each named net back to its total less the coupling. The netlist then holds 23,685 fF, the same as Magic's extraction without resistance, and every bus holds the same capacitance as in the sign-off's own extraction to 0.01 fF. tests/extraction_test.tcl holds a string of four units to a plain extraction in the same way. The script also takes glob patterns of Magic's net names (`a_*`), which the comparison below used to give the decoder's nets their resistance.
 
-The extraction was held once against the sign-off's own. On the first layout, with the buses on met3, the linearity bench at tt gave every tap within 10 uV (0.005 LSB) on both netlists. The settle bench was not compared, because the run on the full netlist did not finish.
-
-| Net | Extracted wiring | Floorplan estimate | Sizing |
+| Net | Extracted wiring | Floorplan estimate | First sizing |
 |---|---|---|---|
-| VRHP, VRLN (far bus) | 183 fF | about 95 fF | 50 fF |
-| VRLP, VRHN (near bus) | 215 fF | about 95 fF | 50 fF |
-| inner tap | 25.6 fF to 29.1 fF | | 14 fF with the devices |
+| VRHP, VRLN (far bus) | 183.1 fF | about 95 fF | 50 fF |
+| VRLP, VRHN (near bus) | 214.6 fF | about 95 fF | 50 fF |
+| inner tap | 25.6 fF to 29.1 fF, 26.8 fF on average | | 14 fF with the devices |
 
-About 80 fF to 104 fF of each bus couples to the taps, most of it between the drains and sources of its 85 switches inside the tap switch's own cell (0.66 fF a switch, from a plain extraction of tap_switch_w4_l0p15), which the floorplan left out. Another 58 fF to 67 fF runs to the p-well below and 20 fF to the other bus.
+About 81 fF to 104 fF of each bus couples to the taps, most of it between the drains and sources of its 85 switches inside the tap switch's own cell (0.66 fF a switch, doc/cell_parasitics.csv), which the floorplan left out. Another 58 fF to 67 fF runs to the p-well below and 20 fF to the other bus. `make ladder-wiring` (sizing/wiring.tcl) writes these figures into doc/ladder_wiring.csv, which the sizing reads.
+
+### Against the sign-off's own extraction
+
+The sign-off's own resistance extraction (`parasitics = "rc"`) gives the ladder 395,722 resistors, which the sign-off reduces to 125,025 for the simulator, 109,000 of them in the meshes of VSSD, VSSA and VDDD that the kit's device rings, the gate cells' taps and the decoder rails make. The rows take 48 runs at the three corners and the 30 samples, the tap plan's with 85 operating points each, so that netlist cannot be simulated within CI's hour on two cores. signoff/ladder_rc.toml runs the settle and supply benches on it, and `make compare-extraction` holds `make extracted` to it at ss_hot (extract/compare.tcl, within 1 % or, for settling, 20 ps).
+
+We looked for the nets that carry the difference by giving more nets resistance in turn, each netlist written by extract/analog_rc.tcl with the nets listed and run on both benches at ss_hot with `signoff sim` on a scratch configuration that names it as `extracted`. Every run is on the present layout, on the tree of commit b4b6faa with the changes of this note, two benches at a time beside other runs. The settle run's time is that of `signoff sim ... settle --corner ss_hot -j 1` alone on one core of this machine under `taskset`.
+
+| Netlist | Nets with wire resistance | Resistors | settle (ns) | supply_step (LSB) | settle run |
+|---|---|---|---|---|---|
+| sign-off's "rc" | every net | 125,025 | 5.6944 | 0.2468 | about 24 min |
+| first `make extracted` | the 133, subcell labels kept | 10,064 | 5.5201 (-3.1 %) | 0.2964 (+20.1 %) | 246 s |
+| `make extracted` | the 133 | 4,406 | 5.5968 (-1.7 %) | 0.2980 (+20.7 %) | 221 s |
+| with the decoder's nets | and every unlabelled net, P2 to P4, B7 to B2 | 29,636 | 5.6269 (-1.2 %) | 0.2739 (+11.0 %) | 318 s |
+| and VDDD | | 81,154 | 5.6587 (-0.6 %) | 0.2908 (+17.8 %) | |
+| and VSSD | | 177,127 | 5.6627 (-0.6 %) | 0.2068 (-16.2 %) | |
+| and VDDD and VSSD | | 228,655 | 5.7259 (+0.6 %) | 0.2493 (+1.0 %) | @T12@ |
+
+- The bus was the first fault. With the labels erased the settle figure moves from 3.1 % to 1.7 % fast.
+- The decoder's own nets and the gate routes of the switches (the unlabelled nets) take another 30 ps, because the turn-on of a switch now waits for the resistance of its route.
+- The supply step is set by the two supply meshes together. VDDD alone raises it and VSSD alone lowers it, and only both bring it within 1.0 % of the sign-off's figure, with the settle figure within 0.6 %. VSSA and VDDA moved neither figure by more than 0.01 ns or 0.001 LSB in a run on the first extraction.
+- The settle figure of `make extracted` reads 98 ps fast and its supply step 21 % high. The supply row errs safe. The settle row must keep 2 % of margin for the extraction, which the settling study's target of 4 ns leaves (sizing note, Candidates).
+
+`make extracted` keeps the 133 nets. The netlist that holds both figures within 1 % takes @R12@ times as long a run, and the ladder stage of CI, 2834 s on two cores in the closing run of issue 10, cannot take that, nor the 44 % more of the decoder's nets alone. The miss stands in signoff/pending as miss:extraction_against_signoff_rc with these figures, and release:ladder_rc_extraction keeps its 'tool:' reason. The first layout's comparison on the linearity bench at tt gave every tap within 10 uV on both netlists.
 
 ## Settling on the extracted ladder
 
@@ -253,9 +274,9 @@ The settle row misses at ss_hot on the extracted ladder. The schematic settled i
 | 2 | attempt 1 with a five-finger unit in a scratch copy of the sizes file | 4.89 ns |
 | 3 | attempt 1 with an 8 um switch, on the sizing's model only | 6.50 ns |
 
-The sizing's network model agrees with the bench once it takes the extracted wiring. For the step into tap 96 at ss_hot it gives 5.35 ns with 183 fF a bus and 44 fF a tap (the extracted 29 fF of wiring, rounded up, and the sizing's 14 fF for the devices), against 5.43 ns on the bench, and 5.58 ns for the worst legal step with 211 fF, against 5.52 ns. A wider switch loses, because its drains add more to every bus than its channel takes off one step. Lower resistance in the string helps, and with the extracted figures the sizing finds no unit and switch of its table that settles every legal step within its target of 4 ns, 80 % of the row, and at the row's 5 ns it picks the five-finger unit (4.80 ns on its model, 4.89 ns on the bench).
+The sizing's network model agrees with the bench once it takes the extracted wiring. For the step into tap 96 at ss_hot it gives 5.47 ns against 5.47 ns on the settle bench of `make extracted` (sizing note, Sizing against the layout). A wider switch loses, because its drains add more to every bus than its channel takes off one step.
 
-The five-finger unit meets the row with 2 % to spare, not the 20 % that the sizing aims for, and it raises the ladder current from 0.133 mA to 0.166 mA at ss_hot on the sizing's model. Its fingers lie in parallel, so it reads four fifths of the four-finger unit: 17.4 Ohm at ff_cold against 21.77 Ohm, below the 20 Ohm floor of the unit_resistance row of the primitives configuration, within which the sizing works. A unit of lower resistance at ss_hot is lower at ff_cold too, by the kit's spread of 1.35 between the two corners, so a unit can be at most 8 % below the four-finger unit at ss_hot before it leaves that row. At tap 96 at ss_hot that takes 56 Ohm off the 706 Ohm of the string and the 558 Ohm of the switch (`make size-ladder`'s table of equation (1)), 4.5 % of the time constant, which would bring 5.52 ns to about 5.3 ns by scaling the time after the decoder's 0.49 ns, so the string cannot win the row back on its own. The five-finger unit is therefore not adopted, and the row stays open in signoff/pending with its best figure, 5.52 ns. Most of the remaining wiring lies in the tap switch's own cell (see Extraction), so a switch cell with less coupling between its drain and sources is the other way to win the margin back. On the sizing's network model with 44 fF a tap, the worst legal step at ss_hot reads 5.58 ns with 211 fF of wiring a bus, 5.31 ns with 171 fF and 5.04 ns with 131 fF, so the wiring would have to fall by about 80 fF a bus, 40 %, for the row to hold with the present string (`tclsh sizing/settle_wiring.tcl 44 211 171 131`, on the tree of commit 927a8ab with that script added).
+This section once took the 20 Ohm floor of the primitives' unit_resistance row as a bound on the string, and the five-finger unit, 17.4 Ohm at ff_cold, was set aside for it. That row characterises the cell unit_resistor_f4_l0p51 alone. A ladder built of another unit is held by that unit's own rows, signed off as a variant of its own, and by the ladder's rows, and the ladder's current row leaves nine tenths of its budget unused (0.168 mA at ff_cold against 1.5 mA). The row is therefore not out of reach. The settling study (sizing note, Candidates) compares lower-resistance units, a switch cell with less coupling between its drain and sources, a folded string and a two-level selection on the sizing's model with the extracted wiring, and chooses a unit of eight fingers with the present switch, which settles every legal step in 3.78 ns at ss_hot and 3.35 ns at ss_cold on the model. The settle row stays open in signoff/pending until that ladder is built.
 
 ## Benches
 

@@ -44,8 +44,9 @@ The tt figure agrees with a hand calculation from the kit's res_high_po model wi
 |---|---|---|
 | width | 0.84 um to 40 um | 4 um |
 | length | 0.15 um to 0.25 um | 0.15 um |
+| strips | metal1 or li | metal1 |
 
-The width is the total of both fingers, so each finger is width/2. Below 0.26 um of length the kit generator contacts the left gate at the bottom and the right gate at the top. The gate loop depends on that placement, which is why the length stops at 0.25 um.
+The width is the total of both fingers, so each finger is width/2. With `strips li` the drain and source strips are drawn in li alone, the drain reaches met1 only at the two ends of its strip and the D port is the lower landing, and the cell name ends in _li. That takes the coupling between drain and sources in the cell from 0.66 fF to 0.29 fF and the drain's wiring from 0.78 fF to 0.47 fF at 4 um (doc/cell_parasitics.csv), and it needs at least 2.4 um of width. It is a candidate of the settling study (sizing note, Candidates) and not yet signed off: it was clean in DRC and matched in LVS with `signoff run --only drc` and `--only lvs` on a scratch configuration at 2.4, 4 and 8 um. Below 0.26 um of length the kit generator contacts the left gate at the bottom and the right gate at the top. The gate loop depends on that placement, which is why the length stops at 0.25 um.
 
 The signed-off variant is tap_switch_w4_l0p15, with an area of 10.055 um². The body is contacted on the bottom side of the ring only, so that switches can abut with a gate loop over the shared side.
 
@@ -139,7 +140,7 @@ Our own rows in the primitives configuration measure the signed-off cells at eve
 - The drain capacitance is 0.92 fF/um at ss_hot, above the 0.6 fF/um to 0.8 fF/um of the first sizing pass. About 0.78 fF of it is extracted wiring, most of that the source bar crossing the drain in met2. The sizing must read the measured figure.
 - The mismatch rows are the sigma of 30 samples with fixed seeds at tt. The kit's mismatch terms give 1.60 % a finger (head 2.63 %, body 1.21 %), 0.80 % a four-finger unit, 1.13 % for the difference of two units and 0.80 % for the pair ratio. The unit ceiling of 1.1 % (1.55 % for a difference) holds the mid-string INL sigma, 11.3 times the unit sigma in LSB, to a quarter of 0.5 LSB.
 
-The device table doc/device_table.csv is written by `make characterise` (sizing/characterise.tcl) at commit 80d89ed, and its first line names that commit. It holds the on-resistance of the switch device at total widths of 1, 2, 4 and 8 um and at 0.25, 0.4 and 0.5 V, its drain capacitance off, and the unit resistor at 1 to 5 fingers and 0.51 um to 2 um, at the three corners. It is simulated from the kit's device models with the drawn geometry of a two-finger device, not from the layouts, so its on-resistance of the 4 um switch reads about 15 % above the extracted cell (276 Ohm against 239 Ohm at tt and 0.25 V). The on-resistance per micron of width is not constant: at tt and 0.25 V it is 1384, 1168, 1104 and 1065 Ohm um for 1, 2, 4 and 8 um, because the widths fall in different model bins.
+The device table doc/device_table.csv is written by `make characterise` (sizing/characterise.tcl), and its first line names the commit that made it. It holds the on-resistance of the switch device at total widths of 1, 2, 4 and 8 um and at 0.25, 0.4 and 0.5 V, its drain capacitance off, the unit resistor at 1 to 6, 8, 10 and 12 fingers and 0.51 um to 2 um, and fingers of res_high_po_2p85 for the settling study, at the three corners and the ss_cold crossing (ss, 1.62 V, -40 C, high resistors and capacitors). It is simulated from the kit's device models with the drawn geometry of a two-finger device, not from the layouts, so its on-resistance of the 4 um switch reads about 15 % above the extracted cell (276 Ohm against 239 Ohm at tt and 0.25 V). The on-resistance per micron of width is not constant: at tt and 0.25 V it is 1384, 1168, 1104 and 1065 Ohm um for 1, 2, 4 and 8 um, because the widths fall in different model bins.
 
 Each kind of figure in the table is compared with a hand calculation in tests/characterisation_test.tcl, which `make test` runs:
 
