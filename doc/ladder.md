@@ -244,7 +244,7 @@ About 81 fF to 104 fF of each bus couples to the taps, most of it between the dr
 
 The sign-off's own resistance extraction (`parasitics = "rc"`) gives the ladder 395,722 resistors, which the sign-off reduces to 125,025 for the simulator, 109,000 of them in the meshes of VSSD, VSSA and VDDD that the kit's device rings, the gate cells' taps and the decoder rails make. The rows take 48 runs at the three corners and the 30 samples, the tap plan's with 85 operating points each, so that netlist cannot be simulated within CI's hour on two cores. signoff/ladder_rc.toml runs the settle and supply benches on it, and `make compare-extraction` holds `make extracted` to it at ss_hot (extract/compare.tcl, within 1 % or, for settling, 20 ps).
 
-We looked for the nets that carry the difference by giving more nets resistance in turn, each netlist written by extract/analog_rc.tcl with the nets listed and run on both benches at ss_hot with `signoff sim` on a scratch configuration that names it as `extracted`. Every run is on the present layout, on the tree of commit b4b6faa with the changes of this note, two benches at a time beside other runs. The settle run's time is that of `signoff sim ... settle --corner ss_hot -j 1` alone on one core of this machine under `taskset`.
+We looked for the nets that carry the difference by giving more nets resistance in turn, each netlist written by extract/analog_rc.tcl with the nets listed and run on both benches at ss_hot with `signoff sim` on a scratch configuration that names it as `extracted`. Every run is on the present layout, on the tree of commit b4b6faa with the changes of this note, two benches at a time beside other runs. The settle run's time, where given, is that of `signoff sim ... settle --corner ss_hot -j 1` alone on one core of this machine under `taskset`.
 
 | Netlist | Nets with wire resistance | Resistors | settle (ns) | supply_step (LSB) | settle run |
 |---|---|---|---|---|---|
@@ -254,14 +254,14 @@ We looked for the nets that carry the difference by giving more nets resistance 
 | with the decoder's nets | and every unlabelled net, P2 to P4, B7 to B2 | 29,636 | 5.6269 (-1.2 %) | 0.2739 (+11.0 %) | 318 s |
 | and VDDD | | 81,154 | 5.6587 (-0.6 %) | 0.2908 (+17.8 %) | |
 | and VSSD | | 177,127 | 5.6627 (-0.6 %) | 0.2068 (-16.2 %) | |
-| and VDDD and VSSD | | 228,655 | 5.7259 (+0.6 %) | 0.2493 (+1.0 %) | @T12@ |
+| and VDDD and VSSD | | 228,655 | 5.7259 (+0.6 %) | 0.2493 (+1.0 %) | |
 
 - The bus was the first fault. With the labels erased the settle figure moves from 3.1 % to 1.7 % fast.
 - The decoder's own nets and the gate routes of the switches (the unlabelled nets) take another 30 ps, because the turn-on of a switch now waits for the resistance of its route.
 - The supply step is set by the two supply meshes together. VDDD alone raises it and VSSD alone lowers it, and only both bring it within 1.0 % of the sign-off's figure, with the settle figure within 0.6 %. VSSA and VDDA moved neither figure by more than 0.01 ns or 0.001 LSB in a run on the first extraction.
 - The settle figure of `make extracted` reads 98 ps fast and its supply step 21 % high. The supply row errs safe. The settle row must keep 2 % of margin for the extraction, which the settling study's target of 4 ns leaves (sizing note, Candidates).
 
-`make extracted` keeps the 133 nets. The netlist that holds both figures within 1 % takes @R12@ times as long a run, and the ladder stage of CI, 2834 s on two cores in the closing run of issue 10, cannot take that, nor the 44 % more of the decoder's nets alone. The miss stands in signoff/pending as miss:extraction_against_signoff_rc with these figures, and release:ladder_rc_extraction keeps its 'tool:' reason. The first layout's comparison on the linearity bench at tt gave every tap within 10 uV on both netlists.
+`make extracted` keeps the 133 nets. The netlist that holds both figures within 1 % took four times as long for its two benches as ours (14.3 minutes against 3.6, each pair beside other runs on the machine), and the ladder stage of CI, 2834 s on two cores in the closing run of issue 10, cannot take that, nor the 44 % more of the decoder's nets alone. The miss stands in signoff/pending as miss:extraction_against_signoff_rc with these figures, and release:ladder_rc_extraction keeps its 'tool:' reason. The first layout's comparison on the linearity bench at tt gave every tap within 10 uV on both netlists.
 
 ## Settling on the extracted ladder
 
