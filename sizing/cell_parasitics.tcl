@@ -19,17 +19,9 @@ set ports {
 }
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root sizing revision.tcl]
 set default_table doc/cell_parasitics.csv
 set columns {cell width_um height_um figure net other c_ff}
-
-proc revision {} {
-    global root
-    if {[catch {exec git -C $root rev-parse --short HEAD} commit]
-            || [catch {exec git -C $root status --porcelain} changes]} {
-        error "cannot read the git revision of $root"
-    }
-    return [expr {$changes eq "" ? $commit : "$commit-dirty"}]
-}
 
 # Magic passes its own options in argv ahead of the script
 proc arguments {} {

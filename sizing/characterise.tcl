@@ -1,4 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root sizing revision.tcl]
 
 # SWEEP
 set limits_file signoff/primitives.limits.toml
@@ -333,15 +334,6 @@ proc simulate {corner files folder} {
 }
 
 # TABLE
-
-proc revision {} {
-    global root
-    if {[catch {exec git -C $root rev-parse --short HEAD} commit]
-            || [catch {exec git -C $root status --porcelain} changes]} {
-        error "cannot read the git revision of $root"
-    }
-    return [expr {$changes eq "" ? $commit : "$commit-dirty"}]
-}
 
 proc write_table {path header results} {
     global columns units
