@@ -1,4 +1,4 @@
-# The net of a node: a named net for any of its pieces (VRHP.t5, XDN.S1.n3),
+# The net of a node: a named net for any of its pieces (VRHP.t5, a_12_34.n3),
 # else the node
 proc coire_net {node nets} {
     set base [regsub {\.[nt][0-9]+$} $node ""]
@@ -23,7 +23,7 @@ if {[catch {
     # after this script
     set arguments [lrange $argv [expr {[lsearch -glob $argv *analog_rc.tcl] + 1}] end]
     if {[llength $arguments] != 5} {
-        error "usage: magic -dnull -noconsole -rcfile KIT.magicrc extract/analog_rc.tcl GDS CELL OUT NET,NET,... SUBSTRATE (T1..T127 names a range, XDN.S* every net that matches)"
+        error "usage: magic -dnull -noconsole -rcfile KIT.magicrc extract/analog_rc.tcl GDS CELL OUT NET,NET,... SUBSTRATE (T1..T127 names a range, a_* every net that matches)"
     }
     lassign $arguments gds cell out names substrate
     if {![file isfile $gds]} {

@@ -2,15 +2,11 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root sizing ladder.tcl]
 source [file join $root sizing wiring.tcl]
 
-set wiring_table doc/ladder_wiring.csv
 set cells_table doc/cell_parasitics.csv
 set corners_of_study {ss_hot ss_cold}
 
 # PRESENT LAYOUT
-# The decoder's worst delay on the extracted tap_decoder at each corner of
-# the study (decoder_timing bench, ladder note and crossings note). The
-# string is one row of 130 units at 5.80 um, and each bus runs 754 um.
-set decoder_delays {ss_hot 0.473e-9 ss_cold 0.515e-9}
+# The string is one row of 130 units at 5.80 um, and each bus runs 754 um.
 set present {
     unit_fingers 4 switch_cell tap_switch_w4_l0p15 row_length 754.0
     area 205148.9 row_height 26.02 band_height 66.9 width 809.2
@@ -21,9 +17,10 @@ set present {
 set rout_wiring {64 139.9 96 112.6 128 74.2}
 # A lone met2 line 0.26 um wide, for a tap line drawn longer (ladder note)
 set met2_per_um 0.080e-15
-# The resistor ends and the two to four switch sources of a 4 um switch on
-# each tap, the sizing's estimate
-set tap_devices 14e-15
+# Fingers of a unit lie 0.48 um apart across the row, and its ring adds
+# 1.66 um, which gives the 26.02 um of the four-finger unit
+set finger_space 0.48
+set ring_height 1.66
 
 # Each candidate: unit (device, fingers, length), tap switch width and cell,
 # rows of the string, and, for a two-level selection, the codes on each local
@@ -103,7 +100,7 @@ proc unit_of {table corner design} {
 # the present bus scaled by the share of the row that it spans and by the
 # length of a row. Every bus takes the largest of the four, because the
 # network model with each bus's own wiring breaks the balance of the two
-# sides at taps 32 and 96 and reads 5.79 ns at ss_hot against 5.51 ns on
+# sides at taps 32 and 96 and reads 5.79 ns at ss_hot against 5.60 ns on
 # the extracted bench, whose four buses settle within 0.1 ns of each other.
 proc bus_wiring {wiring cells design drains share} {
     global present switches_on_bus buses
@@ -114,9 +111,18 @@ proc bus_wiring {wiring cells design drains share} {
     return [expr {1e-15 * ($drains * $drain + $rest * $share / [dict get $design rows])}]
 }
 
+# Height of a unit across the row, in um
+proc unit_height {design} {
+    global resistor_width narrow_resistor_width finger_space ring_height
+    set width [expr {[dict get $design device] eq "narrow" ? $narrow_resistor_width : $resistor_width}]
+    set fingers [dict get $design fingers]
+    return [expr {$fingers * ($width + $finger_space) - $finger_space + $ring_height}]
+}
+
 # Capacitance of an inner tap: the present tap's wiring, the ends of the
 # larger unit, the tap lines drawn longer by the growth of the row, and the
-# switch sources scaled with the switch
+# switch sources scaled with the switch. A narrow unit takes the heads of
+# the wide unit of half its fingers, which are as wide in all.
 proc tap_load {wiring cells design} {
     global present met2_per_um tap_devices
     set unit [format unit_resistor_f%d_l0p51 [dict get $design fingers]]
@@ -126,7 +132,7 @@ proc tap_load {wiring cells design} {
     set ends [expr {[cell_value $cells [list $unit total A ""]] + [cell_value $cells [list $unit total B ""]]}]
     set present_unit [format unit_resistor_f%d_l0p51 [dict get $present unit_fingers]]
     set present_ends [expr {[cell_value $cells [list $present_unit total A ""]] + [cell_value $cells [list $present_unit total B ""]]}]
-    set growth [expr {[lindex [cell_value $cells [list $unit size]] 0] - [dict get $present row_height]}]
+    set growth [expr {[unit_height $design] - [dict get $present row_height]}]
     return [expr {1e-15 * ([wiring_value $wiring tap_wiring mean] + $ends - $present_ends) \
         + $met2_per_um * $growth + $tap_devices * [dict get $design width] / 4.0}]
 }
@@ -248,16 +254,9 @@ proc candidate_rout {table corner design} {
 # Area from the present ladder: the string band grows with the unit's row,
 # each more row of a folded string adds its ends, and each local bus of a
 # two-level selection adds a track of 5 um along the row on each side.
-proc candidate_area {cells design} {
+proc candidate_area {design} {
     global present
-    set unit [format unit_resistor_f%d_l0p51 [dict get $design fingers]]
-    if {[dict get $design device] eq "narrow"} {
-        set unit [format unit_resistor_f%d_l0p51 [expr {[dict get $design fingers] / 2}]]
-    }
-    set growth [expr {[lindex [cell_value $cells [list $unit size]] 0] - [dict get $present row_height]}]
-    if {[dict get $design device] eq "narrow"} {
-        set growth [expr {2 * [lindex [cell_value $cells [list $unit size]] 0] - [dict get $present row_height]}]
-    }
+    set growth [expr {[unit_height $design] - [dict get $present row_height]}]
     set band [expr {[dict get $present band_height] + $growth + ([dict get $design group] > 0 ? 10.0 : 0.0)}]
     set rows [dict get $design rows]
     set ends [expr {[dict get $present width] - [dict get $present row_length]}]
@@ -296,7 +295,7 @@ proc candidates_main {arguments} {
         foreach value [candidate_rout $table ss_hot $design] {
             lappend row [format %.0f $value]
         }
-        lappend row [format %.0f [candidate_area $cells $design]]
+        lappend row [format %.0f [candidate_area $design]]
         puts [format "%-18s %-28s %14s %14s %8s %7s %7s %7s %9s" {*}$row]
     }
 }

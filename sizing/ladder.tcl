@@ -167,17 +167,17 @@ proc settle_chains {unit chains tap_cap to start {watch {0 1 2 3}}} {
             error "a chain of {$chain} with node voltages {$voltages}"
         }
         set conductances {}
-        set steps {}
+        set capacitances {}
         foreach {conductance capacitance} $chain {
             lappend conductances $conductance
-            lappend steps [expr {$capacitance / $time_step}]
+            lappend capacitances [expr {$capacitance / $time_step}]
         }
         # Pivots from the far end: a(i) = C(i) + g(i) + g(i+1) - g(i+1)^2 / a(i+1)
         set pivots {}
         set outer 0.0
         set outer_pivot 1.0
         for {set node [expr {[llength $conductances] - 1}]} {$node >= 0} {incr node -1} {
-            set node_pivot [expr {[lindex $steps $node] + [lindex $conductances $node] + $outer - $outer * $outer / $outer_pivot}]
+            set node_pivot [expr {[lindex $capacitances $node] + [lindex $conductances $node] + $outer - $outer * $outer / $outer_pivot}]
             set pivots [linsert $pivots 0 $node_pivot]
             set outer [lindex $conductances $node]
             set outer_pivot $node_pivot
@@ -187,7 +187,7 @@ proc settle_chains {unit chains tap_cap to start {watch {0 1 2 3}}} {
             set index [expr {$tap - 1}]
             lset diagonal $index [expr {[lindex $diagonal $index] + $g_first - $g_first * $g_first / [lindex $pivots 0]}]
         }
-        lappend buses [list $tap $conductances $steps $pivots $voltages [tap_voltage $tap]]
+        lappend buses [list $tap $conductances $capacitances $pivots $voltages [tap_voltage $tap]]
     }
 
     # Forward elimination factors, fixed for the whole run

@@ -7,7 +7,7 @@ set scratch [file join $root build tests candidates]
 file delete -force $scratch
 file mkdir $scratch
 set table [read_table doc/device_table.csv]
-set wiring [read_wiring $wiring_table]
+set ladder_wiring [read_wiring $wiring_table]
 set cells [read_cells $cells_table]
 
 proc within {value expected tolerance} {
@@ -30,9 +30,9 @@ proc cell_case {name text} {
 # The present design at ss_hot: cref 100 fF, 85 drains of 2.77525 fF and the
 # largest extracted bus, so every bus holds 100 + 235.896 + wiring.
 check "present bus load" {
-    set largest [tcl::mathfunc::max {*}[lmap bus $buses {wiring_value $wiring bus_all $bus}]]
+    set largest [tcl::mathfunc::max {*}[lmap bus $buses {wiring_value $ladder_wiring bus_all $bus}]]
     set problems {}
-    foreach bus_load [bus_loads $table $wiring $cells ss_hot [candidate_design {}]] {
+    foreach bus_load [bus_loads $table $ladder_wiring $cells ss_hot [candidate_design {}]] {
         append problems [within [lindex $bus_load 0] [expr {(100 + 85 * 2.77525 + $largest) * 1e-15}] 1e-6]
     }
     set problems
@@ -41,9 +41,9 @@ check "present bus load" {
 # and 8 group switches: the wiring is 29 drains of the cell and the rest.
 check "two-level bus and local bus" {
     set design [candidate_design {group 8 group_width 8}]
-    lassign [lindex [bus_loads $table $wiring $cells ss_hot $design] 0] main local
+    lassign [lindex [bus_loads $table $ladder_wiring $cells ss_hot $design] 0] main local
     set drain [cell_value $cells {tap_switch_w4_l0p15 total D {}}]
-    set largest [tcl::mathfunc::max {*}[lmap bus $buses {wiring_value $wiring bus_all $bus}]]
+    set largest [tcl::mathfunc::max {*}[lmap bus $buses {wiring_value $ladder_wiring bus_all $bus}]]
     set rest [expr {$largest - 85 * $drain}]
     set group_drain [table_value $table sky130_fd_pr__nfet_01v8 c_drain_off ss_hot 2 8 0.15 0.25]
     set expected_main [expr {(100 + 21 * 2.77525 + 8 * $group_drain + 29 * $drain + $rest) * 1e-15}]
@@ -51,22 +51,22 @@ check "two-level bus and local bus" {
     string cat [within $main $expected_main 1e-6] [within $local $expected_local 1e-6]
 }
 check "folded bus keeps its drains and halves the rest" {
-    set one [lindex [bus_loads $table $wiring $cells ss_hot [candidate_design {}]] 0 0]
-    set two [lindex [bus_loads $table $wiring $cells ss_hot [candidate_design {rows 2}]] 0 0]
+    set one [lindex [bus_loads $table $ladder_wiring $cells ss_hot [candidate_design {}]] 0 0]
+    set two [lindex [bus_loads $table $ladder_wiring $cells ss_hot [candidate_design {rows 2}]] 0 0]
     set drain [cell_value $cells {tap_switch_w4_l0p15 total D {}}]
-    set largest [tcl::mathfunc::max {*}[lmap bus $buses {wiring_value $wiring bus_all $bus}]]
+    set largest [tcl::mathfunc::max {*}[lmap bus $buses {wiring_value $ladder_wiring bus_all $bus}]]
     within [expr {$one - $two}] [expr {($largest - 85 * $drain) / 2.0 * 1e-15}] 1e-6
 }
 # The present tap: its mean wiring and the 14 fF of the devices
 check "present tap load" {
-    within [tap_load $wiring $cells [candidate_design {}]] [expr {([wiring_value $wiring tap_wiring mean] + 14) * 1e-15}] 1e-9
+    within [tap_load $ladder_wiring $cells [candidate_design {}]] [expr {([wiring_value $ladder_wiring tap_wiring mean] + 14) * 1e-15}] 1e-9
 }
 check "eight-finger tap adds the larger heads and the longer tap lines" {
     set heads [expr {[cell_value $cells {unit_resistor_f8_l0p51 total A {}}] + [cell_value $cells {unit_resistor_f8_l0p51 total B {}}] \
         - [cell_value $cells {unit_resistor_f4_l0p51 total A {}}] - [cell_value $cells {unit_resistor_f4_l0p51 total B {}}]}]
     set growth [expr {[lindex [cell_value $cells {unit_resistor_f8_l0p51 size}] 0] - 26.02}]
-    set expected [expr {([wiring_value $wiring tap_wiring mean] + 14 + $heads + 0.080 * $growth) * 1e-15}]
-    within [tap_load $wiring $cells [candidate_design {fingers 8}]] $expected 1e-9
+    set expected [expr {([wiring_value $ladder_wiring tap_wiring mean] + 14 + $heads + 0.080 * $growth) * 1e-15}]
+    within [tap_load $ladder_wiring $cells [candidate_design {fingers 8}]] $expected 1e-9
 }
 
 # OTHER FIGURES
@@ -83,7 +83,19 @@ check "a two-level selection adds the group switch at taps 64 and 128 only" {
         [expr {[lindex $two 1] == [lindex $flat 1] ? "" : "tap 96 moved"}]
 }
 check "present area is the ladder's" {
-    within [candidate_area $cells [candidate_design {}]] 205148.9 1e-6
+    within [candidate_area [candidate_design {}]] 205148.9 1e-6
+}
+check "unit height agrees with the drawn cells" {
+    set problems {}
+    foreach fingers {4 6 8 10 12} {
+        set drawn [lindex [cell_value $cells [list unit_resistor_f${fingers}_l0p51 size]] 0]
+        append problems [within [unit_height [candidate_design [list fingers $fingers]]] $drawn 1e-4]
+    }
+    set problems
+}
+# Sixteen fingers of 2.85 um: 16 x 3.33 - 0.48 + 1.66 = 54.46 um
+check "narrow unit height by hand" {
+    within [unit_height [candidate_design {device narrow fingers 16}]] 54.46 1e-6
 }
 
 # SETTLING PIECES
@@ -120,7 +132,7 @@ check "garbled cell table fails" {
     fails_with {read_cells [cell_case garbled "cell,width_um,height_um,figure,net,other,c_ff\nx,1,2,total,A,,many\n"]} {garbled}
 }
 check "cell not in the table fails" {
-    fails_with {tap_load $wiring $cells [candidate_design {fingers 7}]} {unit_resistor_f7_l0p51}
+    fails_with {tap_load $ladder_wiring $cells [candidate_design {fingers 7}]} {unit_resistor_f7_l0p51}
 }
 
 file delete -force $scratch

@@ -84,14 +84,14 @@ The ladder as drawn misses the settle row after extraction (ladder note, Settlin
 
 - the device table (`make characterise`), now at the four corners tt, ss_hot, ff_cold and ss_cold, with units of 1 to 12 fingers of res_high_po_5p73 and 2 to 16 fingers of res_high_po_2p85
 - the wiring of the extracted ladder (doc/ladder_wiring.csv, `make ladder-wiring`)
-- plain extractions of the candidate cells (doc/cell_parasitics.csv, `make cell-parasitics`, sizing/cell_parasitics.tcl), for the drain wiring of each switch cell, the head capacitance and height of each unit
+- plain extractions of the candidate cells (doc/cell_parasitics.csv, `make cell-parasitics`, sizing/cell_parasitics.tcl), for the drain wiring of each switch cell and the head capacitance of each unit, a narrow unit taking that of the wide unit of half its fingers
 
 A candidate takes the present layout's figures, scaled to its floorplan:
 
 - **Bus.** Each drain on the bus brings the drain wiring of its switch cell (0.78 fF for tap_switch_w4_l0p15), and the rest of the largest present bus (148.3 fF) scales with the length of bus in a row.
 - **Tap.** The present mean (26.8 fF) changes by the unit's head capacitance against the four-finger unit's, and by 0.080 fF for each um of met2 that the tap lines grow with the unit's row. The 14 fF of devices scale with the switch width.
 - **Output resistance.** The string and the switch at ss_hot, and the wiring of the extracted ladder, 139.9, 112.6 and 74.2 Ohm at taps 64, 96 and 128 (the rout bench of `make extracted` at ss_hot, 1535.5, 1377 and 811 Ohm, less the sizing's string and switch), shared among the rows of a folded string.
-- **Area.** The present ladder, 205,149 um², with its string band grown by the unit's row, 55 um of ends for each further row of a folded string and 10 um of band for local buses. The two decoders keep their 135,047 um², so no candidate comes near the 33,600 um² of the area row.
+- **Area.** The present ladder, 205,149 um², with its string band grown by the unit's row (6.21 um a finger of res_high_po_5p73 and 3.33 um of res_high_po_2p85), 55 um of ends for each further row of a folded string and 10 um of band for local buses. The two decoders keep their 135,047 um², so no candidate comes near the 33,600 um² of the area row.
 - **Two-level selection.** The 64 cycle-4 switches of each bus sit on local buses of 8 or 16 codes, each joined to the bus by one group switch, so that the bus carries the 21 switches of cycles 1 to 3 and 8 or 4 group switches. A step into cycle 4 passes both switches, and its local bus starts from the tap of its group that lies farthest from the new one, which it may hold from its last use.
 
 On the present design the model reads 5.48 ns at ss_hot against 5.60 ns on the settle bench of `make extracted` (2.1 % fast, and 3.8 % against the sign-off's own extraction), and 5.00 ns at ss_cold against 5.33 ns (6.2 % fast, `signoff sim signoff/ladder_crossings.toml settle --corner ss_cold`). A candidate is taken to meet the sizing's 4 ns target only with these offsets added. The figures below are from `make candidates` on the tree of commit b4b6faa with the changes of this note.
@@ -103,7 +103,7 @@ On the present design the model reads 5.48 ns at ss_hot against 5.60 ns on the s
 | unit_f8 | eight fingers | 3.78 | 3.35 | 0.359 | 1065 / 1024 / 811 | 225,249 |
 | unit_f10 | ten fingers | 3.45 | 3.02 | 0.449 | 971 / 953 / 811 | 235,300 |
 | unit_f12 | twelve fingers | 3.25 | 2.80 | 0.538 | 908 / 906 / 811 | 245,350 |
-| narrow_f16 | sixteen fingers of res_high_po_2p85 | 3.76 | 3.33 | 0.362 | 1059 / 1020 / 811 | 266,405 |
+| narrow_f16 | sixteen fingers of res_high_po_2p85 | 3.76 | 3.33 | 0.362 | 1059 / 1020 / 811 | 228,163 |
 | switch_li | switch with its drain and source strips in li (tap_switch_w4_l0p15_li) | 5.30 | 4.85 | 0.179 | 1535 / 1377 / 811 | 205,149 |
 | switch_8um | 8 um switch | 7.20 | 6.68 | 0.179 | 1292 / 1076 / 411 | 205,149 |
 | folded_2 | string in two rows | 4.98 | 4.57 | 0.179 | 1466 / 1321 / 774 | 208,842 |
@@ -117,7 +117,7 @@ On the present design the model reads 5.48 ns at ss_hot against 5.60 ns on the s
 
 The worst step of every candidate but unit_f12 at ss_hot is cycle 4 into cycle 1, where the two sides pull the same charge from taps 32 and 96 whatever the code. The output resistance rows allow 2093, 1897 and 1105 Ohm.
 
-- **Lower-resistance units** win the most, because after extraction the string's Thevenin resistance is more than half of each time constant. Each finger adds 6.21 um to the height of the row and none to its length, so the buses keep their length. A finger of res_high_po_2p85 gives half the conductance of one of res_high_po_5p73 for more than half the height, so the narrow device only costs area.
+- **Lower-resistance units** win the most, because after extraction the string's Thevenin resistance is more than half of each time constant. Each finger adds 6.21 um to the height of the row and none to its length, so the buses keep their length. A finger of res_high_po_2p85 gives half the conductance of one of res_high_po_5p73 for 3.33 um of height against 6.21 um, so sixteen narrow fingers match eight wide ones and cost 3 um more of row.
 - **The li switch** takes 0.31 fF of wiring off each drain (0.78 fF to 0.47 fF), 27 fF a bus, and gains 0.18 ns. It is a new switch variant with rows of its own.
 - **A wider switch** loses, because its drains add more to every bus than its channel takes off one step.
 - **A folded string** shortens the buses' own wiring but not their drains or the coupling inside the switch cells, and gains 0.5 ns in two rows. It would need both decoders folded with it, beside a new floorplan.
