@@ -16,7 +16,7 @@ The first plan of the ladder was read against the requirements for faults in ord
      - high
      - A quartered tap switch does not miss the settling row. The first plan combined the Thevenin resistance of tap 64 with the switch at tap 128 and a full-scale step, which never happen together, so every legal step of a 1 um switch still settles inside 5 ns.
      - The sizing sweeps every tap and legal step with the switch resistance at the drawn width and the corner's resistors. The ladder gets its own output resistance rows at taps 64, 96 and 128, with limits of 1.5 times the sized value, and the quartered-switch fault points at them. A quartered switch in the layout alone is caught by LVS. The settling row is kept, and the switch is not shrunk to make the fault show.
-     - Built: the sizing table of both widths (``make size-ladder``, doc/sizing.md), where the quartered switch settles in 4.97 ns against 3.63 ns and reads 3.9 kOhm at tap 128 against a limit of 1105 Ohm. The rows rout_064, rout_096 and rout_128 and their bench are built, and the extracted ladder meets them at every corner (793.5 Ohm at tap 128 at ss_hot against 1105 Ohm, 699.5 Ohm on the schematic). Also built: the two faults as [[fault]] entries of signoff/ladder.toml, run on every CI. quartered_tap_switch patches the sizes file to 1 um, so that both views carry it, and must fail rout_128. quartered_tap_switch_layout patches the ladder generator alone to draw a quarter width, and must fail LVS. The generator draws a switch under 2.4 um by taking its drain out past the diffusion, and the quartered layout was clean in DRC on a scratch configuration. With the extracted wiring the case no longer holds: a bus keeps about 215 fF of wiring whatever the switch width, so a quartered switch on the eight-finger ladder that the settling study chose reads 6.88 ns at ss_hot on the sizing's model (``make candidates``, unit_f8_quartered), and the settle row would catch it too. The fault keeps pointing at rout_128, which it misses by more than three times (3972 Ohm against 1105 Ohm on the model).
+     - Built: the sizing table of both widths (``make size-ladder``, doc/sizing.md), where the quartered switch settles in 4.97 ns against 3.63 ns and reads 3.9 kOhm at tap 128 against a limit of 1105 Ohm. The rows rout_064, rout_096 and rout_128 and their bench are built, and the extracted ladder meets them at every corner (793.5 Ohm at tap 128 at ss_hot against 1105 Ohm, 699.5 Ohm on the schematic). Also built: the two faults as [[fault]] entries of signoff/ladder.toml, run on every CI. quartered_tap_switch patches the sizes file to 1 um, so that both views carry it, and must fail rout_128. quartered_tap_switch_layout patches the ladder generator alone to draw a quarter width, and must fail LVS. The generator draws a switch under 2.4 um by taking its drain out past the diffusion, and the quartered layout was clean in DRC on a scratch configuration. With the extracted wiring the case no longer holds: a bus keeps about 215 fF of wiring whatever the switch width, so a quartered switch on the eight-finger ladder that the settling study chose reads 6.91 ns at ss_hot on the sizing's model (``make candidates``, unit_f8_quartered), and the settle row would catch it too. The fault keeps pointing at rout_128, which it misses by more than three times (3972 Ohm against 1105 Ohm on the model).
    * - DR2
      - high
      - The guard ring rule is met by the rings around each device. The kit's generators close a p+ ring around every device, so with the block ring deleted every device still lies in a closed ring, and DRC and LVS pass too.

@@ -15,6 +15,12 @@ set present {
 # 811 Ohm on the rout bench of make extracted) less the sizing's string and
 # switch, which leaves the tap line, the bar and the bus
 set rout_wiring {64 139.9 96 112.6 128 74.2}
+# The gate routes and the decoder's own nets, given their resistance in the
+# extraction that agrees with the sign-off's, add 30 ps to the settle bench
+# at ss_hot (5.5968 ns to 5.6269 ns, ladder note, Extraction). Every
+# candidate keeps the present routes from decoder to switch, so each takes
+# the same.
+set gate_route_delay 0.030e-9
 # A lone met2 line 0.26 um wide, for a tap line drawn longer (ladder note)
 set met2_per_um 0.080e-15
 # Fingers of a unit lie 0.48 um apart across the row, and its ring adds
@@ -193,7 +199,7 @@ proc stale_tap {group code bus tap} {
 # In a two-level selection the local bus of a cycle-4 state starts from the
 # tap of its group that lies farthest from the new one.
 proc candidate_settle {table wiring cells corner design} {
-    global decoder_delays
+    global decoder_delays gate_route_delay
     set unit [unit_of $table $corner $design]
     set width [dict get $design width]
     set group [dict get $design group]
@@ -227,7 +233,7 @@ proc candidate_settle {table wiring cells corner design} {
             set where $name
         }
     }
-    return [list [expr {$worst + [dict get $decoder_delays $corner]}] $where]
+    return [list [expr {$worst + [dict get $decoder_delays $corner] + $gate_route_delay}] $where]
 }
 
 # OTHER FIGURES

@@ -254,14 +254,14 @@ We looked for the nets that carry the difference by giving more nets resistance 
 | with the decoder's nets | and every unlabelled net, P2 to P4, B7 to B2 | 29,636 | 5.6269 (-1.2 %) | 0.2739 (+11.0 %) | 318 s |
 | and VDDD | | 81,154 | 5.6587 (-0.6 %) | 0.2908 (+17.8 %) | |
 | and VSSD | | 177,127 | 5.6627 (-0.6 %) | 0.2068 (-16.2 %) | |
-| and VDDD and VSSD | | 228,655 | 5.7259 (+0.6 %) | 0.2493 (+1.0 %) | |
+| and VDDD and VSSD | | 228,655 | 5.7259 (+0.6 %) | 0.2493 (+1.0 %) | 897 s |
 
 - The bus was the first fault. With the labels erased the settle figure moves from 3.1 % to 1.7 % fast.
 - The decoder's own nets and the gate routes of the switches (the unlabelled nets) take another 30 ps, because the turn-on of a switch now waits for the resistance of its route.
 - The supply step is set by the two supply meshes together. VDDD alone raises it and VSSD alone lowers it, and only both bring it within 1.0 % of the sign-off's figure, with the settle figure within 0.6 %. VSSA and VDDA moved neither figure by more than 0.01 ns or 0.001 LSB in a run on the first extraction.
 - The settle figure of `make extracted` reads 98 ps fast and its supply step 21 % high. The supply row errs safe. The settle row must keep 2 % of margin for the extraction, which the settling study's target of 4 ns leaves (sizing note, Candidates).
 
-`make extracted` keeps the 133 nets. The netlist that holds both figures within 1 % took four times as long for its two benches as ours (14.3 minutes against 3.6, each pair beside other runs on the machine), and the ladder stage of CI, 2834 s on two cores in the closing run of issue 10, cannot take that, nor the 44 % more of the decoder's nets alone. The miss stands in signoff/pending as miss:extraction_against_signoff_rc with these figures, and release:ladder_rc_extraction keeps its 'tool:' reason. The first layout's comparison on the linearity bench at tt gave every tap within 10 uV on both netlists.
+`make extracted` keeps the 133 nets. The netlist that holds both figures within 1 % takes four times as long a run as ours (897 s against 221 s), and the ladder stage of CI, 2834 s on two cores in the closing run of issue 10, cannot take that, nor the 44 % more of the decoder's nets alone. The miss stands in signoff/pending as miss:extraction_against_signoff_rc with these figures, and release:ladder_rc_extraction keeps its 'tool:' reason. The first layout's comparison on the linearity bench at tt gave every tap within 10 uV on both netlists.
 
 ## Settling on the extracted ladder
 
@@ -276,7 +276,7 @@ The settle row misses at ss_hot on the extracted ladder. The schematic settled i
 
 The sizing's network model agrees with the bench once it takes the extracted wiring. For the step into tap 96 at ss_hot it gives 5.47 ns against 5.47 ns on the settle bench of `make extracted` (sizing note, Sizing against the layout). A wider switch loses, because its drains add more to every bus than its channel takes off one step.
 
-This section once took the 20 Ohm floor of the primitives' unit_resistance row as a bound on the string, and the five-finger unit, 17.4 Ohm at ff_cold, was set aside for it. That row characterises the cell unit_resistor_f4_l0p51 alone. A ladder built of another unit is held by that unit's own rows, signed off as a variant of its own, and by the ladder's rows, and the ladder's current row leaves nine tenths of its budget unused (0.168 mA at ff_cold against 1.5 mA). The row is therefore not out of reach. The settling study (sizing note, Candidates) compares lower-resistance units, a switch cell with less coupling between its drain and sources, a folded string and a two-level selection on the sizing's model with the extracted wiring, and chooses a unit of eight fingers with the present switch, which settles every legal step in 3.78 ns at ss_hot and 3.35 ns at ss_cold on the model. The settle row stays open in signoff/pending until that ladder is built.
+This section once took the 20 Ohm floor of the primitives' unit_resistance row as a bound on the string, and the five-finger unit, 17.4 Ohm at ff_cold, was set aside for it. That row characterises the cell unit_resistor_f4_l0p51 alone. A ladder built of another unit is held by that unit's own rows, signed off as a variant of its own, and by the ladder's rows, and the ladder's current row leaves nine tenths of its budget unused (0.168 mA at ff_cold against 1.5 mA). The row is therefore not out of reach. The settling study (sizing note, Candidates) compares lower-resistance units, a switch cell with less coupling between its drain and sources, a folded string and a two-level selection on the sizing's model with the extracted wiring, and chooses a unit of eight fingers with the present switch, which settles every legal step in 3.81 ns at ss_hot and 3.38 ns at ss_cold on the model. The settle row stays open in signoff/pending until that ladder is built.
 
 ## Benches
 

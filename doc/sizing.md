@@ -92,28 +92,29 @@ A candidate takes the present layout's figures, scaled to its floorplan:
 - **Tap.** The present mean (26.8 fF) changes by the unit's head capacitance against the four-finger unit's, and by 0.080 fF for each um of met2 that the tap lines grow with the unit's row. The 14 fF of devices scale with the switch width.
 - **Output resistance.** The string and the switch at ss_hot, and the wiring of the extracted ladder, 139.9, 112.6 and 74.2 Ohm at taps 64, 96 and 128 (the rout bench of `make extracted` at ss_hot, 1535.5, 1377 and 811 Ohm, less the sizing's string and switch), shared among the rows of a folded string.
 - **Area.** The present ladder, 205,149 um², with its string band grown by the unit's row (6.21 um a finger of res_high_po_5p73 and 3.33 um of res_high_po_2p85), 55 um of ends for each further row of a folded string and 10 um of band for local buses. The two decoders keep their 135,047 um², so no candidate comes near the 33,600 um² of the area row.
+- **Gate routes.** The decoder delay of each corner comes from the decoder_timing bench, whose outputs carry 2 fF of wiring and no resistance. The routes to the switch gates and the decoder's own nets, given their resistance in the comparison of the ladder note (Extraction), add 30 ps to the settle bench at ss_hot, and every candidate takes those 30 ps, because each keeps its decoder beside its switches.
 - **Two-level selection.** The 64 cycle-4 switches of each bus sit on local buses of 8 or 16 codes, each joined to the bus by one group switch, so that the bus carries the 21 switches of cycles 1 to 3 and 8 or 4 group switches. A step into cycle 4 passes both switches, and its local bus starts from the tap of its group that lies farthest from the new one, which it may hold from its last use.
 
-On the present design the model reads 5.48 ns at ss_hot against 5.60 ns on the settle bench of `make extracted` (2.1 % fast, and 3.8 % against the sign-off's own extraction), and 5.00 ns at ss_cold against 5.33 ns (6.2 % fast, `signoff sim signoff/ladder_crossings.toml settle --corner ss_cold`). A candidate is taken to meet the sizing's 4 ns target only with these offsets added. The figures below are from `make candidates` on the tree of commit b4b6faa with the changes of this note.
+On the present design the model reads 5.51 ns at ss_hot against 5.60 ns on the settle bench of `make extracted` (1.6 % fast, and 3.2 % against the sign-off's own extraction), and 5.04 ns at ss_cold against 5.33 ns (5.4 % fast, `signoff sim signoff/ladder_crossings.toml settle --corner ss_cold` on `make extracted`). A candidate is taken to meet the sizing's 4 ns target only with these offsets added. The figures below are from `make candidates` on the tree of commit 7ed68b2 with the gate routes added as above.
 
 | Candidate | Change from the present design | ss_hot (ns) | ss_cold (ns) | Current at ff_cold (mA) | rout 64 / 96 / 128 (Ohm) | Area (um²) |
 |---|---|---|---|---|---|---|
-| present | four fingers of res_high_po_5p73, 4 um switch | 5.48 | 5.00 | 0.179 | 1535 / 1377 / 811 | 205,149 |
-| unit_f6 | six fingers | 4.35 | 3.89 | 0.269 | 1222 / 1142 / 811 | 215,199 |
-| unit_f8 | eight fingers | 3.78 | 3.35 | 0.359 | 1065 / 1024 / 811 | 225,249 |
-| unit_f10 | ten fingers | 3.45 | 3.02 | 0.449 | 971 / 953 / 811 | 235,300 |
-| unit_f12 | twelve fingers | 3.25 | 2.80 | 0.538 | 908 / 906 / 811 | 245,350 |
-| narrow_f16 | sixteen fingers of res_high_po_2p85 | 3.76 | 3.33 | 0.362 | 1059 / 1020 / 811 | 228,163 |
-| switch_li | switch with its drain and source strips in li (tap_switch_w4_l0p15_li) | 5.30 | 4.85 | 0.179 | 1535 / 1377 / 811 | 205,149 |
-| switch_8um | 8 um switch | 7.20 | 6.68 | 0.179 | 1292 / 1076 / 411 | 205,149 |
-| folded_2 | string in two rows | 4.98 | 4.57 | 0.179 | 1466 / 1321 / 774 | 208,842 |
-| folded_4 | string in four rows | 4.73 | 4.35 | 0.179 | 1431 / 1293 / 755 | 216,228 |
-| two_level_8 | local buses of 8 codes, 8 um group switches | 4.29 | 4.00 | 0.179 | 1746 / 1377 / 1148 | 213,241 |
-| two_level_8_wide | the same with 8 um switches throughout | 4.92 | 4.67 | 0.179 | 1503 / 1076 / 748 | 213,241 |
-| two_level_16 | local buses of 16 codes, 8 um group switches | 4.11 | 3.85 | 0.179 | 1746 / 1377 / 1148 | 213,241 |
-| unit_f6_li | six fingers and the li switch | 4.20 | 3.76 | 0.269 | 1222 / 1142 / 811 | 215,199 |
-| unit_f8_li | eight fingers and the li switch | 3.65 | 3.24 | 0.359 | 1065 / 1024 / 811 | 225,249 |
-| unit_f6_folded_2 | six fingers in two rows | 3.93 | 3.54 | 0.269 | 1152 / 1085 / 774 | 219,578 |
+| present | four fingers of res_high_po_5p73, 4 um switch | 5.51 | 5.04 | 0.179 | 1535 / 1377 / 811 | 205,149 |
+| unit_f6 | six fingers | 4.38 | 3.92 | 0.269 | 1222 / 1142 / 811 | 215,199 |
+| unit_f8 | eight fingers | 3.81 | 3.38 | 0.359 | 1065 / 1024 / 811 | 225,249 |
+| unit_f10 | ten fingers | 3.48 | 3.05 | 0.449 | 971 / 953 / 811 | 235,300 |
+| unit_f12 | twelve fingers | 3.28 | 2.83 | 0.538 | 908 / 906 / 811 | 245,350 |
+| narrow_f16 | sixteen fingers of res_high_po_2p85 | 3.79 | 3.36 | 0.362 | 1059 / 1020 / 811 | 228,163 |
+| switch_li | switch with its drain and source strips in li (tap_switch_w4_l0p15_li) | 5.33 | 4.88 | 0.179 | 1535 / 1377 / 811 | 205,149 |
+| switch_8um | 8 um switch | 7.23 | 6.71 | 0.179 | 1292 / 1076 / 411 | 205,149 |
+| folded_2 | string in two rows | 5.01 | 4.60 | 0.179 | 1466 / 1321 / 774 | 208,842 |
+| folded_4 | string in four rows | 4.76 | 4.38 | 0.179 | 1431 / 1293 / 755 | 216,228 |
+| two_level_8 | local buses of 8 codes, 8 um group switches | 4.32 | 4.03 | 0.179 | 1746 / 1377 / 1148 | 213,241 |
+| two_level_8_wide | the same with 8 um switches throughout | 4.95 | 4.71 | 0.179 | 1503 / 1076 / 748 | 213,241 |
+| two_level_16 | local buses of 16 codes, 8 um group switches | 4.14 | 3.88 | 0.179 | 1746 / 1377 / 1148 | 213,241 |
+| unit_f6_li | six fingers and the li switch | 4.23 | 3.79 | 0.269 | 1222 / 1142 / 811 | 215,199 |
+| unit_f8_li | eight fingers and the li switch | 3.68 | 3.27 | 0.359 | 1065 / 1024 / 811 | 225,249 |
+| unit_f6_folded_2 | six fingers in two rows | 3.96 | 3.57 | 0.269 | 1152 / 1085 / 774 | 219,578 |
 
 The worst step of every candidate but unit_f12 at ss_hot is cycle 4 into cycle 1, where the two sides pull the same charge from taps 32 and 96 whatever the code. The output resistance rows allow 2093, 1897 and 1105 Ohm.
 
@@ -125,9 +126,9 @@ The worst step of every candidate but unit_f12 at ss_hot is cycle 4 into cycle 1
 
 ### Choice with the extracted wiring
 
-We choose the unit of eight fingers of res_high_po_5p73 at l = 0.51 um with the present 4 um switch, one row and one level of selection. It settles every legal step in 3.78 ns at ss_hot and 3.35 ns at ss_cold on the model, 3.86 ns and 3.57 ns with the model's offsets, inside the 4 ns target at both corners. It is the candidate of least current that meets the target (six fingers read 4.35 ns), and it keeps the floorplan and the topology of the architecture, so the plan needs no new review. Its string row grows from 26 um to 51 um, the ladder from 205,149 um² to about 225,000 um², and the current at ff_cold from 0.179 mA to 0.359 mA on the model, a quarter of the 1.5 mA row. It lowers the output resistance at taps 64 and 96 and leaves tap 128, where the switch alone sets it. The li switch (unit_f8_li, 3.65 ns) stays available for more margin at the cost of a switch variant of its own.
+We choose the unit of eight fingers of res_high_po_5p73 at l = 0.51 um with the present 4 um switch, one row and one level of selection. It settles every legal step in 3.81 ns at ss_hot and 3.38 ns at ss_cold on the model, 3.87 ns and 3.57 ns with the model's offsets, inside the 4 ns target at both corners. It is the candidate of least current that meets the target (six fingers read 4.38 ns), and it keeps the floorplan and the topology of the architecture, so the plan needs no new review. Its string row grows from 26 um to 51 um, the ladder from 205,149 um² to about 225,000 um², and the current at ff_cold from 0.179 mA to 0.359 mA on the model, a quarter of the 1.5 mA row. It lowers the output resistance at taps 64 and 96 and leaves tap 128, where the switch alone sets it. The li switch (unit_f8_li, 3.68 ns) stays available for more margin at the cost of a switch variant of its own.
 
-The unit of eight fingers is a primitive variant of its own, unit_resistor_f8_l0p51, with rows of its own in the primitives' configuration. At 0.25 V it reads 12.71 Ohm at tt, 14.71 Ohm at ss_hot, 10.89 Ohm at ff_cold and 14.17 Ohm at ss_cold in the device table. A quartered switch (unit_f8_quartered, 1 um) reads 3972 Ohm at tap 128 on the model, three and a half times the row, and now also misses the settle row on the model (6.88 ns at ss_hot), because the bus keeps its wiring whatever the switch width (design review DR1).
+The unit of eight fingers is a primitive variant of its own, unit_resistor_f8_l0p51, with rows of its own in the primitives' configuration. At 0.25 V it reads 12.71 Ohm at tt, 14.71 Ohm at ss_hot, 10.89 Ohm at ff_cold and 14.17 Ohm at ss_cold in the device table. A quartered switch (unit_f8_quartered, 1 um) reads 3972 Ohm at tap 128 on the model, three and a half times the row, and now also misses the settle row on the model (6.91 ns at ss_hot), because the bus keeps its wiring whatever the switch width (design review DR1).
 
 ## Step attenuator
 
