@@ -255,13 +255,14 @@ We looked for the nets that carry the difference by giving more nets resistance 
 | and VDDD | | 81,154 | 5.6587 (-0.6 %) | 0.2908 (+17.8 %) | |
 | and VSSD | | 177,127 | 5.6627 (-0.6 %) | 0.2068 (-16.2 %) | |
 | and VDDD and VSSD | | 228,655 | 5.7259 (+0.6 %) | 0.2493 (+1.0 %) | 897 s |
+| every net | and VSSA and VDDA | 395,712 | 5.7310 (+0.6 %) | 0.2452 (-0.6 %) | |
 
 - The bus was the first fault. With the labels erased the settle figure moves from 3.1 % to 1.7 % fast.
 - The decoder's own nets and the gate routes of the switches (the unlabelled nets) take another 30 ps, because the turn-on of a switch now waits for the resistance of its route.
-- The supply step is set by the two supply meshes together. VDDD alone raises it and VSSD alone lowers it, and only both bring it within 1.0 % of the sign-off's figure, with the settle figure within 0.6 %. VSSA and VDDA moved neither figure by more than 0.01 ns or 0.001 LSB in a run on the first extraction.
+- The supply step is set by the two supply meshes together. VDDD alone raises it and VSSD alone lowers it, and both together bring it to 1.0 % of the sign-off's figure, with the settle figure within 0.6 %. With VSSA and VDDA as well, every net as in the sign-off's own extraction and the same count of resistors before its reduction, both figures lie within 0.6 %, and the rest is the sign-off's reduction of its netlist.
 - The settle figure of `make extracted` reads 98 ps fast and its supply step 21 % high. The supply row errs safe. The settle row must keep 2 % of margin for the extraction, which the settling study's target of 4 ns leaves (sizing note, Candidates).
 
-`make extracted` keeps the 133 nets. The netlist that holds both figures within 1 % takes four times as long a run as ours (897 s against 221 s), and the ladder stage of CI, 2834 s on two cores in the closing run of issue 10, cannot take that, nor the 44 % more of the decoder's nets alone. The miss stands in signoff/pending as miss:extraction_against_signoff_rc with these figures, and release:ladder_rc_extraction keeps its 'tool:' reason. The first layout's comparison on the linearity bench at tt gave every tap within 10 uV on both netlists.
+`make extracted` keeps the 133 nets. The smallest netlist that holds both figures near 1 % takes four times as long a run as ours (897 s against 221 s), and the ladder stage of CI, 2834 s on two cores in the closing run of issue 10, cannot take that, nor the 44 % more of the decoder's nets alone. The miss stands in signoff/pending as miss:extraction_against_signoff_rc with these figures, and release:ladder_rc_extraction keeps its 'tool:' reason. The first layout's comparison on the linearity bench at tt gave every tap within 10 uV on both netlists.
 
 ## Settling on the extracted ladder
 
