@@ -33,21 +33,28 @@ build/gds/.built: $(GENERATORS) design/primitives.tcl design/blocks.tcl design/d
 	touch $@
 
 # EXTRACTED LADDER
-# The sign-off simulates the ladder on this netlist. Only the string's taps,
-# its ends and the four buses carry wire resistance, and every other net is
-# extracted as capacitance only, because Magic's resistance on every net
-# (about 396,000 resistors, most of them in the supply and body meshes)
-# leaves a netlist too slow to simulate at every corner and sample in CI.
-# VSSD holds the substrate. The nets that carry the rest of the difference
-# from the sign-off's own extraction are in doc/ladder.md (Extraction).
+# The sign-off simulates the ladder on this netlist. Magic gives every net
+# its wire resistance, as the sign-off's own resistance extraction does, and
+# extract/reduce.tcl then takes the 396,000 resistors down to about 27,000:
+# the string's taps, its ends and the buses stay as Magic wrote them, the
+# other nets lose their inner nodes exactly, resistors below 0.1 Ohm join
+# their nodes, and the inner nodes of the supply and body meshes join within
+# every 2 um square that holds no pin. VSSD holds the substrate. The
+# comparison with the sign-off's own extraction is in doc/ladder.md
+# (Extraction).
 LADDER_RC_NETS := VREFP,VREFN,VRHP,VRLP,VRHN,VRLN,T1..T127
+LADDER_OTHER_NETS := a_*,B2..B7,P2..P4,VDDD,VSSD,VDDA,VSSA
+LADDER_MESHES := VDDD,VSSD,VDDA,VSSA
 extracted: build/extracted/ladder_rc.spice
 
-build/extracted/ladder_rc.spice: build/gds/.built extract/analog_rc.tcl
+build/extracted/ladder_all.spice: build/gds/.built extract/analog_rc.tcl
 	mkdir -p build/extracted build/log
-	$(MAGIC) extract/analog_rc.tcl build/gds/ladder.gds ladder $@ $(LADDER_RC_NETS) VSSD > build/log/ladder_rc.log 2>&1 \
+	$(MAGIC) extract/analog_rc.tcl build/gds/ladder.gds ladder $@ $(LADDER_RC_NETS),$(LADDER_OTHER_NETS) VSSD > build/log/ladder_rc.log 2>&1 \
 		|| { tail -n 20 build/log/ladder_rc.log; exit 1; }
 	grep -h '^wrote' build/log/ladder_rc.log
+
+build/extracted/ladder_rc.spice: build/extracted/ladder_all.spice extract/reduce.tcl
+	tclsh extract/reduce.tcl $< build/extracted/ladder_flat.res.ext $@ $(LADDER_RC_NETS) $(LADDER_MESHES) 0.1 2
 
 # NETLISTS
 netlists: $(CELLS:%=build/netlist/%.spice)
