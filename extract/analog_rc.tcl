@@ -192,6 +192,98 @@ if {[catch {
         lappend lines [join $fields]
     }
 
+    # COUPLING OF UNLABELLED NETS
+    # Magic names an unlabelled net by a position and a #, and once such a
+    # net has wire resistance ext2spice writes none of its coupling to other
+    # nets. The coupling is read from the extraction itself and put on the
+    # piece nearest the position that names the net, as Magic puts the
+    # coupling of a labelled net on its label.
+    set killed {}
+    set pieces {}
+    set file [open ${cell}_flat.res.ext]
+    while {[gets $file line] >= 0} {
+        if {[regexp {^killnode "([^"]+#)"$} $line -> node]} {
+            dict set killed $node 1
+        } elseif {[regexp {^rnode "([^"]+)" \S+ \S+ (-?\d+) (-?\d+)} $line -> node x y]} {
+            dict lappend pieces [regsub {\.[nt][0-9]+$} $node ""] [list $node $x $y]
+        }
+    }
+    close $file
+    set file [open ${cell}_flat.ext]
+    set cscale ""
+    set places {}
+    set ground_of {}
+    set couplings {}
+    while {[gets $file line] >= 0} {
+        if {[regexp {^scale \S+ (\S+) \S+$} $line -> cscale]} continue
+        if {[regexp {^node "([^"]+)" \S+ (\S+) (-?\d+) (-?\d+) } $line -> node attofarads x y]} {
+            if {[dict exists $killed $node]} {
+                dict set places $node [list $x $y]
+                dict set ground_of [string trimright $node #] $attofarads
+            }
+        } elseif {[regexp {^cap "([^"]+)" "([^"]+)" (\S+)$} $line -> first second attofarads]} {
+            if {[dict exists $killed $first] || [dict exists $killed $second]} {
+                lappend couplings $first $second $attofarads
+            }
+        }
+    }
+    close $file
+    if {$cscale eq "" && $killed ne {}} {
+        error "${cell}_flat.ext has no scale line"
+    }
+    set anchors {}
+    foreach node [dict keys $killed] {
+        set base [string trimright $node #]
+        if {![dict exists $places $node] || ![dict exists $pieces $base]} {
+            error "Magic placed no piece of the unlabelled net $base"
+        }
+        lassign [dict get $places $node] x0 y0
+        set best ""
+        foreach piece [dict get $pieces $base] {
+            lassign $piece name x y
+            set distance [expr {abs($x - $x0) + abs($y - $y0)}]
+            if {$best eq "" || $distance < $nearest} {
+                set best $name
+                set nearest $distance
+            }
+        }
+        dict set anchors $node $best
+    }
+    set end [lsearch -regexp $lines {^\.ends}]
+    if {$end < 0} {
+        error "Magic wrote no end to the subcircuit"
+    }
+    set added {}
+    foreach {first second attofarads} $couplings {
+        # Coupling to the substrate's own net stays in the share that
+        # Magic spread over the pieces
+        if {[string trimright $first #] eq $substrate || [string trimright $second #] eq $substrate} continue
+        set ends {}
+        foreach node [list $first $second] {
+            if {[dict exists $anchors $node]} {
+                lappend ends [dict get $anchors $node]
+            } elseif {[dict exists $renamed $node]} {
+                lappend ends $node
+            } elseif {[dict exists $renamed [string trimright $node #]]} {
+                lappend ends [string trimright $node #]
+            } else {
+                error "the coupling of $first to $second reaches no node of the netlist"
+            }
+        }
+        set value [format %.6gf [expr {$attofarads * $cscale * 1e-3}]]
+        lappend capacitors [expr {$end + [llength $added]}] [concat $ends $value]
+        lappend added "Cu[expr {[llength $added] + 1}] [string map {. _} [join $ends]] $value"
+    }
+    # Magic gives such a net no capacitance of its own to the substrate, and
+    # spreads only its coupling over its pieces. A net with no coupling gets
+    # its own capacitance on the piece that names it.
+    foreach node [dict keys $killed] {
+        set base [string trimright $node #]
+        dict set ground_of $base [expr {[dict get $ground_of $base] * $cscale * 1e-18}]
+    }
+
+    set lines [linsert $lines $end {*}$added]
+
     # CHECKS
     if {![info exists ports]} {
         error "Magic wrote no subcircuit for $cell"
@@ -206,20 +298,22 @@ if {[catch {
             error "the net $net was extracted with resistance, and is not named"
         }
     }
-    # A net that a pattern matched and Magic left as one node keeps its plain
-    # capacitance, so only the nets with resistance are scaled below.
+    # A labelled net that a pattern matched and Magic left as one node keeps
+    # its plain capacitance, so only the nets with resistance and the
+    # unlabelled nets that Magic took apart are scaled below.
     # The substrate net keeps every capacitance to it on its port node, so it
     # is not scaled either.
     set nets [lmap net $nets {
-        if {![dict exists $resistors $net] || $net eq $substrate} continue
+        if {$net eq $substrate || !([dict exists $resistors $net] || [dict exists $ground_of $net])} continue
         set net
     }]
     # SUBSTRATE CAPACITANCE
-    # Magic spreads the whole capacitance of a net with resistance over its
-    # pieces as capacitance to the substrate, and writes its coupling to
-    # other nets as well, so the coupling would count twice. The substrate
-    # share of each named net is scaled back to its total less the coupling,
-    # which gives every net the capacitance of a plain extraction.
+    # Magic spreads the whole capacitance of a labelled net with resistance
+    # over its pieces as capacitance to the substrate, and writes its
+    # coupling to other nets as well, so the coupling would count twice. The
+    # substrate share of each named net is scaled back to its total less the
+    # coupling, and that of an unlabelled net to its own capacitance to the
+    # substrate, which gives every net the capacitance of a plain extraction.
     if {$substrate ni $ports} {
         error "$cell has no port $substrate for the substrate"
     }
@@ -240,15 +334,36 @@ if {[catch {
         }
     }
     set scales {}
+    set lumped {}
     foreach net $nets {
         set total [coire_get $totals $net]
         set to_substrate [coire_get $grounded $net]
         set own [expr {2 * $to_substrate - $total}]
-        if {$to_substrate <= 0 || $own < -1e-20} {
+        if {[dict exists $ground_of $net]} {
+            if {abs($own) > 1e-3 * $total} {
+                error [format "the unlabelled net %s has %.4g fF to the substrate and %.4g fF in all, which is not its coupling alone" \
+                    $net [expr {$to_substrate * 1e15}] [expr {$total * 1e15}]]
+            }
+            if {$to_substrate > 0} {
+                dict set scales $net [expr {[dict get $ground_of $net] / $to_substrate}]
+            } else {
+                lappend lumped $net
+            }
+            continue
+        }
+        if {$to_substrate <= 0 || $own < -1e-3 * $total} {
             error [format "the net %s has %.4g fF to the substrate and %.4g fF in all, which is not Magic's doubled share" \
                 $net [expr {$to_substrate * 1e15}] [expr {$total * 1e15}]]
         }
         dict set scales $net [expr {max($own, 0.0) / $to_substrate}]
+    }
+    set end [lsearch -regexp $lines {^\.ends}]
+    set count 0
+    foreach net $lumped {
+        set node [string map {. _} [dict get $anchors $net#]]
+        set line [format "Cg%d %s %s %.6gf" [incr count] $node $substrate [expr {[dict get $ground_of $net] * 1e15}]]
+        set lines [linsert $lines $end $line]
+        incr end
     }
     foreach {line capacitor} $capacitors {
         lassign $capacitor first second value
@@ -266,7 +381,7 @@ if {[catch {
     puts $file "* $cell, extracted flat by Magic (extract/analog_rc.tcl), with wire resistance on [llength $nets] named nets and capacitance only on the rest"
     puts $file [join $lines \n]
     close $file
-    puts "wrote $out: [llength $ports] ports, wire resistance on [dict size $resistors] nets"
+    puts "wrote $out: [llength $ports] ports, wire resistance on [dict size $resistors] nets, [llength $added] couplings of unlabelled nets read from the extraction"
 } message]} {
     puts "extraction failed: $message"
     set status 1

@@ -203,6 +203,66 @@ proc check_labelled_bus {gds} {
     return ""
 }
 
+# Capacitance between two nets of a netlist in fF, a piece counting for
+# its net and a generated name matching without its #
+proc coupling_between {path one other} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    set sum 0.0
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {![string match C* [lindex $fields 0]]} continue
+        set ends [lmap node [lrange $fields 1 2] {string trimright [regsub {_[tn]\d+$} $node ""] #}]
+        if {[lsort $ends] eq [lsort [list $one $other]]} {
+            if {![regexp {^([0-9.eE+-]+)f$} [lindex $fields 3] -> femtofarads]} {
+                error "unparsed capacitance in $path: $line"
+            }
+            set sum [expr {$sum + $femtofarads}]
+        }
+    }
+    return $sum
+}
+
+# The unit's unlabelled head, given resistance by a pattern, keeps its own
+# capacitance and its coupling to the bus, which Magic leaves out of the
+# netlist of an unlabelled net that it takes apart
+proc check_unlabelled {gds} {
+    global scratch
+    set out [file join $scratch unlabelled.spice]
+    lassign [extract $gds unlabelled_pair $out BUS,a_*] failed output
+    if {$failed} {
+        return "stopped: [lindex [split [string trim $output] \n] end]"
+    }
+    lassign [read_netlist $out] subcircuit resistors totals
+    set plain [plain_extraction $gds unlabelled_pair]
+    # The plain extraction keeps the unit's own label on the head, so the
+    # head is found in each netlist as the unit's second terminal
+    set heads {}
+    foreach path [list $out [file join $scratch plain.spice]] {
+        set file [open $path]
+        regexp -line {^X\S* \S+ (\S+) } [read $file] -> node
+        close $file
+        lappend heads [string trimright [regsub {_t\d+$} $node ""] #]
+    }
+    lassign $heads head plain_head
+    if {![string match a_* $head]} {
+        return "the unit's head is $head, not an unlabelled net"
+    }
+    foreach net [list BUS $head] wanted [list [dict get $plain BUS] [dict get $plain $plain_head]] {
+        set found [expr {[dict exists $totals $net] ? [dict get $totals $net] : 0}]
+        if {abs($found - $wanted) > 0.01} {
+            return [format "%s holds %.3f fF, and %.3f fF in a plain extraction" $net $found $wanted]
+        }
+    }
+    set found [coupling_between $out BUS $head]
+    set wanted [coupling_between [file join $scratch plain.spice] BUS $plain_head]
+    if {$wanted < 0.5 || abs($found - $wanted) > 0.01} {
+        return [format "BUS couples %.3f fF to the unlabelled head, and %.3f fF in a plain extraction" $found $wanted]
+    }
+    return ""
+}
+
 set scratch ""
 set broken [catch {
     close [file tempfile scratch coire_extraction]
@@ -227,10 +287,17 @@ set broken [catch {
         error "the labelled bus did not build: $output"
     }
 
+    set pair_gds [file join $scratch unlabelled_pair.gds]
+    lassign [magic [file join $root tests cases unlabelled_pair.tcl] $pair_gds] stopped output
+    if {$stopped || ![file isfile $pair_gds]} {
+        error "the unlabelled pair did not build: $output"
+    }
+
     # CASES
     check "string of four units gets resistance on its junctions alone" [list check_string $gds $cell]
     check "bus labelled in its subcells keeps its resistance along its length" [list check_labelled_bus $bus_gds]
     check "pattern names the junctions as the range does" [list check_string $gds $cell J*]
+    check "unlabelled net with resistance keeps its capacitance and coupling" [list check_unlabelled $pair_gds]
     check "substrate named with the junctions keeps its plain capacitance" {
         set out [file join $scratch substrate.spice]
         lassign [extract $gds $cell $out J0..J4,SUB] failed output

@@ -226,11 +226,11 @@ Every case gives what it states (`tests/ring_deck_test.py guard_ring` in `make t
 
 ## Extraction
 
-The sign-off simulates the ladder on our own extraction, `make extracted` (extract/analog_rc.tcl), named by `extracted` in signoff/ladder.toml. Magic extracts the flattened ladder with the settings of the sign-off's own resistance extraction, but gives wire resistance only to the 133 analog nets: the taps T1 to T127, VREFP, VREFN and the four buses. Every other net, the supplies, the body and the decoder's logic among them, is extracted as capacitance only, as the decoder itself is signed off.
+The sign-off simulates the ladder on our own extraction, `make extracted` (extract/analog_rc.tcl), named by `extracted` in signoff/ladder.toml. Magic extracts the flattened ladder with the settings of the sign-off's own resistance extraction, but gives wire resistance only to the 133 analog nets: the taps T1 to T127, VREFP, VREFN and the four buses. Every other net, the supplies, the body and the decoder's logic among them, is extracted as capacitance only, as the decoder itself is signed off. `make extracted-full` gives every net its wire resistance and reduces the netlist for the simulator (see Reduction below). It runs outside CI, for the comparison with the sign-off's own extraction.
 
 Before it flattens the ladder, the script erases the labels of every subcell, so that the flat cell carries only the ladder's own labels, as the sign-off's flattened layout does. The first version kept them (4,150 labels, the D, G and S of every switch among them), and Magic then took each met4 bus for one node, with every drain on a branch of its own of 44 Ohm. The sign-off's extraction gives 57 Ohm to 92 Ohm from a bus's port to its drains along its length, 74 Ohm on average, and with the labels erased ours gives the same to 0.1 Ohm on every bus. The netlist now holds 4,406 resistors in place of 10,064. tests/extraction_test.tcl holds a met2 bus labelled in three subcells to the 50 Ohm of its 400 squares (57.1 Ohm with its via and head, 2.8 Ohm with the subcell labels kept).
 
-Magic spreads the whole capacitance of a net with resistance over its pieces as capacitance to the substrate, and writes the net's coupling to its neighbours as well, so the coupling of the 133 nets counted twice (28,056 fF in all). The script scales the substrate share of each named net back to its total less the coupling. The netlist then holds 23,685 fF, the same as Magic's extraction without resistance, and every bus holds the same capacitance as in the sign-off's own extraction to 0.01 fF. tests/extraction_test.tcl holds a string of four units to a plain extraction in the same way. The script also takes glob patterns of Magic's net names (`a_*`), which the comparison below used to give the decoder's nets their resistance.
+Magic spreads the whole capacitance of a labelled net with resistance over its pieces as capacitance to the substrate, and writes the net's coupling to its neighbours as well, so the coupling counted twice (28,056 fF in all with resistance on the 133 analog nets). The script scales the substrate share of each such net back to its total less the coupling. An unlabelled net, which Magic names by a position and a # (`a_*`), fares worse once it has resistance. ext2spice then writes none of its coupling and none of its own capacitance to the substrate, and spreads only the coupling over its pieces as capacitance to the substrate. With the decoder's nets and gate routes given resistance, 2,372 fF of coupling among them, 1,651 fF to VDDD and 199 fF to the taps and buses became capacitance to VSSD, and the nets lost their own 2,402 fF. The script reads that coupling from Magic's own extraction file, puts it on the piece nearest the position that names the net (as Magic puts a labelled net's coupling on its label), and scales the substrate share to the net's own capacitance. The netlist then holds 23,684 fF, against 23,685 fF without resistance on those nets, and every class of net pair (taps, buses, gate routes, each supply) holds its capacitance to within 2 fF. tests/extraction_test.tcl holds a string of four units and a unit with an unlabelled head to a plain extraction in the same way (the head held 0.70 fF in place of 2.33 fF before).
 
 | Net | Extracted wiring | Floorplan estimate | First sizing |
 |---|---|---|---|
@@ -240,29 +240,48 @@ Magic spreads the whole capacitance of a net with resistance over its pieces as 
 
 About 81 fF to 104 fF of each bus couples to the taps, most of it between the drains and sources of its 85 switches inside the tap switch's own cell (0.66 fF a switch, doc/cell_parasitics.csv), which the floorplan left out. Another 58 fF to 67 fF runs to the p-well below and 20 fF to the other bus. `make ladder-wiring` (sizing/wiring.tcl) writes these figures into doc/ladder_wiring.csv, which the sizing reads.
 
+### Reduction
+
+`make extracted-full` runs extract/analog_rc.tcl on every net, 395,720 resistors in all, and extract/reduce.tcl then takes the netlist down to 26,595 resistors in about 20 s. The taps, ends and buses keep every resistor that Magic wrote. On every other net:
+
+- a resistor below 0.1 Ohm joins its two nodes,
+- the inner nodes of VDDD, VSSD, VDDA and VSSA join within each 2 um square that holds no device pin and no node of the taps or buses, which takes in the p+ tap bands of the guard rings and the plates under the string, where no device draws current,
+- every other inner node is eliminated exactly, fewest neighbours first, while its fill-in adds no resistor, and its capacitance is shared among its neighbours in proportion to their conductance to it.
+
+Elimination keeps the resistance between the nodes that stay exactly (tests/reduce_test.tcl holds a bridge to its 23.944 Ohm by nodal analysis). The joins are the approximation. A chain of small resistors joins whole, so the join size must stay far below the rails' resistance. Joins below 5 Ohm or 20 Ohm, tried on the way, lost the supply meshes' effect on the supply step altogether (0.2755 LSB and 0.2739 LSB, as with no resistance on VDDD and VSSD), while joins below 0.1 Ohm kept it (0.2483 LSB with or without the 2 um squares). Those trials ran on netlists with resistance on VDDD, VSSD and the decoder's nets, reduced by a prototype of the script outside the repository, before the unlabelled nets' coupling was mended, so they only rank the choices.
+
 ### Against the sign-off's own extraction
 
-The sign-off's own resistance extraction (`parasitics = "rc"`) gives the ladder 395,722 resistors, which the sign-off reduces to 125,025 for the simulator, 109,000 of them in the meshes of VSSD, VSSA and VDDD that the kit's device rings, the gate cells' taps and the decoder rails make. The rows take 48 runs at the three corners and the 30 samples, the tap plan's with 85 operating points each, so that netlist cannot be simulated within CI's hour on two cores. signoff/ladder_rc.toml runs the settle and supply benches on it, and `make compare-extraction` holds `make extracted` to it at ss_hot (extract/compare.tcl, within 1 % or, for settling, 20 ps).
+The sign-off's own resistance extraction (`parasitics = "rc"`) gives the ladder 395,722 resistors, which the sign-off reduces to about 125,000 for the simulator, 109,000 of them in the meshes of VSSD, VSSA and VDDD that the kit's device rings, the gate cells' taps and the decoder rails make. The rows take 48 runs at the three corners and the 30 samples, the tap plan's with 85 operating points each, so that netlist cannot be simulated within CI's hour on two cores. signoff/ladder_rc.toml runs the settle and supply benches on it, and `make compare-extraction` holds `make extracted` and `make extracted-full` to it at ss_hot (extract/compare.tcl, within 1 % or, for settling, 20 ps).
 
-We looked for the nets that carry the difference by giving more nets resistance in turn, each netlist written by extract/analog_rc.tcl with the nets listed and run on both benches at ss_hot with `signoff sim` on a scratch configuration that names it as `extracted`. Every run is on the present layout, on the tree of commit b4b6faa with the changes of this note, two benches at a time beside other runs. The settle run's time, where given, is that of `signoff sim ... settle --corner ss_hot -j 1` alone on one core of this machine under `taskset`.
+The sign-off's own extraction does not give the same figures twice. Four runs of signoff/ladder_rc.toml on the present layout read settle 5.6944, 5.7046, 5.7121 and 5.7069 ns and the supply step 0.2468, 0.2447, 0.2427 and 0.2432 LSB, and the reduced netlist held 125,025 resistors in one run and 125,004 in another. The spread of the supply step, 1.7 %, is wider than the 1 % asked. The first three runs were made on the tree of commit b4b6faa with the changes of the settling study, the fourth on commit 7ec5459, all with `signoff sim signoff/ladder_rc.toml settle supply --corner ss_hot -j 2` beside other runs. Below, each figure is given against the fourth run and, in brackets, the range of its differences from all four.
 
-| Netlist | Nets with wire resistance | Resistors | settle (ns) | supply_step (LSB) | settle run |
-|---|---|---|---|---|---|
-| sign-off's "rc" | every net | 125,025 | 5.6944 | 0.2468 | about 24 min |
-| first `make extracted` | the 133, subcell labels kept | 10,064 | 5.5201 (-3.1 %) | 0.2964 (+20.1 %) | 246 s |
-| `make extracted` | the 133 | 4,406 | 5.5968 (-1.7 %) | 0.2980 (+20.7 %) | 221 s |
-| with the decoder's nets | and every unlabelled net, P2 to P4, B7 to B2 | 29,636 | 5.6269 (-1.2 %) | 0.2739 (+11.0 %) | 318 s |
-| and VDDD | | 81,154 | 5.6587 (-0.6 %) | 0.2908 (+17.8 %) | |
-| and VSSD | | 177,127 | 5.6627 (-0.6 %) | 0.2068 (-16.2 %) | |
-| and VDDD and VSSD | | 228,655 | 5.7259 (+0.6 %) | 0.2493 (+1.0 %) | 897 s |
-| every net | and VSSA and VDDA | 395,712 | 5.7310 (+0.6 %) | 0.2452 (-0.6 %) | |
+| Netlist | Resistors | settle (ns) | supply_step (LSB) | settle run |
+|---|---|---|---|---|
+| sign-off's "rc", fourth run | 125,004 | 5.7069 | 0.2432 | 14.6 min |
+| `make extracted`, resistance on the 133 analog nets | 4,406 | 5.5968, -1.9 % (-2.0 % to -1.7 %) | 0.2980, +22.5 % (+20.7 % to +22.8 %) | 162 s |
+| `make extracted-full`, unlabelled nets' coupling lost | 26,595 | 5.7063, -0.0 % (-0.1 % to +0.2 %) | 0.2468, +1.5 % (+0.0 % to +1.7 %) | 212 s |
+| `make extracted-full`, coupling on one piece of each net | 26,595 | 5.6935, -0.2 % (-0.3 % to -0.0 %) | 0.2524, +3.8 % (+2.3 % to +4.0 %) | 341 s |
+| coupling spread over four pieces of each net, tried and not kept | 26,595 | 5.6511, -1.0 % (-1.1 % to -0.8 %) | 0.2540, +4.4 % (+2.9 % to +4.6 %) | 590 s |
 
-- The bus was the first fault. With the labels erased the settle figure moves from 3.1 % to 1.7 % fast.
-- The decoder's own nets and the gate routes of the switches (the unlabelled nets) take another 30 ps, because the turn-on of a switch now waits for the resistance of its route.
-- The supply step is set by the two supply meshes together. VDDD alone raises it and VSSD alone lowers it, and both together bring it to 1.0 % of the sign-off's figure, with the settle figure within 0.6 %. With VSSA and VDDA as well, every net as in the sign-off's own extraction and the same count of resistors before its reduction, both figures lie within 0.6 %, and the rest is the sign-off's reduction of its netlist.
-- The settle figure of `make extracted` reads 98 ps fast and its supply step 21 % high. The supply row errs safe. The settle row must keep 2 % of margin for the extraction, which the settling study's target of 4 ns leaves (sizing note, Candidates).
+The run times are those of the settle run, two runs at a time on two cores of this machine beside other runs, except for `make extracted`, whose run was alone on one core (`signoff sim signoff/ladder.toml settle --corner ss_hot -j 1` under `taskset`). The runs of `make extracted-full` are on commit 7ec5459 with the changes of this note; its netlist changes slightly from one Magic run to the next, and two builds of the same code read settle 5.7270 ns and 5.6935 ns.
 
-`make extracted` keeps the 133 nets. The smallest netlist that holds both figures near 1 % takes four times as long a run as ours (897 s against 221 s), and the ladder stage of CI, 2834 s on two cores in the closing run of issue 10, cannot take that, nor the 44 % more of the decoder's nets alone. The miss stands in signoff/pending as miss:extraction_against_signoff_rc with these figures, and release:ladder_rc_extraction keeps its 'tool:' reason. The first layout's comparison on the linearity bench at tt gave every tap within 10 uV on both netlists.
+- With every net given resistance and reduced, settling holds within 1 % of every run of the sign-off's own extraction, against 1.7 % to 2.0 % fast for `make extracted`.
+- The supply step reads 2.3 % to 4.0 % high once the decoder's nets keep their coupling. Spreading each net's coupling over four pieces along it, in the shares that Magic spread as capacitance to the substrate, moved it further (2.9 % to 4.6 %) and settling 1 % fast, with 100,350 capacitors and runs three times as long, so `make extracted-full` keeps the coupling on one piece. Netlists that lost that coupling, as every netlist with resistance on the decoder's nets did before this note (the first comparison's rows among them), read within 1.7 % of the sign-off's runs, but they held 2,372 fF of coupling among the decoder's nets and 1,651 fF to VDDD as capacitance to VSSD and lacked the nets' own 2,402 fF, so that agreement was not earned. The sign-off's netlist keeps that coupling, spread over a few pieces of each net.
+- The runs of the full netlist take twice as long as those of `make extracted`, and its coupling adds to that. The ladder stage of CI, 2046 s of simulation on two cores in the closing run of the settling study, cannot take twice as much within CI's hour.
+
+`make extracted` therefore keeps the 133 nets in CI. Its settle figure reads 2 % fast and its supply step about 22 % high; the supply row errs safe, and the settle row must keep 2 % of margin for the extraction, which the settling study's target of 4 ns leaves (sizing note, Candidates). The miss stands in signoff/pending as miss:extraction_against_signoff_rc, and release:ladder_rc_extraction keeps its 'tool:' reason. The first layout's comparison on the linearity bench at tt gave every tap within 10 uV on both netlists.
+
+The first comparison gave more nets resistance in turn, each netlist unreduced. Those with resistance on the decoder's nets lost their coupling, so these figures rank the nets but do not measure them:
+
+| Netlist | Resistors | settle (ns) | supply_step (LSB) |
+|---|---|---|---|
+| the 133 analog nets, subcell labels kept | 10,064 | 5.5201 | 0.2964 |
+| with the decoder's nets and the gate routes | 29,636 | 5.6269 | 0.2739 |
+| and VDDD | 81,154 | 5.6587 | 0.2908 |
+| and VSSD | 177,127 | 5.6627 | 0.2068 |
+| and VDDD and VSSD | 228,655 | 5.7259 | 0.2493 |
+| every net, unreduced | 395,712 | 5.7310 | 0.2452 |
 
 ## Settling on the extracted ladder
 
