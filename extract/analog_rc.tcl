@@ -351,7 +351,7 @@ if {[catch {
             }
             continue
         }
-        if {$to_substrate <= 0 || $own < -1e-3 * $total} {
+        if {$to_substrate <= 0 || $own < -1e-20} {
             error [format "the net %s has %.4g fF to the substrate and %.4g fF in all, which is not Magic's doubled share" \
                 $net [expr {$to_substrate * 1e15}] [expr {$total * 1e15}]]
         }
