@@ -260,15 +260,15 @@ The sign-off's own extraction does not give the same figures twice. Four runs of
 |---|---|---|---|---|
 | sign-off's "rc", fourth run | 125,004 | 5.7069 | 0.2432 | 14.6 min |
 | `make extracted`, resistance on the 133 analog nets | 4,406 | 5.5968, -1.9 % (-2.0 % to -1.7 %) | 0.2980, +22.5 % (+20.7 % to +22.8 %) | 162 s |
-| `make extracted-full`, unlabelled nets' coupling lost | 26,595 | 5.7063, -0.0 % (-0.1 % to +0.2 %) | 0.2468, +1.5 % (+0.0 % to +1.7 %) | 212 s |
+| every net reduced as above, unlabelled nets' coupling lost (commit 7ec5459) | 26,595 | 5.7063, -0.0 % (-0.1 % to +0.2 %) | 0.2468, +1.5 % (+0.0 % to +1.7 %) | 212 s |
 | `make extracted-full`, coupling on one piece of each net | 26,595 | 5.6935, -0.2 % (-0.3 % to -0.0 %) | 0.2524, +3.8 % (+2.3 % to +4.0 %) | 341 s |
 | coupling spread over four pieces of each net, tried and not kept | 26,595 | 5.6511, -1.0 % (-1.1 % to -0.8 %) | 0.2540, +4.4 % (+2.9 % to +4.6 %) | 590 s |
 
-The run times are those of the settle run, two runs at a time on two cores of this machine beside other runs, except for `make extracted`, whose run was alone on one core (`signoff sim signoff/ladder.toml settle --corner ss_hot -j 1` under `taskset`). The runs of `make extracted-full` are on commit 7ec5459 with the changes of this note; its netlist changes slightly from one Magic run to the next, and two builds of the same code read settle 5.7270 ns and 5.6935 ns.
+The run times are those of the settle run, two runs at a time on two cores of this machine beside two runs on the sign-off's extraction, except for `make extracted`, whose run was alone on one core (`signoff sim signoff/ladder.toml settle --corner ss_hot -j 1` under `taskset`). The netlist of every net reduced without its coupling ran 237 s alone on one core in the same way. The runs of `make extracted-full` are on the tree of commit 8fa2aed. Its netlist changes slightly from one Magic run to the next, and two builds of the same code read settle 5.7270 ns and 5.6935 ns.
 
 - With every net given resistance and reduced, settling holds within 1 % of every run of the sign-off's own extraction, against 1.7 % to 2.0 % fast for `make extracted`.
-- The supply step reads 2.3 % to 4.0 % high once the decoder's nets keep their coupling. Spreading each net's coupling over four pieces along it, in the shares that Magic spread as capacitance to the substrate, moved it further (2.9 % to 4.6 %) and settling 1 % fast, with 100,350 capacitors and runs three times as long, so `make extracted-full` keeps the coupling on one piece. Netlists that lost that coupling, as every netlist with resistance on the decoder's nets did before this note (the first comparison's rows among them), read within 1.7 % of the sign-off's runs, but they held 2,372 fF of coupling among the decoder's nets and 1,651 fF to VDDD as capacitance to VSSD and lacked the nets' own 2,402 fF, so that agreement was not earned. The sign-off's netlist keeps that coupling, spread over a few pieces of each net.
-- The runs of the full netlist take twice as long as those of `make extracted`, and its coupling adds to that. The ladder stage of CI, 2046 s of simulation on two cores in the closing run of the settling study, cannot take twice as much within CI's hour.
+- The supply step reads 2.3 % to 4.0 % high once the decoder's nets keep their coupling. Spreading each net's coupling over four pieces along it, in the shares that Magic spread as capacitance to the substrate, moved it further (2.9 % to 4.6 %) and settling 1 % fast, with 100,350 capacitors in place of 44,314 and a settle run of 590 s, so `make extracted-full` keeps the coupling on one piece. Netlists that lost that coupling, as every netlist with resistance on the decoder's nets did before this note (the first comparison's rows among them), read within 1.7 % of the sign-off's runs, but they held 2,372 fF of coupling among the decoder's nets and 1,651 fF to VDDD as capacitance to VSSD and lacked the nets' own 2,402 fF, so that agreement was not earned. The sign-off's netlist keeps that coupling, spread over a few pieces of each net.
+- Without its coupling the full netlist ran 1.5 times as long as `make extracted` alone on one core (237 s against 162 s), and with it about twice as long again beside other runs. The ladder stage of CI, 2046 s of simulation on two cores in the closing run of the settling study, cannot take that within CI's hour.
 
 `make extracted` therefore keeps the 133 nets in CI. Its settle figure reads 2 % fast and its supply step about 22 % high; the supply row errs safe, and the settle row must keep 2 % of margin for the extraction, which the settling study's target of 4 ns leaves (sizing note, Candidates). The miss stands in signoff/pending as miss:extraction_against_signoff_rc, and release:ladder_rc_extraction keeps its 'tool:' reason. The first layout's comparison on the linearity bench at tt gave every tap within 10 uV on both netlists.
 
