@@ -268,7 +268,7 @@ The run times are those of the settle run, two runs at a time on two cores of th
 
 - With every net given resistance and reduced, settling holds within 1 % of every run of the sign-off's own extraction, against 1.7 % to 2.0 % fast for `make extracted`.
 - The supply step reads 2.3 % to 4.0 % high once the decoder's nets keep their coupling. Spreading each net's coupling over four pieces along it, in the shares that Magic spread as capacitance to the substrate, moved it further (2.9 % to 4.6 %) and settling 1 % fast, with 100,350 capacitors in place of 44,314 and a settle run of 590 s, so `make extracted-full` keeps the coupling on one piece. Netlists that lost that coupling, as every netlist with resistance on the decoder's nets did before this note (the first comparison's rows among them), read within 1.7 % of the sign-off's runs, but they held 2,372 fF of coupling among the decoder's nets and 1,651 fF to VDDD as capacitance to VSSD and lacked the nets' own 2,402 fF, so that agreement was not earned. The sign-off's netlist keeps that coupling, spread over a few pieces of each net.
-- Without its coupling the full netlist ran 1.5 times as long as `make extracted` alone on one core (237 s against 162 s), and with it about twice as long again beside other runs. The ladder stage of CI, 2046 s of simulation on two cores in the closing run of the settling study, cannot take that within CI's hour.
+- Without its coupling the full netlist ran 1.5 times as long as `make extracted` alone on one core (237 s against 162 s), and with its coupling 1.6 times as long again (341 s against 212 s, each beside other runs). The ladder stage of CI, 2046 s of simulation on two cores in the closing run of the settling study, cannot take that within CI's hour.
 
 `make extracted` therefore keeps the 133 nets in CI. Its settle figure reads 2 % fast and its supply step about 22 % high; the supply row errs safe, and the settle row must keep 2 % of margin for the extraction, which the settling study's target of 4 ns leaves (sizing note, Candidates). The miss stands in signoff/pending as miss:extraction_against_signoff_rc, and release:ladder_rc_extraction keeps its 'tool:' reason. The first layout's comparison on the linearity bench at tt gave every tap within 10 uV on both netlists.
 
