@@ -29,22 +29,14 @@ if {[catch {
     if {![file isfile $gds]} {
         error "$gds is missing"
     }
+    source [file join [file dirname [file normalize [lindex $argv [lsearch -glob $argv *analog_rc.tcl]]]] names.tcl]
     set nets {}
     set patterns {}
-    foreach name [split $names ,] {
-        if {[regexp {^([A-Za-z_]+)(\d+)\.\.([A-Za-z_]+)(\d+)$} $name -> base first other last]} {
-            if {$base ne $other || $first > $last} {
-                error "'$name' is not a range of one net name"
-            }
-            for {set index $first} {$index <= $last} {incr index} {
-                lappend nets $base$index
-            }
-        } elseif {[regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
-            lappend nets $name
-        } elseif {[regexp {^[A-Za-z_*?][A-Za-z0-9_.*?]*$} $name] && [regexp {[*?]} $name]} {
+    foreach name [extract_net_names $names] {
+        if {[string match {*[*?]*} $name]} {
             lappend patterns $name
         } else {
-            error "'$name' is not a net name or a range"
+            lappend nets $name
         }
     }
 

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] names.tcl]
+
 proc reduce_net {node} {
     return [regsub {_[nt][0-9]+$} $node ""]
 }
@@ -9,26 +11,6 @@ proc reduce_value {value} {
         error "unparsed value '$value'"
     }
     return [expr {$number * [dict get {f 1e-15 a 1e-18 p 1e-12 n 1e-9 u 1e-6 m 1e-3 "" 1.0} $prefix]}]
-}
-
-# Net names as analog_rc.tcl takes them: NAME, a range T1..T127 or a glob
-proc reduce_names {names} {
-    set nets {}
-    foreach name [split $names ,] {
-        if {[regexp {^([A-Za-z_]+)(\d+)\.\.([A-Za-z_]+)(\d+)$} $name -> base first other last]} {
-            if {$base ne $other || $first > $last} {
-                error "'$name' is not a range of one net name"
-            }
-            for {set index $first} {$index <= $last} {incr index} {
-                lappend nets $base$index
-            }
-        } elseif {[regexp {^[A-Za-z_*?][A-Za-z0-9_*?]*$} $name]} {
-            lappend nets $name
-        } else {
-            error "'$name' is not a net name, a range or a pattern"
-        }
-    }
-    return $nets
 }
 
 proc reduce_matches {net patterns} {
@@ -191,8 +173,8 @@ proc reduce {in positions_file out keep_names mesh_names short_ohm cell_um} {
             error "the $name size '$value' is not a number of at least 0"
         }
     }
-    set keep [reduce_names $keep_names]
-    set meshes [reduce_names $mesh_names]
+    set keep [extract_net_names $keep_names]
+    set meshes [extract_net_names $mesh_names]
     if {![file isfile $in]} {
         error "$in is missing"
     }
