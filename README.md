@@ -17,7 +17,7 @@ make test   # runs our own tests, two suites at a time, ending with 'N passed, N
 
 `make crossings-ladder` runs the ladder's benches at the crossings that the sign-off corners leave out (signoff/ladder_crossings.toml, doc/crossings.md) with `signoff sim`, outside CI.
 
-`make extracted` writes build/extracted/ladder_rc.spice, the ladder extracted flat by Magic with wire resistance and capacitance on every net (extract/analog_rc.tcl) and reduced for the simulator (extract/reduce.tcl), which the ladder's sign-off simulates. `make` and CI build it. `make compare-extraction` holds it to the sign-off's own resistance extraction (signoff/ladder_rc.toml) on the settle and supply benches at ss_hot, outside CI.
+`make extracted` writes build/extracted/ladder_rc.spice, the ladder extracted by Magic with wire resistance on its taps, ends and buses and capacitance on every net (extract/analog_rc.tcl), which the ladder's sign-off simulates. `make` and CI build it. `make extracted-full` gives every net its wire resistance and reduces the netlist for the simulator (extract/reduce.tcl). `make compare-extraction` holds both to the sign-off's own resistance extraction (signoff/ladder_rc.toml) on the settle and supply benches at ss_hot, outside CI.
 
 The settling study runs outside CI too: `make cell-parasitics` writes doc/cell_parasitics.csv from plain extractions of the candidate cells, `make ladder-wiring` writes doc/ladder_wiring.csv, the wiring of the extracted ladder that the sizing reads, and `make candidates` prints the candidates of doc/sizing.md on the sizing's network model.
 

@@ -252,25 +252,61 @@ Elimination keeps the resistance between the nodes that stay exactly (tests/redu
 
 ### Against the sign-off's own extraction
 
-The sign-off's own resistance extraction (`parasitics = "rc"`) gives the ladder 395,722 resistors, which the sign-off reduces to about 125,000 for the simulator, 109,000 of them in the meshes of VSSD, VSSA and VDDD that the kit's device rings, the gate cells' taps and the decoder rails make. The rows take 48 runs at the three corners and the 30 samples, the tap plan's with 85 operating points each, so that netlist cannot be simulated within CI's hour on two cores. signoff/ladder_rc.toml runs the settle and supply benches on it, and `make compare-extraction` holds `make extracted` and `make extracted-full` to it at ss_hot (extract/compare.tcl, within 1 % or, for settling, 20 ps).
+The sign-off's own resistance extraction (`parasitics = "rc"`) gives the ladder 395,722 resistors, which the sign-off reduces to about 125,000 for the simulator, 109,000 of them in the meshes of VSSD, VSSA and VDDD that the kit's device rings, the gate cells' taps and the decoder rails make. The rows take 48 runs at the three corners and the 30 samples, the tap plan's with 85 operating points each, so that netlist cannot be simulated within CI's hour on two cores. signoff/ladder_rc.toml runs the settle and supply benches on it, and `make compare-extraction` holds `make extracted` to it at ss_hot (extract/compare.tcl, within 1 % or, for settling, 20 ps).
 
-The sign-off's own extraction does not give the same figures twice. Four runs of signoff/ladder_rc.toml on the present layout read settle 5.6944, 5.7046, 5.7121 and 5.7069 ns and the supply step 0.2468, 0.2447, 0.2427 and 0.2432 LSB, and the reduced netlist held 125,025 resistors in one run and 125,004 in another. The spread of the supply step, 1.7 %, is wider than the 1 % asked. The first three runs were made on the tree of commit b4b6faa with the changes of the settling study, the fourth on commit 7ec5459, all with `signoff sim signoff/ladder_rc.toml settle supply --corner ss_hot -j 2` beside other runs. Below, each figure is given against the fourth run and, in brackets, the range of its differences from all four.
+The sign-off's own extraction does not give the same figures twice. Four runs of signoff/ladder_rc.toml on the present layout read settle 5.6944, 5.7046, 5.7121 and 5.7069 ns and the supply step 0.2468, 0.2447, 0.2427 and 0.2432 LSB, and the reduced netlist held 125,025 resistors in one run and 125,004 in another. The spread of the supply step, 1.7 %, is wider than the 1 % asked. The first three runs were made on the tree of commit b4b6faa with the changes of the settling study, the fourth on commit 7ec5459, all with `signoff sim signoff/ladder_rc.toml settle supply --corner ss_hot -j 2` beside other runs. Nor does our own: Magic's resistance network changes slightly from one run to the next, and four builds of `make extracted-full` from the same code read settle 5.6935 ns to 5.7459 ns and the supply step 0.2514 LSB to 0.2529 LSB. Below, each figure is given against the fourth run of the sign-off's and, in brackets, the range of its differences from all four.
 
 | Netlist | Resistors | settle (ns) | supply_step (LSB) | settle run |
 |---|---|---|---|---|
 | sign-off's "rc", fourth run | 125,004 | 5.7069 | 0.2432 | 14.6 min |
-| `make extracted`, resistance on the 133 analog nets | 4,406 | 5.5968, -1.9 % (-2.0 % to -1.7 %) | 0.2980, +22.5 % (+20.7 % to +22.8 %) | 162 s |
-| every net reduced as above, unlabelled nets' coupling lost (commit 7ec5459) | 26,595 | 5.7063, -0.0 % (-0.1 % to +0.2 %) | 0.2468, +1.5 % (+0.0 % to +1.7 %) | 212 s |
-| `make extracted-full`, coupling on one piece of each net | 26,595 | 5.6935, -0.2 % (-0.3 % to -0.0 %) | 0.2524, +3.8 % (+2.3 % to +4.0 %) | 341 s |
+| `make extracted`, resistance on the 133 analog nets | 4,406 | 5.5968, -1.9 % (-2.0 % to -1.7 %) | 0.2980, +22.5 % (+20.7 % to +22.8 %) | 119 s |
+| every net reduced, the unlabelled nets' coupling lost (commit 7ec5459) | 26,595 | 5.7063, -0.0 % (-0.1 % to +0.2 %) | 0.2468, +1.5 % (+0.0 % to +1.7 %) | 212 s |
+| `make extracted-full`, every net reduced, first build (the code of commit 8fa2aed before it was committed) | 26,595 | 5.7270, +0.4 % (+0.3 % to +0.6 %) | 0.2529, +4.0 % (+2.5 % to +4.2 %) | |
+| second build (commit 8fa2aed) | 26,595 | 5.6935, -0.2 % (-0.3 % to -0.0 %) | 0.2524, +3.8 % (+2.3 % to +4.0 %) | 341 s |
+| third build (commit 0e2f960) | 26,595 | 5.7459, +0.7 % (+0.6 % to +0.9 %) | 0.2514, +3.4 % (+1.9 % to +3.6 %) | |
+| fourth build (commit aca651f, where it stood for `make extracted`) | 26,595 | 5.6955, -0.2 % (-0.3 % to +0.0 %) | 0.2514, +3.4 % (+1.9 % to +3.6 %) | 397 s |
 | coupling spread over four pieces of each net, tried and not kept | 26,595 | 5.6511, -1.0 % (-1.1 % to -0.8 %) | 0.2540, +4.4 % (+2.9 % to +4.6 %) | 590 s |
 
-The run times are those of the settle run, two runs at a time on two cores of this machine beside two runs on the sign-off's extraction, except for `make extracted`, whose run was alone on one core (`signoff sim signoff/ladder.toml settle --corner ss_hot -j 1` under `taskset`). The netlist of every net reduced without its coupling ran 237 s alone on one core in the same way. The runs of `make extracted-full` are on the tree of commit 8fa2aed. Its netlist changes slightly from one Magic run to the next, and two builds of the same code read settle 5.7270 ns and 5.6935 ns.
+The settle runs of the 133 nets and of the fourth build are those of whole sign-off runs of the ladder under `taskset -c 0,1`, two runs at a time: the closing run of `.ci/run` on commit 732a39b and `signoff run signoff/ladder.toml` on a clone of commit aca651f under `taskset -c 0,1`. The other run times are those of the settle run, two runs at a time on two cores of this machine beside two runs on the sign-off's extraction. Alone on one core, the 133 nets' settle run at ss_hot took 162 s, and the netlist of every net reduced without its coupling 237 s.
 
-- With every net given resistance and reduced, settling holds within 1 % of every run of the sign-off's own extraction, against 1.7 % to 2.0 % fast for `make extracted`.
-- The supply step reads 2.3 % to 4.0 % high once the decoder's nets keep their coupling. Spreading each net's coupling over four pieces along it, in the shares that Magic spread as capacitance to the substrate, moved it further (2.9 % to 4.6 %) and settling 1 % fast, with 100,350 capacitors in place of 44,314 and a settle run of 590 s, so `make extracted-full` keeps the coupling on one piece. Netlists that lost that coupling, as every netlist with resistance on the decoder's nets did before this note (the first comparison's rows among them), read within 1.7 % of the sign-off's runs, but they held 2,372 fF of coupling among the decoder's nets and 1,651 fF to VDDD as capacitance to VSSD and lacked the nets' own 2,402 fF, so that agreement was not earned. The sign-off's netlist keeps that coupling, spread over a few pieces of each net.
-- Without its coupling the full netlist ran 1.5 times as long as `make extracted` alone on one core (237 s against 162 s), and with its coupling 1.6 times as long again (341 s against 212 s, each beside other runs). The ladder stage of CI, 2046 s of simulation on two cores in the closing run of the settling study, cannot take that within CI's hour.
+**Where the capacitance sits.** Both netlists hold the same capacitance: every class of net pair (taps, buses, the decoder's nets, inputs, each supply) holds the same total in the sign-off's netlist of the fourth run and in ours to 2 fF, read from both netlists. They place it differently. Magic puts the coupling of a labelled net with resistance on its label and the net's whole own capacitance to the substrate there too, and spreads the coupling again over the pieces as capacitance to the substrate. extract/analog_rc.tcl scales every substrate share of the net alike, so VDDD's label, which is its port, keeps 472 fF of its 1,159 fF to the substrate and all 1,651 fF of its coupling to the decoder's nets, where the bench's source holds the supply (read from the third build's netlist). Magic's extraction file gives each pair's coupling as one total, so where along the meshes it lies is not known. The sign-off's netlist splits the capacitance of each net, to the substrate and to each neighbour, into four equal parts on four of its nodes (VDDD's 1,159 fF as four of 289.75 fF). The trials below move that capacitance and nothing else, on the netlist of the third build, by scripts outside the repository, each netlist reduced by extract/reduce.tcl and run with `signoff sim` at ss_hot two runs at a time:
 
-`make extracted` therefore keeps the 133 nets in CI. Its settle figure reads 2 % fast and its supply step about 22 % high; the supply row errs safe, and the settle row must keep 2 % of margin for the extraction, which the settling study's target of 4 ns leaves (sizing note, Candidates). The miss stands in signoff/pending as miss:extraction_against_signoff_rc, and release:ladder_rc_extraction keeps its 'tool:' reason. The first layout's comparison on the linearity bench at tt gave every tap within 10 uV on both netlists.
+| Third build, with | settle (ns) | supply_step (LSB) |
+|---|---|---|
+| nothing moved | 5.7459, +0.7 % (+0.6 % to +0.9 %) | 0.2514, +3.4 % (+1.9 % to +3.6 %) |
+| the coupling of VDDD, VDDA and VSSA moved from the label to the piece nearest the other net's end | 5.7267, +0.3 % (+0.3 % to +0.6 %) | 0.2483, +2.1 % (+0.6 % to +2.3 %) |
+| the coupling of every labelled net so moved, the inputs, taps and buses as well | 5.7307, +0.4 % (+0.3 % to +0.6 %) | 0.2519, +3.6 % (+2.1 % to +3.8 %) |
+| the supplies' coupling moved, and the substrate capacitance on each supply's label shared over its pieces | 5.7266, +0.3 % (+0.3 % to +0.6 %) | 0.2493, +2.5 % (+1.0 % to +2.7 %) |
+| the same with every labelled net's substrate capacitance shared | 5.7212, +0.3 % (+0.2 % to +0.5 %) | 0.2493, +2.5 % (+1.0 % to +2.7 %) |
+| every net's capacitance in four equal parts on four of its nodes spread along it, as the sign-off's netlist holds it | 5.7606, +0.9 % (+0.8 % to +1.2 %) | 0.2524, +3.8 % (+2.3 % to +4.0 %) |
+
+- Every net reduced holds settling within 1 % of every run of the sign-off's own extraction on each of its four builds and in every trial but the four-part split. The 133 nets read 1.7 % to 2.0 % fast.
+- The supply step moves by -1.2 % to +0.4 % with the placement of the capacitance, more than between our own builds (0.6 %), and no placement tried brings it within 1 % of every run of the sign-off's. The four-part split, taken on our netlist at four nodes spread along each net, reads within 0.4 % of Magic's placement, so the four nodes that the sign-off picks, which are not known, matter as much as the split itself. The closest trial, the supplies' coupling moved, is not kept: moving the same coupling of every labelled net gives 0.2519 LSB, so its agreement comes from the choice of nets, not from a rule.
+- The 1 % asked of the supply step is therefore finer than the sign-off's own extraction repeats (1.7 %) and than the placement of the capacitance, which neither extraction locates. The step reads 0.25 LSB against its 0.5 LSB limit, so 2 % to 4 % is a hundredth of an LSB.
+
+**The cost in CI.** At commit aca651f `make extracted` gave every net its resistance in this way, and a whole sign-off run of the ladder (`signoff run signoff/ladder.toml` on a clone of commit aca651f under `taskset -c 0,1`) took 3834 s for the spec rows and 4284 s for the whole ladder stage, faults included, against 1489 s and 1652 s on the 133 nets in the closing run of `.ci/run` on commit 732a39b. With the other stages, CI would take about 80 minutes on two cores. The runs, summed over corners and samples from the times of each run's files, took 2807 s for the tap plan (983 s on the 133 nets), 1410 s for supply (447 s), 1308 s for settle (387 s), 1031 s for linearity (533 s), 340 s for wake-up (113 s) and 225 s for the output resistance (91 s), and the build of the netlist 169 s in place of about 20 s. The rows that move are these, both from the same two runs:
+
+| Row | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| settle (ns), 133 nets / every net | 4.5812 / 4.6574 | 5.5968 / 5.6955 | 3.8669 / 3.8799 |
+| supply_step (LSB), 133 nets / every net | 0.2985 / 0.2381 | 0.2980 / 0.2514 | 0.2970 / 0.2171 |
+| wake (ns), printed only, 133 nets / every net | 9.6346 / 9.8732 | 11.8632 / 12.0843 | 7.7466 / 7.9862 |
+| rout_128 (Ohm), 133 nets / every net | 442.0 / 442.0 | 811.0 / 811.5 | 291.0 / 291.0 |
+
+INL, DNL, their worst over the 30 samples, the current, the tap plan, the output resistance at taps 64 and 96 and the decoder's rows read the same to the printed digit, but for the INL at ss_hot (0.006879 LSB against 0.006878 LSB). ngspice's own counts (`rusage all` after the settle run at ss_hot, alone on one core) show where the time goes:
+
+| settle at ss_hot, one core | 133 nets | every net reduced |
+|---|---|---|
+| run | 133 s | 403 s |
+| Newton iterations | 5,017 | 4,858 |
+| equations | 21,860 | 35,838 |
+| matrix non-zeroes, of them fill-in | 198,102, 60,110 | 800,500, 554,508 |
+| loading the matrix | 78.2 s | 139.7 s |
+| factoring it | 20.1 s | 193.7 s |
+
+The steps and iterations are the same, and the factoring takes ten times as long, because the reduced meshes and the coupling among the decoder's nets leave nine times the fill-in. As diagnostics only, each coupling capacitor turned into two capacitors to the substrate halved the fill-in (274,012) and took factoring to 52 s, and joining the pins of a net within 2 um squares before the elimination left 502,819. With ngspice's own sparse solver in place of KLU, the same run was still in its transient after 22 minutes and was stopped. A netlist of every net that CI can run needs a reduction that keeps fewer nodes on the meshes with their resistance between them, or faster benches, which the issue on the ladder's CI time takes up.
+
+`make extracted` therefore keeps the 133 nets in CI, and `make extracted-full` runs outside it. The 133 nets read settling 1.7 % to 2.0 % fast and the supply step about 22 % high. The supply row errs safe, and the settle row must keep 2 % of margin for the extraction, which the settling study's target of 4 ns leaves (sizing note, Candidates). The comparison stays in signoff/pending as miss:extraction_against_signoff_rc, and release:ladder_rc_extraction keeps its 'tool:' reason. The first layout's comparison on the linearity bench at tt gave every tap within 10 uV on both netlists.
 
 The first comparison gave more nets resistance in turn, each netlist unreduced. Those with resistance on the decoder's nets lost their coupling, so these figures rank the nets but do not measure them:
 
