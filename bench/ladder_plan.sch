@@ -47,20 +47,22 @@ C {capa.sym} 1000 -140 0 0 {name=CNL m=1 value=\{cref\} footprint=1206 device="c
 C {lab_pin.sym} 1000 -170 0 0 {name=lc7 sig_type=std_logic lab=vrln}
 C {lab_pin.sym} 1000 -110 0 0 {name=lc8 sig_type=std_logic lab=0}
 T {Cycle 1 (idle), then every code of cycles 2, 3 and 4 with the bits that the cycle has resolved. The figure library compares the four outputs and the three differential thresholds with the tap plan.} -400 -380 0 0 0.25 0.25 {}
-T {Each cycle sweeps its two lowest bits in one DC sweep and sets the bits above them by alterparam and reset, which loads the circuit again (5 s on the extracted ladder), so that four states share a reset. A sweep point does not converge from the last one and is solved from the start, by gmin stepping with the configuration's options. Values that outlive a plot are kept in shell variables.} -400 -355 0 0 0.25 0.25 {}
+T {Each cycle sweeps its two lowest bits in one DC sweep and sets the bits above them by alter, so that four states share an analysis. Every analysis after the first sets the extracted ladder up again (about 6.5 s), as a reset did. A sweep point does not converge from the last one under KLU and is solved from the start, by gmin stepping with the configuration's options. Values that outlive a plot are kept in shell variables.} -400 -355 0 0 0.25 0.25 {}
 C {code_shown.sym} -400 300 0 0 {name=stimulus only_toplevel=false value="
 VVDDD vddd 0 \{vdd\}
-.param p2level=0 p3level=0 p4level=0 b7level=0 b6level=0 b5level=0 b4level=0 b3level=0 b2level=0
-VP2 p2 0 \{p2level\}
-VP3 p3 0 \{p3level\}
-VP4 p4 0 \{p4level\}
-VB7 b7 0 \{b7level\}
-VB6 b6 0 \{b6level\}
-VB5 b5 0 \{b5level\}
-VB4 b4 0 \{b4level\}
-VB3 b3 0 \{b3level\}
-VB2 b2 0 \{b2level\}
+VP2 p2 0 0
+VP3 p3 0 0
+VP4 p4 0 0
+VB7 b7 0 0
+VB6 b6 0 0
+VB5 b5 0 0
+VB4 b4 0 0
+VB3 b3 0 0
+VB2 b2 0 0
 .control
+* Only the vectors that the plan reads are kept, because each let and echo
+* took about 40 ms with all 21,860 nodes of the extracted ladder saved
+save vddd vrefp vrlp vrhp vrln vrhn
 op
 let value = v(vddd)
 set high = \\"$&value\\"
@@ -91,27 +93,26 @@ foreach cycle 2 3 4
     set outer = vb3
   end
   let level = ($cycle = 2) * $high
-  alterparam p2level = $&level
+  alter vp2 dc = $&level
   let level = ($cycle = 3) * $high
-  alterparam p3level = $&level
+  alter vp3 dc = $&level
   let level = ($cycle = 4) * $high
-  alterparam p4level = $&level
+  alter vp4 dc = $&level
   foreach top 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     if $top < $count
       let full = 4 * $top * $shift
       let level = (floor(full / 32) - 2 * floor(full / 64)) * $high
-      alterparam b7level = $&level
+      alter vb7 dc = $&level
       let level = (floor(full / 16) - 2 * floor(full / 32)) * $high
-      alterparam b6level = $&level
+      alter vb6 dc = $&level
       let level = (floor(full / 8) - 2 * floor(full / 16)) * $high
-      alterparam b5level = $&level
+      alter vb5 dc = $&level
       let level = (floor(full / 4) - 2 * floor(full / 8)) * $high
-      alterparam b4level = $&level
+      alter vb4 dc = $&level
       let level = (floor(full / 2) - 2 * floor(full / 4)) * $high
-      alterparam b3level = $&level
+      alter vb3 dc = $&level
       let level = (full - 2 * floor(full / 2)) * $high
-      alterparam b2level = $&level
-      reset
+      alter vb2 dc = $&level
       dc $inner 0 $high $high $outer 0 $high $high
       foreach point 0 1 2 3
         let code = 4 * $top + $point

@@ -20,6 +20,7 @@ set suites {
     wiring     1 10 {list [info nameofexecutable] tests/wiring_test.tcl}
     compare_extraction 1 10 {list [info nameofexecutable] tests/compare_extraction_test.tcl}
     reduce     1 10 {list [info nameofexecutable] tests/reduce_test.tcl}
+    timing     1 10 {list [info nameofexecutable] tests/timing_test.tcl}
     candidates 1 10 {list [info nameofexecutable] tests/candidates_test.tcl}
     driver     1 120 {list [info nameofexecutable] tests/run.tcl --self-test}
 }

@@ -1,0 +1,4 @@
+* deck
+V1 a 0 1
+.op
+.end
