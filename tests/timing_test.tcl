@@ -22,18 +22,18 @@ refuses "a deck without a control block" {instrument_deck [read_text $cases/noco
 
 # LOG
 check "a reset counts its analysis afresh" {
-    set row [timing_row [read_usage $cases/reset.log]]
+    set row [timing_row [read_usage $cases/reset.usage]]
     foreach {name expected} {read 10.0 first 2.0 analysis 3.5 total 22.5 analyses 2 resets 1 iterations 110 peak_mb 2560.0} {
         if {abs([dict get $row $name] - $expected) > 1e-9} {error "$name is [dict get $row $name], expected $expected"}
     }
 }
 check "a transient's first solution is its operating point" {
-    set row [timing_row [read_usage $cases/tran.log]]
+    set row [timing_row [read_usage $cases/tran.usage]]
     if {abs([dict get $row first] - 7.0) > 1e-9} {error "first is [dict get $row first]"}
     if {abs([dict get $row peak_mb] - 2740.0) > 1e-9} {error "peak is [dict get $row peak_mb]"}
 }
 check "the peak is the largest in either order" {
-    set usage [read_usage $cases/tran.log]
+    set usage [read_usage $cases/tran.usage]
     lassign $usage blocks resets
     set swapped [list [list [lindex $blocks 0] [lindex $blocks 2] [lindex $blocks 1]] $resets]
     set row [timing_row $swapped]
@@ -41,7 +41,7 @@ check "the peak is the largest in either order" {
 }
 refuses "a garbled number" {read_usage $cases/garbled.log} {not a number}
 refuses "a log without its end" {read_usage $cases/short.log} {usage blocks}
-refuses "a missing log" {read_usage $cases/none.log} {missing}
+refuses "a missing log" {read_usage $cases/none.usage} {missing}
 
 # CONFIG
 check "each bench's time-out in minutes" {
