@@ -39,8 +39,8 @@ check "the peak is the largest in either order" {
     set row [timing_row $swapped]
     if {abs([dict get $row peak_mb] - 2740.0) > 1e-9} {error "peak is [dict get $row peak_mb]"}
 }
-refuses "a garbled number" {read_usage $cases/garbled.log} {not a number}
-refuses "a log without its end" {read_usage $cases/short.log} {usage blocks}
+refuses "a garbled number" {read_usage $cases/garbled.usage} {not a number}
+refuses "a log without its end" {read_usage $cases/short.usage} {usage blocks}
 refuses "a missing log" {read_usage $cases/none.usage} {missing}
 
 # CONFIG
