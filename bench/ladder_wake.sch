@@ -59,6 +59,9 @@ VB3 b3 0 0
 VB2 b2 0 0
 .ic v(vrlp)=0 v(vrhp)=0 v(vrln)=0 v(vrhn)=0
 .control
+* Only the buses are kept, as in the settle bench; the waveform is the same
+* to the last digit
+save vrlp vrhp vrln vrhn
 tran 50p 20n 0 50p
 let t = 1.05e-9
 echo \\"0 $&t\\" > edges.txt
