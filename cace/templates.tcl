@@ -19,7 +19,7 @@ proc read_file {path} {
 
 # HEADER
 # The models, the netlist of the ladder and the sign-off corner parameters,
-# each from a CACE condition, and the solver options of signoff/ladder.toml.
+# each from a CACE condition, and the solver options of signoff/ladder.benches.toml.
 proc header {} {
     global corner_parameters
     set lines [list \

@@ -137,11 +137,11 @@ check "legal steps" {
 }
 
 # SIZES FILE AND LIMITS
-# The output resistance rows of the ladder's configuration carry the limits
+# The output resistance rows (signoff/ladder.benches.toml) carry the limits
 # that the sizing wrote.
 check "output resistance limits match the sizes file" {
     source design/ladder.tcl
-    set file [open signoff/ladder.toml]
+    set file [open signoff/ladder.benches.toml]
     set text [read $file]
     close $file
     set problems {}
