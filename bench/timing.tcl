@@ -162,9 +162,10 @@ proc run_deck {from to core minutes} {
     puts $file $deck
     close $file
     set log [file join $to run.log]
+    # ngspice's notes go to stderr and would split the counters' lines
     set status [catch {
         exec -ignorestderr timeout [expr {$minutes * 60}] taskset -c $core \
-            sh -c "cd '$to' && ngspice -b run.sp > run.log 2>&1"
+            sh -c "cd '$to' && ngspice -b run.sp > run.log 2> run.err"
     } message]
     if {$status} {
         error "[file join $to run.sp]: ngspice failed or ran past $minutes minutes: $message"

@@ -40,6 +40,7 @@ check "the peak is the largest in either order" {
     if {abs([dict get $row peak_mb] - 2740.0) > 1e-9} {error "peak is [dict get $row peak_mb]"}
 }
 refuses "a garbled number" {read_usage $cases/garbled.usage} {not a number}
+refuses "a counter split by a note on stderr" {read_usage $cases/split.usage} {no line 'Total iterations'}
 refuses "a log without its end" {read_usage $cases/short.usage} {usage blocks}
 refuses "a missing log" {read_usage $cases/none.usage} {missing}
 

@@ -366,7 +366,7 @@ KLU ran a third faster than SPARSE on these decks.
 
 The tap plan needs 85 states at DC at each corner, and on the extracted ladder the first ways of setting them did not fit CI's hour. Each state was an operating point, its sources set first by alter, then by alterparam and reset. An operating point after alter took 13.6 s at tt against 2.5 s for the first, and a profile put 85 % of the second one's time in a single loop of ngspice that walks the circuit's list of 25,000 nodes to remove the devices' inner nodes before the circuit is set up again. Reset loads the circuit again in about 5 s, and the operating point then takes 2.5 s at tt but 15 s at ff_cold, where gmin stepping needed 405 iterations. In a run of `.ci/run` on a fresh clone of commit d0a52fd under `taskset -c 0,1` the plan took 1567 s at tt and 1550 s at ss_hot, and in the project's CI run of that commit it passed signoff's 30-minute limit at ff_cold. Three other ways were tried on the extracted ladder. A transient that holds each state 10 ns took 8.5 s to 9.6 s a state, and its outputs lay up to 187 uV (0.1 LSB) from the operating points at ss_hot. A DC sweep of one state source driving the bits through behavioural sources failed gmin stepping at tt and source stepping at ff_cold at its first point, and was stopped. Source stepping in three or ten fixed steps took 64 to 126 iterations but failed at some states, which then fell to a transient operating point.
 
-The bench now sweeps the two lowest bits that a cycle resolves in one DC sweep, 0 V and VDDD each, and sets the bits above them by alterparam and reset, so four states share a reset: one sweep in cycle 2, four in cycle 3 and sixteen in cycle 4. A sweep point does not converge from the one before, even for half a step of one bit, so each is solved from the start by gmin stepping. The configuration gives a gmin step at most 15 iterations (itl2=15) in place of 50, with which an operating point took 207 iterations in place of 405 at ff_cold and the same 60 to 67 at tt and ss_hot. On one core of this machine beside two other runs the 85 states took 405 s at tt, 390 s at ss_hot and 782 s at ff_cold, every point by gmin stepping, and the outputs equal those of an operating point a state from that run of commit d0a52fd to the printed digit at all 85 states at tt and ss_hot and the 65 that finished at ff_cold. Source stepping that sets its own steps (srcsteps=1, gmin stepping off) took about 120 iterations a point at every corner and 632 s, 765 s and 597 s, and agreed within 2 uV.
+The bench now sweeps the two lowest bits that a cycle resolves in one DC sweep, 0 V and VDDD each, and sets the bits above them by alter (by alterparam and reset until commit 6922652), so four states share an analysis: one sweep in cycle 2, four in cycle 3 and sixteen in cycle 4. A sweep point does not converge from the one before, even for half a step of one bit, so each is solved from the start by gmin stepping. The configuration gives a gmin step at most 15 iterations (itl2=15) in place of 50, with which an operating point took 207 iterations in place of 405 at ff_cold and the same 60 to 67 at tt and ss_hot. On one core of this machine beside two other runs the 85 states took 405 s at tt, 390 s at ss_hot and 782 s at ff_cold, every point by gmin stepping, and the outputs equal those of an operating point a state from that run of commit d0a52fd to the printed digit at all 85 states at tt and ss_hot and the 65 that finished at ff_cold. Source stepping that sets its own steps (srcsteps=1, gmin stepping off) took about 120 iterations a point at every corner and 632 s, 765 s and 597 s, and agreed within 2 uV.
 
 The output resistance bench was changed in the same way: each selection is set by alterparam and reset and takes one DC sweep of the probe current, whose second point converges from the first, in place of two operating points after alter. On the extracted ladder it gave the same figures to the printed digit at tt and ff_cold (1187.5, 1010.0 and 424.5 Ohm at tt) in 60 s at tt and 109 s at ff_cold on one core beside other runs, where the run of commit d0a52fd under `taskset -c 0,1` took 117 s and 171 s.
 
