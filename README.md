@@ -19,13 +19,15 @@ make test   # runs our own tests, two suites at a time, ending with 'N passed, N
 
 `make extracted` writes build/extracted/ladder_rc.spice, the ladder extracted by Magic with wire resistance on its taps, ends and buses and capacitance on every net (extract/analog_rc.tcl), which the ladder's sign-off simulates. `make` and CI build it. `make extracted-full` gives every net its wire resistance and reduces the netlist for the simulator (extract/reduce.tcl). `make compare-extraction` holds both to the sign-off's own resistance extraction (signoff/ladder_rc.toml) on the settle and supply benches at ss_hot, outside CI.
 
+`tclsh bench/timing.tcl signoff/ladder.benches.toml RUNS OUT CORE` runs each bench of a `signoff sim` run folder (RUNS is its spec folder) again at each corner on one core, the mismatch samples left out, from its own copy in OUT, and prints a table of the time to read the netlist, to the first solution and in the analyses, from ngspice's own counters (doc/ladder.md, CI time).
+
 The settling study runs outside CI too: `make cell-parasitics` writes doc/cell_parasitics.csv from plain extractions of the candidate cells, `make ladder-wiring` writes doc/ladder_wiring.csv, the wiring of the extracted ladder that the sizing reads, and `make candidates` prints the candidates of doc/sizing.md on the sizing's network model.
 
 `make images` renders the datasheet pictures in doc/images from the built layouts, and `make lock` copies the locked limits from ../shared/lock, the folder beside the project that holds them (CI never does).
 
 ## Sign-off
 
-The project needs the `signoff` command. Only its last line, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and the CI prints that list last. Each design has one configuration, signoff/NAME.toml for NAME in primitives, ladder and attenuator, which includes the locked limits signoff/NAME.limits.toml. The locked files are never edited.
+The project needs the `signoff` command. Only its last line, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and the CI prints that list last. Each design has one configuration, signoff/NAME.toml for NAME in primitives, ladder and attenuator, which includes the locked limits signoff/NAME.limits.toml. The ladder's includes them through signoff/ladder.benches.toml, its benches, solver options and own rows, which signoff/ladder_full.toml shares to sign the ladder off on `make extracted-full` outside CI. The locked files are never edited. `.ci/run` lets signoff run at most four simulations at once, because a run of the extracted ladder holds up to 2.8 GB.
 
 ## Tools
 
