@@ -74,12 +74,15 @@ proc read_usage {path} {
     }
     set blocks {}
     set count 0
+    set reset_before 0
     foreach start $starts next [concat [lrange $starts 1 end] {{}}] {
         incr count
         set first [lindex $start 0]
         set last [expr {$next eq "" ? [string length $text] : [lindex $next 0] - 1}]
         set block [string range $text $first $last]
-        set values {}
+        # a reset after this block's counters starts the next block's afresh
+        set values [dict create after_reset $reset_before]
+        set reset_before [regexp -line {^Reset re-loads circuit} $block]
         foreach {name label} $usage_fields {
             dict set values $name [usage_value $block $label "$path, block $count"]
         }
@@ -94,11 +97,13 @@ proc increments {blocks name} {
     set previous 0.0
     foreach block $blocks {
         set value [dict get $block $name]
-        if {$value < $previous} {
-            set total [expr {$total + $value}]
-        } else {
-            set total [expr {$total + $value - $previous}]
+        if {[dict get $block after_reset]} {
+            set previous 0.0
         }
+        if {$value < $previous} {
+            error "$name falls from $previous to $value without a reset"
+        }
+        set total [expr {$total + $value - $previous}]
         set previous $value
     }
     return $total

@@ -27,6 +27,11 @@ check "a reset counts its analysis afresh" {
         if {abs([dict get $row $name] - $expected) > 1e-9} {error "$name is [dict get $row $name], expected $expected"}
     }
 }
+check "an analysis after a reset that takes longer counts whole" {
+    set row [timing_row [read_usage $cases/reset_longer.usage]]
+    if {abs([dict get $row analysis] - 5.0) > 1e-9} {error "analysis is [dict get $row analysis]"}
+}
+refuses "a counter that falls without a reset" {timing_row [read_usage $cases/falls.usage]} {falls from 2.0 to 1.5 without a reset}
 check "a transient's first solution is its operating point" {
     set row [timing_row [read_usage $cases/tran.usage]]
     if {abs([dict get $row first] - 7.0) > 1e-9} {error "first is [dict get $row first]"}
