@@ -304,7 +304,7 @@ INL, DNL, their worst over the 30 samples, the current, the tap plan, the output
 | loading the matrix | 78.2 s | 139.7 s |
 | factoring it | 20.1 s | 193.7 s |
 
-The steps and iterations are the same, and the factoring takes ten times as long, because the reduced meshes and the coupling among the decoder's nets leave nine times the fill-in. As diagnostics only, each coupling capacitor turned into two capacitors to the substrate halved the fill-in (274,012) and took factoring to 52 s, and joining the pins of a net within 2 um squares before the elimination left 502,819. With ngspice's own sparse solver in place of KLU, the same run was still in its transient after 22 minutes and was stopped. A netlist of every net that CI can run needs a reduction that keeps fewer nodes on the meshes with their resistance between them, or faster benches, which the issue on the ladder's CI time takes up.
+The steps and iterations are the same, and the factoring takes ten times as long, because the reduced meshes and the coupling among the decoder's nets leave nine times the fill-in. As diagnostics only, each coupling capacitor turned into two capacitors to the substrate halved the fill-in (274,012) and took factoring to 52 s, and joining the pins of a net within 2 um squares before the elimination left 502,819. With ngspice's own sparse solver in place of KLU, the same run was still in its transient after 22 minutes and was stopped. A netlist of every net that CI can run needs a reduction that keeps fewer nodes on the meshes with their resistance between them, or faster benches. With the benches of commit 222f017 the ladder's whole sign-off on it still took 3555 s on two cores, more than twice the ladder's share of CI (CI time).
 
 `make extracted` therefore keeps the 133 nets in CI, and `make extracted-full` runs outside it. The 133 nets read settling 1.7 % to 2.0 % fast and the supply step about 22 % high. The supply row errs safe, and the settle row must keep 2 % of margin for the extraction, which the settling study's target of 4 ns leaves (sizing note, Candidates). The comparison stays in signoff/pending as miss:extraction_against_signoff_rc, and release:ladder_rc_extraction keeps its 'tool:' reason. The first layout's comparison on the linearity bench at tt gave every tap within 10 uV on both netlists.
 
@@ -421,10 +421,106 @@ cace/ladder.yaml runs the linearity and settle benches on the extracted ladder, 
 
 ## CI time
 
-The ladder stage is the longest of `.ci/run`, and CI must end within the hour on two cores. Each ngspice run of the extracted ladder spends about 20 s reading the netlist and setting up a model instance for each of its devices, and holds 2.5 GB.
+The architecture gives each stage of `.ci/run` a share of CI's hour on two cores (Continuous integration). Beside each share stands the stage's time in the closing run of the ladder's CI-time work: `.ci/run` on a fresh clone of commit ea143b2 under `taskset -c 0,1`, with an empty HOME and a bare environment (`env -i PATH=... HOME=`), and nothing else running on the machine.
 
-A run of `.ci/run` under `taskset -c 0,1` on a fresh clone of commit 13b03a8, with the CACE run of the ladder on other cores of the machine, ended green in 56 minutes: install 7 s, tests 132 s, build 54 s, own checks 1 s, primitives 24 s, ladder 3162 s and attenuator 1 s. In the ladder stage, DRC took 130 s, extraction and LVS 180 s each beside the benches, the spec rows 2877 s and the three faults 217 s. The runs of the spec rows took, summed over corners and samples, 964 s for linearity (33 runs), 896 s for settle, 858 s for supply, 1831 s for the tap plan, 199 s for the output resistance, 195 s for wake-up, 409 s for the decoder logic and 149 s for the decoder timing.
+| stage | budget on 2 cores | measured under taskset -c 0,1, commit ea143b2 |
+|---|---|---|
+| install and own tests | 3 min | 72 s (install 3 s, tests 69 s) |
+| build layouts and netlists | 5 min | 24 s (build 23 s, own checks 1 s) |
+| signoff primitives | 5 min | 11 s |
+| signoff ladder, with faults | 25 min | 1377 s (23.0 min) |
+| signoff attenuator, with faults | 12 min, reserved | 1 s; the attenuator has no benches or layout yet |
+| whole run | 60 min | 1485 s (24.8 min), within the 40 minutes asked of the ladder's CI-time work |
 
-The own tests run two suites at a time (tests/run.tcl), which took the test stage from 174 s in the closing run of commit fdc00b9 to 132 s, with the guard ring and plot suites added. The deleted guard ring fault builds the layouts in 17 s and runs the deck in about a second, beside the quartered switch's fault, so it adds little to the faults.
+In the ladder stage the spec rows took 1238 s and the three faults 139 s; DRC (87 s), extraction (36 s) and LVS (41 s) ran beside the first runs of the spec rows. The runs of the spec rows, summed over corners and samples: tap plan 801 s, linearity 531 s (33 runs), supply 393 s, settle 347 s, decoder logic 132 s, wake-up 94 s, output resistance 89 s and decoder timing 55 s. The memory in use on the machine peaked at 6.0 GB (`free` every 5 s).
 
-Earlier runs brought the ladder within the hour. A run on commit 927a8ab, with other simulations on the machine's other six cores, took 67 minutes, and the output resistance bench then moved to one DC sweep a selection and the configuration to itl2=15 (ngspice's iterations a gmin step). A run on commit e9b2b0a, with the tap plan setting its states by alter, was stopped in the plan at 17 s an operating point, and a run of commit d0a52fd, with the plan by alterparam and reset, took 1567 s for the plan at tt and 1550 s at ss_hot, and in the project's CI the plan at ff_cold passed signoff's 30-minute run limit.
+On all eight cores of this machine the same commit, run the same way without `taskset`, took 1064 s, the ladder stage 977 s (spec rows 819 s, faults 157 s). `.ci/run` lets signoff run at most four simulations at once (`signoff run -j`), because a run of the extracted ladder holds up to 2.8 GB; with signoff's own default of one run a core, eight at once, the memory in use reached 21.6 GB of the machine's 23 GB in the run of commit a9a8410. In that run's ladder stage it peaked at 11,163 MiB (10.9 GiB, `free -m` every 5 s, the whole machine), against the 16 GB allowed, with four linearity runs beside DRC.
+
+Two runs of one commit differ by up to half on these machines. A run of commit a9a8410 under `taskset -c 0,1` on this machine, before this work, took 2782 s for the ladder stage. A run of commit 6922652, which holds the tap plan's alter and the saves of the plan and linearity benches, took 1364 s for it: the spec rows 1226 s and the three faults 137 s, with DRC (103 s), extraction (40 s) and LVS (41 s) beside the first runs (install 8 s, tests 61 s, build 23 s, own checks 1 s, primitives 11 s, attenuator 1 s; other simulations ran on cores 2 to 7 during it, and its test stage failed on timing cases that .gitignore had kept out of the commit, mended in the next).
+
+### Where the time goes
+
+Each bench at each corner on one core, from ngspice's own counters (`rusage all` after the control block starts, after each analysis and at its end). The table was written by `tclsh bench/timing.tcl signoff/ladder.benches.toml RUNS OUT 7` on the run folders of `signoff sim` at commit 6938a07, whose decks are those of commit 222f017 and later, on core 7 of this machine. It was not alone on the machine: a sign-off of the full netlist ran on cores 0 and 1 at the same time. The mismatch samples are left out; they are linearity runs at tt. Read is the time until the control block starts (parsing, expanding the subcircuits and setting up a model instance for each device), first solution the first analysis up to its operating point, analysis every analysis summed, which holds the setting up of the circuit again before each analysis after the first, and other the rest: the reloads of reset and the control block's own commands. Iterations are Newton iterations summed over the analyses, gmin steps included.
+
+Written by bench/timing.tcl at commit 222f017 on the run folders of commit 6938a07; the rows were read again from the same logs by the reader of commit ea143b2, which counts the analysis after each reset whole (the first took a rising counter after a reset for a continuation and gave rout and supply too little analysis time and too much other).
+
+| bench | corner | read s | first solution s | analysis s | other s | total s | analyses | resets | iterations | peak MB |
+|---|---|---|---|---|---|---|---|---|---|---|
+| decoder_logic | ff_cold | 2.8 | 0.8 | 54.1 | 0.3 | 57.2 | 1 | 0 | 12667 | 1228 |
+| decoder_logic | ss_hot | 2.8 | 0.3 | 43.9 | 0.3 | 47.1 | 1 | 0 | 9836 | 1219 |
+| decoder_logic | tt | 2.9 | 0.2 | 52.7 | 0.3 | 55.9 | 1 | 0 | 10677 | 1222 |
+| decoder_timing | ff_cold | 2.9 | 0.8 | 21.1 | 0.3 | 24.3 | 1 | 0 | 4122 | 1184 |
+| decoder_timing | ss_hot | 2.9 | 0.4 | 17.3 | 0.2 | 20.5 | 1 | 0 | 3746 | 1184 |
+| decoder_timing | tt | 3.0 | 0.5 | 19.4 | 0.3 | 22.6 | 1 | 0 | 3800 | 1184 |
+| linearity | ff_cold | 9.6 | 2.7 | 2.7 | 0.0 | 12.3 | 1 | 0 | 206 | 2558 |
+| linearity | ss_hot | 8.8 | 1.0 | 1.0 | 0.0 | 9.8 | 1 | 0 | 60 | 2558 |
+| linearity | tt | 9.2 | 1.1 | 1.1 | 0.0 | 10.3 | 1 | 0 | 68 | 2558 |
+| plan | ff_cold | 13.1 | 2.8 | 368.7 | 0.0 | 381.8 | 22 | 0 | 18352 | 2562 |
+| plan | ss_hot | 9.2 | 1.0 | 195.4 | 0.0 | 204.6 | 22 | 0 | 5157 | 2562 |
+| plan | tt | 9.3 | 1.0 | 215.1 | 0.0 | 224.4 | 22 | 0 | 6259 | 2562 |
+| rout | ff_cold | 10.8 | 5.8 | 18.0 | 11.9 | 40.7 | 3 | 3 | 1292 | 2537 |
+| rout | ss_hot | 10.1 | 1.6 | 5.1 | 10.7 | 25.8 | 3 | 3 | 364 | 2537 |
+| rout | tt | 10.2 | 1.8 | 6.1 | 10.8 | 27.0 | 3 | 3 | 456 | 2537 |
+| settle | ff_cold | 11.0 | 4.2 | 114.0 | 0.0 | 125.0 | 1 | 0 | 5721 | 2558 |
+| settle | ss_hot | 9.2 | 1.4 | 99.5 | 0.0 | 108.7 | 1 | 0 | 5077 | 2558 |
+| settle | tt | 9.6 | 1.5 | 107.1 | 0.0 | 116.6 | 1 | 0 | 5283 | 2558 |
+| supply | ff_cold | 9.9 | 2.9 | 113.0 | 42.4 | 165.2 | 11 | 11 | 7284 | 2537 |
+| supply | ss_hot | 9.1 | 0.9 | 73.5 | 45.8 | 128.4 | 11 | 11 | 4356 | 2537 |
+| supply | tt | 9.7 | 1.0 | 79.1 | 43.0 | 131.8 | 11 | 11 | 4813 | 2537 |
+| wake | ff_cold | 9.2 | 0.9 | 27.5 | 0.0 | 36.7 | 1 | 0 | 1304 | 2558 |
+| wake | ss_hot | 9.6 | 1.0 | 22.8 | 0.0 | 32.5 | 1 | 0 | 1092 | 2558 |
+| wake | tt | 10.4 | 1.0 | 26.6 | 0.0 | 37.0 | 1 | 0 | 1225 | 2558 |
+
+What the table shows:
+
+- **Reading** the extracted ladder takes 9 s to 13 s and 2.5 GB, because each of its 3,198 transistor fingers and 520 resistor fingers gets its own instance of the kit's model. The decoder alone reads in 3 s. Each of the 33 linearity runs, 30 of them samples, is mostly its read.
+- **Every analysis after the first** costs about 6.5 s before it starts. ngspice takes the circuit down and sets it up again for each analysis, and the kit's transistor cards set rbodymod = 1, so each transistor has three inner body nodes; taking down about 9,600 inner nodes walks the list of every node for each of them (a profile put 85 % of the second operating point's time in that loop). In a test deck the time grew with the square of the transistors: 1.1 s for 2,000 and 6.2 s for 4,000. A reset costs about the same, so a bench gains nothing by setting its states with alter in place of reset. The tap plan has 22 analyses at each corner, the supply bench 11 and the output resistance bench 3.
+- **Every operating point** of the extracted ladder fails plain Newton iterations and ends in gmin stepping, and a point of a DC sweep does not converge from the point before it (below), so each of the tap plan's 85 states is solved from the start: 60 to 70 iterations at tt and ss_hot and about 210 at ff_cold.
+- **The transients** (settle, supply, wake and the decoder's two benches) spend their time in the analysis itself.
+
+### Changes, each held against the bench before it
+
+| Change | Benches | Summed run time, before and after | Held against the bench before it |
+|---|---|---|---|
+| the tap plan sets the bits above its DC sweep by alter in place of alterparam and reset | plan | 856 s, 819 s | plan.txt the same byte for byte at each corner: the four outputs at every state 0 V apart |
+| only the vectors that a bench reads are saved (`save`), which also takes the 40 ms that each let and echo took with all 21,860 nodes saved | plan, linearity, settle, wake | linearity 509 s, 454 s; settle 333 s, 317 s; wake 102 s, 97 s | taps.txt and wave.txt the same byte for byte; a settle run at tt held 2.61 GB in place of 2.80 GB |
+| at most four simulations at once in `.ci/run` | all | | the memory, above |
+| time-outs ten times the longest run on two cores in the run of commit 6922652 | all | | guards against a hang only |
+
+Both sides were run at the same time on one netlist, so that the build does not enter: `signoff sim signoff/ladder.toml linearity settle supply plan rout wake decoder_logic decoder_timing -j 3` at commit a9a8410 (`taskset -c 3-5`) and at commit 6938a07 (`taskset -c 0-2`), the former with the layouts and the extracted netlist of the latter's build copied into its own. All 96 figures are equal, and so are all 63 data files that the decks wrote (plan.txt, taps.txt, wave.txt, supply.txt, rout.txt and levels.txt). The runs summed 2530 s before and 2421 s after: decoder logic 179 s and 185 s, decoder timing 74 s and 73 s, output resistance 89 s and 83 s, supply 388 s and 393 s.
+
+The figures of two builds differ even where nothing changed. The builds of the runs of commits 6922652 and ea143b2, which change no file of layout/, design/, xschem/ or extract/, gave extracted netlists of 24,392 lines each whose `diff` runs to 41,602 lines, in which the devices' terminals lie on differently named pieces of the nets; their GDS files differ too, and whether the geometry moves or only the order in which Magic writes it was not looked into. Settle at tt read 4.5791 ns (the run of commit 6922652), 4.5798 ns (the build of commit 6938a07), 4.5803 ns (the closing run, commit ea143b2) and 4.5810 ns (a build of commit a9a8410 before this work), and the same 5.5968 ns at ss_hot and 3.8669 ns at ff_cold. Against the new benches on the build of commit 6938a07, the closing run gives every row's figure at every corner to the printed digit but settle at tt (4.5803 ns against 4.5798 ns), INL at ss_hot (0.006878 LSB against 0.006879 LSB) and rout_064 at tt (1227.0 Ohm against 1226.5 Ohm). Of the mismatch samples, 22 of the 30 INL figures and 4 of the 30 DNL figures differ, by at most 0.3 % (sample 17, 0.18476 LSB against 0.18527 LSB), and the worst of each, which the rows judge, is the same: 0.242836 LSB (sample 6) and 0.026331 LSB (sample 26). On one netlist the benches before and after give every figure to the last digit (above), so the spread is the build's. It is listed as miss:extraction_repeatability.
+
+Tried on the tap plan at ff_cold, on four DC sweeps (16 states) after the first operating point, and not taken:
+
+| Trial | Iterations, operating point and four sweeps |
+|---|---|
+| the configuration (noopiter, itl2=15, gmin factor 10) | 206 and 863 |
+| gminfactor=30 / 100 / 1000 | 336 and 1,367 / 343 and 1,312 / 309 and 1,236 |
+| itl2=8 / itl2=30 with gminfactor=100 | 347 and 1,407 / 394 and 1,570 |
+| Newton from the last point first (noopiter off) / and itl2=100 | 206 and 1,267 / 206 and 2,027 |
+| every wire resistor below 1 Ohm raised to 1 Ohm, noopiter off (a diagnostic) | 307 and 1,267 |
+| rshunt=1e12 on every node, noopiter off | 306 and 1,263 |
+
+Setting all 64 states of cycle 4 in one DC sweep, the bits driven from one swept source through behavioural sources, would save 20 of the 22 set-ups at each corner; but with any source that depends on a node, even a linear one of gain 1 (E) or a behavioural one of 0 times the node (B), the first operating point failed both dynamic and true gmin stepping, and the trial was stopped. Benches were not merged to share one read: the locked figures name their benches, and folding the output resistance rows into the supply bench would take the quartered switch fault, which runs rout_128 alone, from the 30 s bench to the 130 s one. The netlist was not made smaller, because any change to it moves the figures by more than the printed digit (the builds above) and the mismatch samples' draws.
+
+### The full netlist
+
+`signoff run -j 2 signoff/ladder_full.toml` on `make extracted-full` (every net with its wire resistance, reduced to 26,595 resistors and 44,461 capacitors), with every bench and row of the ladder's sign-off and none of its faults, on a fresh clone of commit 222f017 under `taskset -c 0,1`, with the timing runs above on core 7: it ended in 3555 s, of which the spec rows took 3554 s, with DRC (104 s), extraction (41 s) and LVS (42 s) beside their first runs, against 1238 s for the spec rows and 1377 s for the whole ladder stage with its faults on the 133 nets in the closing run above. At commit aca651f on another machine the same netlist took 3834 s for the spec rows and 4284 s for the stage with its faults. The spec rows alone take more than twice CI's 25 minutes for the ladder, so CI cannot sign the ladder off on every net's resistance with these benches; `make extracted` keeps the 133 nets (Extraction). The figures on this netlist: settle 4.6578, 5.6869 and 3.9139 ns, the supply step 0.239104, 0.252416 and 0.2176 LSB, wake-up 9.8732, 12.0843 and 7.9862 ns at tt, ss_hot and ff_cold; INL and DNL at every corner, the current, the tap plan, the decoder and the worst mismatch samples as in the closing run on the 133 nets, the output resistance within 0.5 Ohm, and the 22 of the 30 INL samples and 2 of the 30 DNL samples that differ within 0.13 %. The runs summed over corners and samples, beside those of the closing run on the 133 nets:
+
+| Bench | runs | every net, reduced (s) | 133 nets (s) |
+|---|---|---|---|
+| plan | 3 | 2997 | 801 |
+| supply | 3 | 1108 | 393 |
+| settle | 3 | 1088 | 347 |
+| linearity | 33 | 731 | 531 |
+| wake | 3 | 319 | 94 |
+| rout | 3 | 205 | 89 |
+| decoder_logic | 3 | 187 | 132 |
+| decoder_timing | 3 | 72 | 55 |
+
+### Earlier runs
+
+A run of commit 13b03a8 under `taskset -c 0,1`, with the CACE run of the ladder on other cores, took 56 minutes, the ladder 3162 s: DRC 130 s, extraction and LVS 180 s each beside the benches, the spec rows 2877 s and the three faults 217 s. The own tests run two suites at a time (tests/run.tcl), which took the test stage from 174 s in the closing run of commit fdc00b9 to 132 s. The deleted guard ring fault builds the layouts in 17 s and runs the deck in about a second, beside the quartered switch's fault.
+
+A run on commit 927a8ab, with other simulations on the machine's other six cores, took 67 minutes; the output resistance bench then moved to one DC sweep a selection and the configuration to itl2=15. A run on commit e9b2b0a, with the tap plan setting each state by alter and an operating point, was stopped in the plan at 17 s an operating point, and a run of commit d0a52fd, with each state by alterparam and reset, took 1567 s for the plan at tt and 1550 s at ss_hot, and in the project's CI the plan at ff_cold passed signoff's 30-minute run limit.
