@@ -434,7 +434,7 @@ The architecture gives each stage of `.ci/run` a share of CI's hour on two cores
 
 In the ladder stage the spec rows took 1238 s and the three faults 139 s; DRC (87 s), extraction (36 s) and LVS (41 s) ran beside the first runs of the spec rows. The runs of the spec rows, summed over corners and samples: tap plan 801 s, linearity 531 s (33 runs), supply 393 s, settle 347 s, decoder logic 132 s, wake-up 94 s, output resistance 89 s and decoder timing 55 s. The memory in use on the machine peaked at 6.0 GB (`free` every 5 s).
 
-On all eight cores of this machine the same commit, run the same way without `taskset`, took 1064 s, the ladder stage 977 s (spec rows 819 s, faults 157 s). `.ci/run` lets signoff run at most four simulations at once (`signoff run -j`), because a run of the extracted ladder holds up to 2.8 GB; with signoff's own default of one run a core, eight at once, the memory in use reached 21.6 GB of the machine's 23 GB in the run of commit a9a8410. In that run's ladder stage it peaked at 11,163 MiB (10.9 GiB, `free -m` every 5 s, the whole machine), against the 16 GB allowed, with four linearity runs beside DRC.
+On all eight cores of this machine the same commit, run the same way without `taskset`, took 1064 s, the ladder stage 977 s (spec rows 819 s, faults 157 s). `.ci/run` lets signoff run at most four simulations at once (`signoff run -j`), because a run of the extracted ladder holds up to 2.8 GB; with signoff's own default of one run a core, eight at once, the memory in use reached 21.6 GB of the machine's 23 GB in the run of commit a9a8410. In that run's ladder stage it peaked at 11,163 MiB (10.9 GiB, `free -m` every 5 s, the whole machine), against the 16 GB allowed.
 
 Two runs of one commit differ by up to half on these machines. A run of commit a9a8410 under `taskset -c 0,1` on this machine, before this work, took 2782 s for the ladder stage. A run of commit 6922652, which holds the tap plan's alter and the saves of the plan and linearity benches, took 1364 s for it: the spec rows 1226 s and the three faults 137 s, with DRC (103 s), extraction (40 s) and LVS (41 s) beside the first runs (install 8 s, tests 61 s, build 23 s, own checks 1 s, primitives 11 s, attenuator 1 s; other simulations ran on cores 2 to 7 during it, and its test stage failed on timing cases that .gitignore had kept out of the commit, mended in the next).
 
