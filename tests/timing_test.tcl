@@ -52,7 +52,7 @@ refuses "a missing log" {read_usage $cases/none.usage} {missing}
 # CONFIG
 check "each bench's time-out in minutes" {
     set minutes [bench_minutes signoff/ladder.benches.toml]
-    if {[dict get $minutes plan] != 36 || [dict get $minutes decoder_timing] != 4} {error "read $minutes"}
+    if {[dict get $minutes plan] != 64 || [dict get $minutes decoder_timing] != 4} {error "read $minutes"}
 }
 
 puts DONE

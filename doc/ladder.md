@@ -485,7 +485,7 @@ What the table shows:
 | the tap plan sets the bits above its DC sweep by alter in place of alterparam and reset | plan | 856 s, 819 s | plan.txt the same byte for byte at each corner: the four outputs at every state 0 V apart |
 | only the vectors that a bench reads are saved (`save`), which also takes the 40 ms that each let and echo took with all 21,860 nodes saved | plan, linearity, settle, wake | linearity 509 s, 454 s; settle 333 s, 317 s; wake 102 s, 97 s | taps.txt and wave.txt the same byte for byte; a settle run at tt held 2.61 GB in place of 2.80 GB |
 | at most four simulations at once in `.ci/run` | all | | the memory, above |
-| time-outs ten times the longest run on two cores in the run of commit 6922652 | all | | guards against a hang only |
+| time-outs ten times the longest run on two cores in the runs of commits 6922652 and ea143b2 | all | | guards against a hang only |
 
 Both sides were run at the same time on one netlist, so that the build does not enter: `signoff sim signoff/ladder.toml linearity settle supply plan rout wake decoder_logic decoder_timing -j 3` at commit a9a8410 (`taskset -c 3-5`) and at commit 6938a07 (`taskset -c 0-2`), the former with the layouts and the extracted netlist of the latter's build copied into its own. All 96 figures are equal, and so are all 63 data files that the decks wrote (plan.txt, taps.txt, wave.txt, supply.txt, rout.txt and levels.txt). The runs summed 2530 s before and 2421 s after: decoder logic 179 s and 185 s, decoder timing 74 s and 73 s, output resistance 89 s and 83 s, supply 388 s and 393 s.
 
