@@ -442,7 +442,7 @@ Two runs of one commit differ by up to half on these machines. A run of commit a
 
 Each bench at each corner on one core, from ngspice's own counters (`rusage all` after the control block starts, after each analysis and at its end). The table was written by `tclsh bench/timing.tcl signoff/ladder.benches.toml RUNS OUT 7` on the run folders of `signoff sim` at commit 6938a07, whose decks are those of commit 222f017 and later, on core 7 of this machine. It was not alone on the machine: a sign-off of the full netlist ran on cores 0 and 1 at the same time. The mismatch samples are left out; they are linearity runs at tt. Read is the time until the control block starts (parsing, expanding the subcircuits and setting up a model instance for each device), first solution the first analysis up to its operating point, analysis every analysis summed, which holds the setting up of the circuit again before each analysis after the first, and other the rest: the reloads of reset and the control block's own commands. Iterations are Newton iterations summed over the analyses, gmin steps included.
 
-Written by bench/timing.tcl at commit 222f017 on the run folders of commit 6938a07; the rows were read again from the same logs by the reader of commit ea143b2, which counts the analysis after each reset whole (the first took a rising counter after a reset for a continuation and gave rout and supply too little analysis time and too much other).
+Written by bench/timing.tcl at commit 222f017 on the run folders of commit 6938a07, the plan, rout, settle, supply and wake runs again at commit cd23d0d after a note of ngspice on stderr had split a counter's line in the first plan log; the rows were read again from the same logs by the reader of commit ea143b2, which counts the analysis after each reset whole (the first took a rising counter after a reset for a continuation and gave rout and supply too little analysis time and too much other).
 
 | bench | corner | read s | first solution s | analysis s | other s | total s | analyses | resets | iterations | peak MB |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -474,7 +474,7 @@ Written by bench/timing.tcl at commit 222f017 on the run folders of commit 6938a
 What the table shows:
 
 - **Reading** the extracted ladder takes 9 s to 13 s and 2.5 GB, because each of its 3,198 transistor fingers and 520 resistor fingers gets its own instance of the kit's model. The decoder alone reads in 3 s. Each of the 33 linearity runs, 30 of them samples, is mostly its read.
-- **Every analysis after the first** costs about 6.5 s before it starts. ngspice takes the circuit down and sets it up again for each analysis, and the kit's transistor cards set rbodymod = 1, so each transistor has three inner body nodes; taking down about 9,600 inner nodes walks the list of every node for each of them (a profile put 85 % of the second operating point's time in that loop). In a test deck the time grew with the square of the transistors: 1.1 s for 2,000 and 6.2 s for 4,000. A reset costs about the same, so a bench gains nothing by setting its states with alter in place of reset. The tap plan has 22 analyses at each corner, the supply bench 11 and the output resistance bench 3.
+- **Every analysis after the first** costs about 6.5 s before it starts. ngspice takes the circuit down and sets it up again for each analysis, and the kit's transistor cards set rbodymod = 1, so each transistor has three inner body nodes; taking down about 9,600 inner nodes walks the list of every node for each of them (a profile put 85 % of the second operating point's time in that loop). In a test deck the time grew with the square of the transistors: 1.1 s for 2,000 and 6.2 s for 4,000. A reset with its reload costs about as much, so setting the tap plan's states with alter in place of reset gained it only 4 % (below). The tap plan has 22 analyses at each corner, the supply bench 11 and the output resistance bench 3.
 - **Every operating point** of the extracted ladder fails plain Newton iterations and ends in gmin stepping, and a point of a DC sweep does not converge from the point before it (below), so each of the tap plan's 85 states is solved from the start: 60 to 70 iterations at tt and ss_hot and about 210 at ff_cold.
 - **The transients** (settle, supply, wake and the decoder's two benches) spend their time in the analysis itself.
 
