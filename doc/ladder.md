@@ -440,40 +440,40 @@ Two runs of one commit differ by up to half on these machines. A run of commit a
 
 ### Where the time goes
 
-Each bench at each corner on one core, from ngspice's own counters (`rusage all` after the control block starts, after each analysis and at its end). The table was written by `tclsh bench/timing.tcl signoff/ladder.benches.toml RUNS OUT 7` on the run folders of `signoff sim` at commit 6938a07, whose decks are those of commit 222f017 and later, on core 7 of this machine. It was not alone on the machine: a sign-off of the full netlist ran on cores 0 and 1 at the same time. The mismatch samples are left out; they are linearity runs at tt. Read is the time until the control block starts (parsing, expanding the subcircuits and setting up a model instance for each device), first solution the first analysis up to its operating point, analysis every analysis summed, which holds the setting up of the circuit again before each analysis after the first, and other the rest: the reloads of reset and the control block's own commands. Iterations are Newton iterations summed over the analyses, gmin steps included.
-
-Written by bench/timing.tcl at commit 222f017 on the run folders of commit 6938a07, the plan, rout, settle, supply and wake runs again at commit cd23d0d after a note of ngspice on stderr had split a counter's line in the first plan log; the rows were read again from the same logs by the reader of commit ea143b2, which counts the analysis after each reset whole (the first took a rising counter after a reset for a continuation and gave rout and supply too little analysis time and too much other).
+Each bench at each corner on one core, from ngspice's own counters (`rusage all` after the control block starts, after each analysis and at its end). The table was written by `tclsh bench/timing.tcl signoff/ladder.benches.toml RUNS OUT 7` at commit 3c81146 on the run folders of the eight-core `.ci/run` of that commit (its decks and its build of the extracted netlist), on core 7 of this machine with nothing else running. The mismatch samples are left out; they are linearity runs at tt. Read is the time until the control block starts (parsing, expanding the subcircuits and setting up a model instance for each device), first solution the first analysis up to its operating point, analysis every analysis summed, which holds the setting up of the circuit again before each analysis after the first, and other the rest: the reloads of reset and the control block's own commands. Iterations are Newton iterations summed over the analyses, gmin steps included.
 
 | bench | corner | read s | first solution s | analysis s | other s | total s | analyses | resets | iterations | peak MB |
 |---|---|---|---|---|---|---|---|---|---|---|
-| decoder_logic | ff_cold | 2.8 | 0.8 | 54.1 | 0.3 | 57.2 | 1 | 0 | 12667 | 1228 |
-| decoder_logic | ss_hot | 2.8 | 0.3 | 43.9 | 0.3 | 47.1 | 1 | 0 | 9836 | 1219 |
-| decoder_logic | tt | 2.9 | 0.2 | 52.7 | 0.3 | 55.9 | 1 | 0 | 10677 | 1222 |
-| decoder_timing | ff_cold | 2.9 | 0.8 | 21.1 | 0.3 | 24.3 | 1 | 0 | 4122 | 1184 |
-| decoder_timing | ss_hot | 2.9 | 0.4 | 17.3 | 0.2 | 20.5 | 1 | 0 | 3746 | 1184 |
-| decoder_timing | tt | 3.0 | 0.5 | 19.4 | 0.3 | 22.6 | 1 | 0 | 3800 | 1184 |
-| linearity | ff_cold | 9.6 | 2.7 | 2.7 | 0.0 | 12.3 | 1 | 0 | 206 | 2558 |
-| linearity | ss_hot | 8.8 | 1.0 | 1.0 | 0.0 | 9.8 | 1 | 0 | 60 | 2558 |
-| linearity | tt | 9.2 | 1.1 | 1.1 | 0.0 | 10.3 | 1 | 0 | 68 | 2558 |
-| plan | ff_cold | 13.1 | 2.8 | 368.7 | 0.0 | 381.8 | 22 | 0 | 18352 | 2562 |
-| plan | ss_hot | 9.2 | 1.0 | 195.4 | 0.0 | 204.6 | 22 | 0 | 5157 | 2562 |
-| plan | tt | 9.3 | 1.0 | 215.1 | 0.0 | 224.4 | 22 | 0 | 6259 | 2562 |
-| rout | ff_cold | 10.8 | 5.8 | 18.0 | 11.9 | 40.7 | 3 | 3 | 1292 | 2537 |
-| rout | ss_hot | 10.1 | 1.6 | 5.1 | 10.7 | 25.8 | 3 | 3 | 364 | 2537 |
-| rout | tt | 10.2 | 1.8 | 6.1 | 10.8 | 27.0 | 3 | 3 | 456 | 2537 |
-| settle | ff_cold | 11.0 | 4.2 | 114.0 | 0.0 | 125.0 | 1 | 0 | 5721 | 2558 |
-| settle | ss_hot | 9.2 | 1.4 | 99.5 | 0.0 | 108.7 | 1 | 0 | 5077 | 2558 |
-| settle | tt | 9.6 | 1.5 | 107.1 | 0.0 | 116.6 | 1 | 0 | 5283 | 2558 |
-| supply | ff_cold | 9.9 | 2.9 | 113.0 | 42.4 | 165.2 | 11 | 11 | 7284 | 2537 |
-| supply | ss_hot | 9.1 | 0.9 | 73.5 | 45.8 | 128.4 | 11 | 11 | 4356 | 2537 |
-| supply | tt | 9.7 | 1.0 | 79.1 | 43.0 | 131.8 | 11 | 11 | 4813 | 2537 |
-| wake | ff_cold | 9.2 | 0.9 | 27.5 | 0.0 | 36.7 | 1 | 0 | 1304 | 2558 |
-| wake | ss_hot | 9.6 | 1.0 | 22.8 | 0.0 | 32.5 | 1 | 0 | 1092 | 2558 |
-| wake | tt | 10.4 | 1.0 | 26.6 | 0.0 | 37.0 | 1 | 0 | 1225 | 2558 |
+| decoder_logic | ff_cold | 3.1 | 0.7 | 58.1 | 0.4 | 61.5 | 1 | 0 | 12667 | 1228 |
+| decoder_logic | ss_hot | 3.1 | 0.2 | 36.6 | 0.3 | 40.0 | 1 | 0 | 9836 | 1219 |
+| decoder_logic | tt | 2.9 | 0.2 | 46.5 | 0.3 | 49.7 | 1 | 0 | 10677 | 1222 |
+| decoder_timing | ff_cold | 3.0 | 0.8 | 16.6 | 0.2 | 19.8 | 1 | 0 | 4122 | 1184 |
+| decoder_timing | ss_hot | 2.8 | 0.3 | 13.4 | 0.2 | 16.4 | 1 | 0 | 3746 | 1184 |
+| decoder_timing | tt | 2.8 | 0.3 | 14.4 | 0.3 | 17.5 | 1 | 0 | 3800 | 1184 |
+| linearity | ff_cold | 9.0 | 2.4 | 2.4 | 0.0 | 11.4 | 1 | 0 | 206 | 2558 |
+| linearity | ss_hot | 8.9 | 0.9 | 0.9 | 0.0 | 9.8 | 1 | 0 | 60 | 2558 |
+| linearity | tt | 8.8 | 0.9 | 0.9 | 0.0 | 9.7 | 1 | 0 | 68 | 2558 |
+| plan | ff_cold | 8.6 | 2.1 | 410.2 | 0.0 | 418.9 | 22 | 0 | 18352 | 2562 |
+| plan | ss_hot | 9.3 | 1.5 | 206.9 | 0.0 | 216.2 | 22 | 0 | 5157 | 2562 |
+| plan | tt | 10.2 | 1.1 | 232.9 | 0.0 | 243.2 | 22 | 0 | 6259 | 2562 |
+| rout | ff_cold | 9.8 | 7.0 | 18.7 | 11.8 | 40.3 | 3 | 3 | 1292 | 2537 |
+| rout | ss_hot | 11.6 | 1.9 | 5.6 | 11.8 | 29.0 | 3 | 3 | 364 | 2537 |
+| rout | tt | 10.7 | 1.9 | 6.5 | 10.7 | 27.9 | 3 | 3 | 456 | 2537 |
+| settle | ff_cold | 9.2 | 4.7 | 118.5 | 0.0 | 127.7 | 1 | 0 | 5721 | 2558 |
+| settle | ss_hot | 9.7 | 1.3 | 107.8 | 0.0 | 117.5 | 1 | 0 | 5077 | 2558 |
+| settle | tt | 9.6 | 1.6 | 107.8 | 0.0 | 117.4 | 1 | 0 | 5273 | 2558 |
+| supply | ff_cold | 9.9 | 2.8 | 118.8 | 48.0 | 176.7 | 11 | 11 | 7284 | 2537 |
+| supply | ss_hot | 9.9 | 1.0 | 77.4 | 50.1 | 137.4 | 11 | 11 | 4356 | 2537 |
+| supply | tt | 11.7 | 1.1 | 76.6 | 44.5 | 132.8 | 11 | 11 | 4813 | 2537 |
+| wake | ff_cold | 9.7 | 1.0 | 26.8 | 0.0 | 36.5 | 1 | 0 | 1304 | 2558 |
+| wake | ss_hot | 10.2 | 0.9 | 24.0 | 0.0 | 34.2 | 1 | 0 | 1092 | 2558 |
+| wake | tt | 9.5 | 0.9 | 24.7 | 0.0 | 34.2 | 1 | 0 | 1225 | 2558 |
+
+A first table, made beside the full netlist's sign-off below, found two faults of the script, both mended with a case each in tests/timing_test.tcl: a note of ngspice on stderr split a counter's line of the tap plan's log (since commit cd23d0d stderr goes to a file of its own), and a rising counter after a reset was taken for a continuation, which gave rout and supply too little analysis time and too much other (since commit ea143b2 the analysis after each reset counts whole).
 
 What the table shows:
 
-- **Reading** the extracted ladder takes 9 s to 13 s and 2.5 GB, because each of its 3,198 transistor fingers and 520 resistor fingers gets its own instance of the kit's model. The decoder alone reads in 3 s. Each of the 33 linearity runs, 30 of them samples, is mostly its read.
+- **Reading** the extracted ladder takes 9 s to 12 s and 2.5 GB, because each of its 3,198 transistor fingers and 520 resistor fingers gets its own instance of the kit's model. The decoder alone reads in 3 s. Each of the 33 linearity runs, 30 of them samples, is mostly its read.
 - **Every analysis after the first** costs about 6.5 s before it starts. ngspice takes the circuit down and sets it up again for each analysis, and the kit's transistor cards set rbodymod = 1, so each transistor has three inner body nodes; taking down about 9,600 inner nodes walks the list of every node for each of them (a profile put 85 % of the second operating point's time in that loop). In a test deck the time grew with the square of the transistors: 1.1 s for 2,000 and 6.2 s for 4,000. A reset with its reload costs about as much, so setting the tap plan's states with alter in place of reset gained it only 4 % (below). The tap plan has 22 analyses at each corner, the supply bench 11 and the output resistance bench 3.
 - **Every operating point** of the extracted ladder fails plain Newton iterations and ends in gmin stepping, and a point of a DC sweep does not converge from the point before it (below), so each of the tap plan's 85 states is solved from the start: 60 to 70 iterations at tt and ss_hot and about 210 at ff_cold.
 - **The transients** (settle, supply, wake and the decoder's two benches) spend their time in the analysis itself.
@@ -506,7 +506,7 @@ Setting all 64 states of cycle 4 in one DC sweep, the bits driven from one swept
 
 ### The full netlist
 
-`signoff run -j 2 signoff/ladder_full.toml` on `make extracted-full` (every net with its wire resistance, reduced to 26,595 resistors and 44,461 capacitors), with every bench and row of the ladder's sign-off and none of its faults, on a fresh clone of commit 222f017 under `taskset -c 0,1`, with the timing runs above on core 7: it ended in 3555 s, of which the spec rows took 3554 s, with DRC (104 s), extraction (41 s) and LVS (42 s) beside their first runs, against 1238 s for the spec rows and 1377 s for the whole ladder stage with its faults on the 133 nets in the closing run above. At commit aca651f on another machine the same netlist took 3834 s for the spec rows and 4284 s for the stage with its faults. The spec rows alone take more than twice CI's 25 minutes for the ladder, so CI cannot sign the ladder off on every net's resistance with these benches; `make extracted` keeps the 133 nets (Extraction). The figures on this netlist: settle 4.6578, 5.6869 and 3.9139 ns, the supply step 0.239104, 0.252416 and 0.2176 LSB, wake-up 9.8732, 12.0843 and 7.9862 ns at tt, ss_hot and ff_cold; INL and DNL at every corner, the current, the tap plan, the decoder and the worst mismatch samples as in the closing run on the 133 nets, the output resistance within 0.5 Ohm, and the 22 of the 30 INL samples and 2 of the 30 DNL samples that differ within 0.13 %. The runs summed over corners and samples, beside those of the closing run on the 133 nets:
+`signoff run -j 2 signoff/ladder_full.toml` on `make extracted-full` (every net with its wire resistance, reduced to 26,595 resistors and 44,461 capacitors), with every bench and row of the ladder's sign-off and none of its faults, on a fresh clone of commit 222f017 under `taskset -c 0,1`, with the runs of the first timing table on core 7: it ended in 3555 s, of which the spec rows took 3554 s, with DRC (104 s), extraction (41 s) and LVS (42 s) beside their first runs, against 1238 s for the spec rows and 1377 s for the whole ladder stage with its faults on the 133 nets in the closing run above. At commit aca651f on another machine the same netlist took 3834 s for the spec rows and 4284 s for the stage with its faults. The spec rows alone take more than twice CI's 25 minutes for the ladder, so CI cannot sign the ladder off on every net's resistance with these benches; `make extracted` keeps the 133 nets (Extraction). The figures on this netlist: settle 4.6578, 5.6869 and 3.9139 ns, the supply step 0.239104, 0.252416 and 0.2176 LSB, wake-up 9.8732, 12.0843 and 7.9862 ns at tt, ss_hot and ff_cold; INL and DNL at every corner, the current, the tap plan, the decoder and the worst mismatch samples as in the closing run on the 133 nets, the output resistance within 0.5 Ohm, and the 22 of the 30 INL samples and 2 of the 30 DNL samples that differ within 0.13 %. The runs summed over corners and samples, beside those of the closing run on the 133 nets:
 
 | Bench | runs | every net, reduced (s) | 133 nets (s) |
 |---|---|---|---|
