@@ -203,9 +203,11 @@ proc wiring_run {arguments} {
     set status [catch {exec [info nameofexecutable] [file join $root sizing settle_wiring.tcl] {*}$arguments 2>@1} output]
     return [list $status $output]
 }
-check "wiring study at the extracted wiring reads the ladder note's 5.58 ns" {
-    source design/ladder.tcl
-    lassign [wiring_worst $table $ladder 211 44] worst where
+# The note's figure is of the four-finger ladder, which the sizes file
+# no longer holds
+check "wiring study at the extracted wiring reads the ladder note's 5.58 ns for the four-finger ladder" {
+    set four_fingers {unit_fingers 4 unit_length 0.51 switch_width 4 switch_length 0.15}
+    lassign [wiring_worst $table $four_fingers 211 44] worst where
     within $worst 5.58e-9 0.01
 }
 check "wiring study leaves the sizing's wiring as it was" {

@@ -58,6 +58,8 @@ VB4 b4 0 0
 VB3 b3 0 0
 VB2 b2 0 0
 .control
+* Only the vectors that are read are kept, as in the tap plan
+save vrefn xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 xdut.t6 xdut.t7 xdut.t8 xdut.t9 xdut.t10 xdut.t11 xdut.t12 xdut.t13 xdut.t14 xdut.t15 xdut.t16 xdut.t17 xdut.t18 xdut.t19 xdut.t20 xdut.t21 xdut.t22 xdut.t23 xdut.t24 xdut.t25 xdut.t26 xdut.t27 xdut.t28 xdut.t29 xdut.t30 xdut.t31 xdut.t32 xdut.t33 xdut.t34 xdut.t35 xdut.t36 xdut.t37 xdut.t38 xdut.t39 xdut.t40 xdut.t41 xdut.t42 xdut.t43 xdut.t44 xdut.t45 xdut.t46 xdut.t47 xdut.t48 xdut.t49 xdut.t50 xdut.t51 xdut.t52 xdut.t53 xdut.t54 xdut.t55 xdut.t56 xdut.t57 xdut.t58 xdut.t59 xdut.t60 xdut.t61 xdut.t62 xdut.t63 xdut.t64 xdut.t65 xdut.t66 xdut.t67 xdut.t68 xdut.t69 xdut.t70 xdut.t71 xdut.t72 xdut.t73 xdut.t74 xdut.t75 xdut.t76 xdut.t77 xdut.t78 xdut.t79 xdut.t80 xdut.t81 xdut.t82 xdut.t83 xdut.t84 xdut.t85 xdut.t86 xdut.t87 xdut.t88 xdut.t89 xdut.t90 xdut.t91 xdut.t92 xdut.t93 xdut.t94 xdut.t95 xdut.t96 xdut.t97 xdut.t98 xdut.t99 xdut.t100 xdut.t101 xdut.t102 xdut.t103 xdut.t104 xdut.t105 xdut.t106 xdut.t107 xdut.t108 xdut.t109 xdut.t110 xdut.t111 xdut.t112 xdut.t113 xdut.t114 xdut.t115 xdut.t116 xdut.t117 xdut.t118 xdut.t119 xdut.t120 xdut.t121 xdut.t122 xdut.t123 xdut.t124 xdut.t125 xdut.t126 xdut.t127 vrefp vvrefp#branch
 op
 let tap = v(vrefn)
 echo \\"0 $&tap\\" > taps.txt

@@ -29,6 +29,10 @@ The tt figure agrees with a hand calculation from the kit's res_high_po model wi
 
 ![unit_resistor_f4_l0p51](images/unit_resistor_f4_l0p51.png)
 
+The ladder's unit since the settling study (sizing note, Choice with the extracted wiring) is a second signed-off variant, unit_resistor_f8_l0p51: eight fingers, 50.86 um by 6.33 um, 315.67 um². It measures 10.89 Ohm at ff_cold, 12.71 Ohm at tt and 14.71 Ohm at ss_hot, which is the four-finger hand calculation's 101.7 Ohm a finger over eight fingers, 12.7 Ohm at tt. Its row, unit_resistance_f8, allows 10 Ohm to 16.5 Ohm. The sizing's network model with the extracted wiring settles every legal step within its 4 ns target up to 17.7 Ohm at ss_hot, and the ceiling sits below the 16.8 Ohm that the unit reads there with one finger off its strap. The floor sits above the 9.7 Ohm of a ninth finger at ff_cold.
+
+![unit_resistor_f8_l0p51](images/unit_resistor_f8_l0p51.png)
+
 ## Tap switch
 
 `coire::tap_switch` is an nfet_01v8 in two fingers around one shared drain. A met1 loop around the left source joins the two gate contacts, and the two sources meet in met2 across the middle of the device.
@@ -100,6 +104,8 @@ The signed-off variant is row_res_f4_l0p51_n8_d1, eight unit resistors with one 
 
 ![row_res_f4_l0p51_n8_d1](images/row_res_f4_l0p51_n8_d1.png)
 
+row_res_f8_l0p51_n8_d1, the same row of eight-finger units, 503.83 um by 6.33 um (3133.1 um²), holds the mismatch row of the ladder's unit.
+
 ## Matched pair
 
 `coire::matched_pair` places 2 x count units in ABBA order (A B B A A B B A and so on) with one dummy at each end. Device 1 is the A units in parallel and device 2 the B units. For resistors, four met2 buses run over the straps, two over each end, and each unit has a via array to the bus of its own device. For switches, met3 buses above the row carry the drains and gates and two below it the sources, and each unit reaches them through met2 stubs. A pair of switches needs a unit width of at least 2.36 um, so that the drain via at the top of the strip clears the source bar.
@@ -135,10 +141,13 @@ Our own rows in the primitives configuration measure the signed-off cells at eve
 | switch_drain_capacitance (off, 0.25 V) | 3.374 | 3.675 | 3.114 | at most 4.0 | fF |
 | unit_mismatch (sigma of units 4 and 5 of the row) | 1.062 | | | at most 1.55 | % |
 | pair_mismatch (sigma of RA/RB - 1) | 0.885 | | | at most 1.1 | % |
+| unit_resistance_f8 (eight-finger unit) | 12.71 | 14.71 | 10.89 | 10 to 16.5 | Ohm |
+| unit_mismatch_f8 (sigma of units 4 and 5 of the eight-finger row) | 0.826 | | | at most 1.55 | % |
 
 - The on-resistance is read from 1 uA forced through the channel, with the gate at the corner's supply and the body at 0 V. At 0.5 V (tap 128) the switch alone drives the bus, and the 1 kOhm ceiling keeps the worst legal step of the first sizing pass (3.4 ns at about 0.8 kOhm) inside 5 ns. A quartered switch reads about 3.7 kOhm there.
 - The drain capacitance is 0.92 fF/um at ss_hot, above the 0.6 fF/um to 0.8 fF/um of the first sizing pass. About 0.78 fF of it is extracted wiring, most of that the source bar crossing the drain in met2. The sizing must read the measured figure.
 - The mismatch rows are the sigma of 30 samples with fixed seeds at tt. The kit's mismatch terms give 1.60 % a finger (head 2.63 %, body 1.21 %), 0.80 % a four-finger unit, 1.13 % for the difference of two units and 0.80 % for the pair ratio. The unit ceiling of 1.1 % (1.55 % for a difference) holds the mid-string INL sigma, 11.3 times the unit sigma in LSB, to a quarter of 0.5 LSB.
+- The eight-finger unit has half the four-finger unit's variance by the same terms: 0.57 % a unit and 0.80 % for the difference of two units, against 0.826 % over the 30 samples. Its ceiling is the four-finger unit's, because the INL sigma is 11.3 times the unit sigma whatever the unit.
 
 The device table doc/device_table.csv is written by `make characterise` (sizing/characterise.tcl), and its first line names the commit that made it. It holds the on-resistance of the switch device at total widths of 1, 2, 4 and 8 um and at 0.25, 0.4 and 0.5 V, its drain capacitance off, the unit resistor at 1 to 6, 8, 10 and 12 fingers and 0.51 um to 2 um, and fingers of res_high_po_2p85 for the settling study, at the three corners and the ss_cold crossing (ss, 1.62 V, -40 C, high resistors and capacitors). It is simulated from the kit's device models with the drawn geometry of a two-finger device, not from the layouts, so its on-resistance of the 4 um switch reads about 15 % above the extracted cell (276 Ohm against 239 Ohm at tt and 0.25 V). The on-resistance per micron of width is not constant: at tt and 0.25 V it is 1384, 1168, 1104 and 1065 Ohm um for 1, 2, 4 and 8 um, because the widths fall in different model bins.
 
@@ -159,6 +168,8 @@ Each kind of figure in the table is compared with a hand calculation in tests/ch
 | guard_ring_20x20_w0p6_dnw | clean | open | pass |
 | pair_res_f4_l0p51_c2 | clean | pass | pass |
 | row_res_f4_l0p51_n8_d1 | clean | pass | pass |
+| unit_resistor_f8_l0p51 | clean | pass | pass |
+| row_res_f8_l0p51_n8_d1 | clean | pass | pass |
 
 The verdict of the run is SIGNOFF OPEN, for the one open item below.
 
