@@ -254,6 +254,9 @@ cell-parasitics:
 # LADDER WIRING FOR THE SIZING
 # Not part of all or CI. Writes doc/ladder_wiring.csv, the capacitance of the
 # buses, taps and switch gates of the extracted ladder, which the sizing reads.
+# doc/ladder_wiring_f4.csv is the four-finger ladder's, written by the same
+# command at commit 9553082, from which the settling study scales
+# (sizing/candidates.tcl).
 ladder-wiring: extracted
 	tclsh sizing/wiring.tcl build/extracted/ladder_rc.spice doc/ladder_wiring.csv
 

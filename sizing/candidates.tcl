@@ -6,7 +6,11 @@ set cells_table doc/cell_parasitics.csv
 set corners_of_study {ss_hot ss_cold}
 
 # PRESENT LAYOUT
-# The string is one row of 130 units at 5.80 um, and each bus runs 754 um.
+# The four-finger ladder that the study started from, and its extraction
+# (make ladder-wiring at commit 9553082), kept apart from the wiring of the
+# ladder as built, which the sizing reads. The string is one row of 130
+# units at 5.80 um, and each bus runs 754 um.
+set wiring_table doc/ladder_wiring_f4.csv
 set present {
     unit_fingers 4 switch_cell tap_switch_w4_l0p15 row_length 754.0
     area 205148.9 row_height 26.02 band_height 66.9 width 809.2
