@@ -21,7 +21,7 @@ make test   # runs our own tests, two suites at a time, ending with 'N passed, N
 
 `tclsh bench/timing.tcl signoff/ladder.benches.toml RUNS OUT CORE` runs each bench of a `signoff sim` run folder (RUNS is its spec folder) again at each corner on one core, the mismatch samples left out, from its own copy in OUT, and prints a table of the time to read the netlist, to the first solution and in the analyses, from ngspice's own counters (doc/ladder.md, CI time).
 
-The settling study runs outside CI too: `make cell-parasitics` writes doc/cell_parasitics.csv from plain extractions of the candidate cells, `make ladder-wiring` writes doc/ladder_wiring.csv, the wiring of the extracted ladder that the sizing reads, and `make candidates` prints the candidates of doc/sizing.md on the sizing's network model.
+The settling study runs outside CI too: `make cell-parasitics` writes doc/cell_parasitics.csv from plain extractions of the candidate cells, `make ladder-wiring` writes doc/ladder_wiring.csv, the wiring of the extracted ladder that the sizing reads, and `make candidates` prints the candidates of doc/sizing.md on the sizing's network model, scaled from the first layout's wiring in doc/ladder_wiring_f4.csv.
 
 `make images` renders the datasheet pictures in doc/images from the built layouts, and `make lock` copies the locked limits from ../shared/lock, the folder beside the project that holds them (CI never does).
 

@@ -70,7 +70,7 @@ The floorplan was fixed before any of the ladder was drawn, so that the decoder 
  +--> x   VREFN end                                 VREFP end
 ```
 
-- **String.** The 128 units lie in one straight row along x, with one dummy unit at each end. Each unit_resistor_f4_l0p51 is turned by 90 degrees, so its fingers run across the row and its 5.80 um ring pitch runs along it. The row is 754 um long and 26 um high. Tap k is the junction of units k and k + 1, at x = 5.80 k from the VREFN end.
+- **String.** The 128 units lie in one straight row along x, with one dummy unit at each end. Each unit is turned by 90 degrees, so its fingers run across the row and its 5.80 um ring pitch runs along it. The row is 754 um long, 26 um high with the first layout's unit_resistor_f4_l0p51 and 51 um with the eight-finger unit_resistor_f8_l0p51 that the settling study chose (Ladder layout). Tap k is the junction of units k and k + 1, at x = 5.80 k from the VREFN end.
 - **Folds.** The string has no fold. Every junction, including those at the two dummies and at VREFP and VREFN, is the same met2 bridge over the shared ring, so no segment carries wiring that another lacks (architecture, Layout). A folded string would not shorten the buses, which must pass every tap either way, and it would put one fold's switches out of reach of their decoder column.
 - **Switches.** The switches of a tap sit beside it, the positive side above the string and the negative side below. Each side has one switch on every tap for cycle 4, and a second switch on the even taps that cycles 1 to 3 select (42 of them), 170 in all. Two switches of 2.63 um fit side by side in the 5.80 um pitch.
 - **Buses.** VRLP and VRHP run along the positive switch band on met4, 1 um wide at 4 um spacing, between the switches and the string, VRLP next to the string. VRHN and VRLN mirror them below, VRHN next to the string. Each switch drain (the shared middle strip) drops to its bus, and each tap reaches its switch sources on met2, passing under the two buses of its side. The plan and the first layout had the buses on met3, 2 um wide at 2 um spacing.
@@ -170,7 +170,14 @@ The delay figure was held once against the last stage alone, on the extracted ce
 
 ## Ladder layout
 
-`coire::ladder` (layout/ladder.tcl) draws the cell `ladder` from the sizes file design/ladder.tcl, following the floorplan above. The cell is 809.2 um by 253.5 um, 205,148.9 um² (ladder.area_um2 in signoff), six times the stretch row's 33,600 um², which scales the paper's DAC from 65 nm. The string alone is 754 um by 26 um, so the ladder's area is set by the decoders and the string's length at the pitch of its four-finger units.
+`coire::ladder` (layout/ladder.tcl) draws the cell `ladder` from the sizes file design/ladder.tcl, following the floorplan above. Since the settling study (sizing note, Choice with the extracted wiring) its unit is unit_resistor_f8_l0p51, eight fingers of res_high_po_5p73 at l = 0.51 um, in place of the four-finger unit_resistor_f4_l0p51 of the first layout. The fingers run across the string, so only the string's band grows, from 26 um to 51 um, and the buses, switches, gate routes and decoders keep their places and lengths.
+
+| Layout | Unit | Cell (um) | Area (um²) | String (um) |
+|---|---|---|---|---|
+| first layout | unit_resistor_f4_l0p51 | 809.2 by 253.5 | 205,148.9 | 754 by 26 |
+| present layout | unit_resistor_f8_l0p51 | 809.2 by 278.4 | 225,248.7 | 754 by 51 |
+
+The area is ladder.area_um2 of signoff, from `.ci/run` on a fresh clone of commit 0314900 (the present layout) and the closing run of the first layout. It is 6.7 times the stretch row's 33,600 um², which scales the paper's DAC from 65 nm: the two decoders take 135,048 um² and are as long as the string. The settling study's estimate for the eight-finger unit was 225,249 um² (sizing note, Candidates). The picture is made by `make images` from the layout of commit 0314900.
 
 ![ladder](images/ladder.png)
 
@@ -252,6 +259,25 @@ Elimination keeps the resistance between the nodes that stay exactly (tests/redu
 
 ### Against the sign-off's own extraction
 
+**The eight-finger ladder.** The settle and supply benches ran at ss_hot on the sign-off's own resistance extraction of the eight-finger ladder (`signoff sim signoff/ladder_rc.toml settle supply --corner ss_hot -j 2`, one run each, on the layout of commit 0314900), and on our netlists of the same layout, at most two runs at a time beside other runs. Each netlist below gives resistance to the 133 analog nets and to the nets named. The trials were made by extract/analog_rc.tcl with other net lists and run by scratch configurations outside the repository; `make extracted` is from `.ci/run` on commit 0314900, and `make extracted-full` from `signoff sim signoff/ladder_full.toml settle supply --corner ss_hot -j 2`.
+
+| Netlist | Resistors | settle (ns) | supply_step (LSB) | settle run |
+|---|---|---|---|---|
+| sign-off's "rc" | 118,871 | 4.2265 | 0.0865 | 1042 s |
+| `make extracted`, the 133 analog nets | 6,478 | 3.9338, -6.9 % | 0.2084, +141 % | 412 s for three corners in CI |
+| and the decoder's nets, gate routes and inputs (a_*, B2 to B7, P2 to P4), a trial | 31,714 | 4.0090, -5.1 % | 0.2063, +139 % | 256 s |
+| and VSSA, the p-well under the string and switches, a trial | 201,380 | 3.9545, -6.4 % | | 524 s |
+| and VDDD and VSSD, unreduced, a trial | 206,584 | 4.2041, -0.5 % | 0.0983, +13.6 % | 562 s |
+| `make extracted-full`, every net, reduced | 32,785 | 4.1957, -0.7 % | 0.1398, +61.6 % | 376 s |
+
+- `make extracted` holds neither figure within 1 %: settling reads 0.29 ns fast (-6.9 %, -1.7 % to -2.0 % on the first layout) and the supply step 2.4 times the sign-off's. Both err the same way as on the first layout, by more.
+- The resistance of the decoder's supply meshes, VDDD and VSSD, carries almost all of it: with them alone added, settling agrees within 0.5 % and the supply step falls from 0.208 to 0.098 LSB. The decoder's own nets and the gate routes bring 0.075 ns, and VSSA 0.021 ns. Why these meshes weigh more here than on the first layout, where every net's resistance moved settling by 2 %, was not looked into.
+- `make extracted-full` holds settling within 1 % (-0.7 %) but reads the supply step 62 % high. Its reduction joins the meshes' nodes within 2 um squares, and the unreduced trial with VDDD and VSSD reads 0.098 LSB, so the joins are the likely cause; that was not tested further. The 1 % on the supply step is not met by any of our netlists.
+- A netlist with VDDD and VSSD in CI would cost about four times the 133 nets' run on the settle and supply benches (562 s and 487 s a run against about 140 s), and the ladder stage already takes 27.7 minutes on two cores (CI time), so CI keeps the 133 nets. The settle row holds on the sign-off's own extraction with 0.77 ns to spare, and the supply row with 0.41 LSB. The comparison stays listed in signoff/pending (miss:extraction_against_signoff_rc).
+
+**The first layout.** The figures below are of the four-finger ladder.
+
+
 The sign-off's own resistance extraction (`parasitics = "rc"`) gives the ladder 395,722 resistors, which the sign-off reduces to about 125,000 for the simulator, 109,000 of them in the meshes of VSSD, VSSA and VDDD that the kit's device rings, the gate cells' taps and the decoder rails make. The rows take 48 runs at the three corners and the 30 samples, the tap plan's with 85 operating points each, so that netlist cannot be simulated within CI's hour on two cores. signoff/ladder_rc.toml runs the settle and supply benches on it, and `make compare-extraction` holds `make extracted` to it at ss_hot (extract/compare.tcl, within 1 % or, for settling, 20 ps).
 
 The sign-off's own extraction does not give the same figures twice. Four runs of signoff/ladder_rc.toml on the present layout read settle 5.6944, 5.7046, 5.7121 and 5.7069 ns and the supply step 0.2468, 0.2447, 0.2427 and 0.2432 LSB, and the reduced netlist held 125,025 resistors in one run and 125,004 in another. The spread of the supply step, 1.7 %, is wider than the 1 % asked. The first three runs were made on the tree of commit b4b6faa with the changes of the settling study, the fourth on commit 7ec5459, all with `signoff sim signoff/ladder_rc.toml settle supply --corner ss_hot -j 2` beside other runs. Nor does our own: Magic's resistance network changes slightly from one run to the next, and four builds of `make extracted-full` from the same code read settle 5.6935 ns to 5.7459 ns and the supply step 0.2514 LSB to 0.2529 LSB. Below, each figure is given against the fourth run of the sign-off's and, in brackets, the range of its differences from all four.
@@ -321,7 +347,7 @@ The first comparison gave more nets resistance in turn, each netlist unreduced. 
 
 ## Settling on the extracted ladder
 
-The settle row misses at ss_hot on the extracted ladder. The schematic settled in 2.96 ns there, and the layout adds about 200 fF of wiring to each bus, whose load was 100 fF of cref and the drains of 85 switches, so the time constant of a bus more than doubles. The worst step is still cycle 4 into cycle 1, the largest swing, on each of the four buses. Each attempt below was built, checked in DRC and LVS (the first and the second) or built on a scratch copy (the third), extracted with `make extracted` and run on the settle bench at ss_hot.
+The first layout missed the settle row at ss_hot on the extracted ladder, and the eight-finger ladder meets it at every corner (attempt 4). The schematic settled in 2.96 ns there, and the layout adds about 200 fF of wiring to each bus, whose load was 100 fF of cref and the drains of 85 switches, so the time constant of a bus more than doubles. The worst step is still cycle 4 into cycle 1, the largest swing, on each of the four buses. Each attempt below was built, checked in DRC and LVS (the first and the second) or built on a scratch copy (the third), extracted with `make extracted` and run on the settle bench at ss_hot.
 
 | Attempt | Change | settle at ss_hot |
 |---|---|---|
@@ -329,10 +355,11 @@ The settle row misses at ss_hot on the extracted ladder. The schematic settled i
 | 1 | buses on met4, 1 um wide at 4 um spacing, 183 fF and 215 fF | 5.52 ns |
 | 2 | attempt 1 with a five-finger unit in a scratch copy of the sizes file | 4.89 ns |
 | 3 | attempt 1 with an 8 um switch, on the sizing's model only | 6.50 ns |
+| 4 | the settling study's choice, built whole: attempt 1 with the eight-finger unit (unit_resistor_f8_l0p51), sizes file, schematic, layout, DRC, LVS and every row | 3.93 ns (4.23 ns on the sign-off's own extraction) |
 
 The sizing's network model agrees with the bench once it takes the extracted wiring. For the step into tap 96 at ss_hot it gives 5.47 ns against 5.47 ns on the settle bench of `make extracted` (sizing note, Sizing against the layout). A wider switch loses, because its drains add more to every bus than its channel takes off one step.
 
-This section once took the 20 Ohm floor of the primitives' unit_resistance row as a bound on the string, and the five-finger unit, 17.4 Ohm at ff_cold, was set aside for it. That row characterises the cell unit_resistor_f4_l0p51 alone. A ladder built of another unit is held by that unit's own rows, signed off as a variant of its own, and by the ladder's rows, and the ladder's current row leaves nine tenths of its budget unused (0.168 mA at ff_cold against 1.5 mA). The row is therefore not out of reach. The settling study (sizing note, Candidates) compares lower-resistance units, a switch cell with less coupling between its drain and sources, a folded string and a two-level selection on the sizing's model with the extracted wiring, and chooses a unit of eight fingers with the present switch, which settles every legal step in 3.81 ns at ss_hot and 3.38 ns at ss_cold on the model. The settle row stays open in signoff/pending until that ladder is built.
+This section once took the 20 Ohm floor of the primitives' unit_resistance row as a bound on the string, and the five-finger unit, 17.4 Ohm at ff_cold, was set aside for it. That row characterises the cell unit_resistor_f4_l0p51 alone. A ladder built of another unit is held by that unit's own rows, signed off as a variant of its own, and by the ladder's rows, and the ladder's current row leaves nine tenths of its budget unused (0.168 mA at ff_cold against 1.5 mA). The row is therefore not out of reach. The settling study (sizing note, Candidates) compares lower-resistance units, a switch cell with less coupling between its drain and sources, a folded string and a two-level selection on the sizing's model with the extracted wiring, and chooses a unit of eight fingers with the present switch, which settles every legal step in 3.81 ns at ss_hot and 3.38 ns at ss_cold on the model. Attempt 4 builds that ladder. Its settle row reads 3.07, 3.93 and 2.55 ns at tt, ss_hot and ff_cold on `make extracted` (`.ci/run` on a fresh clone of commit 0314900), and 3.76 ns at the ss_cold crossing (Crossings note). The sign-off's own resistance extraction reads 4.23 ns at ss_hot, 0.29 ns slower than `make extracted` (Extraction). The model with the eight-finger ladder's own wiring gives 3.80 ns for the worst legal step at ss_hot, and the step into tap 96 lies 3.2 % fast of the bench (sizing note, Sizing against the layout). The row has left signoff/pending.
 
 ## Benches
 
@@ -372,56 +399,82 @@ The output resistance bench was changed in the same way: each selection is set b
 
 ## Figures
 
-The extracted figures are from `.ci/run` on a fresh clone of commit 927a8ab under `taskset -c 0,1` (build/signoff/ladder/spec/values.csv of that run), and the schematic's, in parentheses, from `.ci/run` on a fresh clone at commit c3e0c99, with the decoder of its layout in the schematic. Every row holds on the extracted ladder at every corner except the settle row at ss_hot.
+Every row of the eight-finger ladder beside the first layout's, on the extracted ladder (`make extracted`). The present figures are from `.ci/run` on a fresh clone of commit 0314900 under `taskset -c 0,1` (build/signoff/ladder/spec/values.csv of that run), and the first layout's, in parentheses, from the closing `.ci/run` of the first layout, on a fresh clone of commit 963ee9f. Every row holds at every corner and over the 30 samples.
 
 | Row | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| inl (LSB) | 0.0005 (0.0003) | 0.0059 (0.0004) | 0.0006 (0.0003) | 0.5 |
-| inl_mismatch, worst of 30 (LSB) | 0.243 (0.242) | | | 0.5 |
-| dnl (LSB) | 0.0005 (0.0002) | 0.0005 (0.0002) | 0.0005 (0.0002) | 0.5 |
-| dnl_mismatch, worst of 30 (LSB) | 0.027 (0.034) | | | 0.5 |
-| settle (ns) | 4.51 (2.36) | 5.51 (2.96) | 3.82 (1.62) | 5 |
-| current (mA) | 0.145 (0.154) | 0.126 (0.133) | 0.168 (0.179) | 1.5 |
-| supply_step (LSB) | 0.297 (0.374) | 0.296 (0.396) | 0.296 (0.337) | 0.5 |
+| inl (LSB) | 0.0047 (0.0024) | 0.0055 (0.0069) | 0.0051 (0.0029) | 0.5 |
+| inl_ff_hot, at ff_cold, 125 C and 1.62 V (LSB) | | | 0.0060 (not a row) | 0.5 |
+| inl_mismatch, worst of 30 (LSB) | 0.187, sample 24 (0.243, sample 6) | | | 0.5 |
+| dnl (LSB) | 0.0043 (0.0023) | 0.0038 (0.0020) | 0.0051 (0.0025) | 0.5 |
+| dnl_mismatch, worst of 30 (LSB) | 0.018, sample 1 (0.026, sample 26) | | | 0.5 |
+| settle (ns) | 3.07 (4.58) | 3.93 (5.60) | 2.55 (3.87) | 5 |
+| current (mA) | 0.281 (0.144) | 0.245 (0.126) | 0.323 (0.167) | 1.5 |
+| supply_step (LSB) | 0.199 (0.298) | 0.208 (0.298) | 0.189 (0.297) | 0.5 |
 | tap_plan (errors) | 0 (0) | 0 (0) | 0 (0) | 0 |
-| rout_064 (Ohm) | 1187.5 (1052.5) | 1496.5 (1359.0) | 981.5 (847.0) | 2093 |
-| rout_096 (Ohm) | 1010.0 (887.0) | 1348.0 (1221.0) | 811.0 (689.0) | 1897 |
-| rout_128 (Ohm) | 424.5 (338.0) | 793.5 (699.5) | 274.0 (188.0) | 1105 |
-| wake, printed only (ns) | 9.55 (4.27) | 11.79 (5.45) | 7.67 (3.34) | 5, for reference |
-| area, printed only (um²) | 205,148.9 | | | 33,600 |
+| rout_064 (Ohm) | 806.0 (1227.0) | 1050.5 (1535.5) | 658.5 (1020.5) | 1387 (2093) |
+| rout_096 (Ohm) | 724.5 (1039.5) | 1014.0 (1377.0) | 568.5 (840.0) | 1367 (1897) |
+| rout_128 (Ohm) | 442.5 (442.0) | 811.5 (811.0) | 292.0 (291.0) | 1105 |
+| decode_errors | 0 (0) | 0 (0) | 0 (0) | 0 |
+| decoder_delay_ns (ns) | 0.359 (0.359) | 0.473 (0.473) | 0.280 (0.280) | 0.5 |
+| decoder_delay_ss_cold, at ss_hot and -40 C (ns) | | 0.515 (not a row) | | 0.5, missed, listed |
+| wake, printed only (ns) | 6.43 (9.63) | 8.08 (11.86) | 5.16 (7.75) | 5, for reference |
+| area, printed only (um²) | 225,248.7 (205,148.9) | | | 33,600 |
 
-- The settle row misses at ss_hot by 0.51 ns (see Settling on the extracted ladder). Runs of commits 5115204 and d0a52fd on the same layout read 5.52 ns, within the deck's 80 ps step. The worst step at every corner is cycle 4 into cycle 1, where each bus swings furthest.
-- The supply row reads 0.30 LSB at every corner, less than on the schematic, because the same charge from the switch gates now lands on a bus of about twice the capacitance. VDDD and VSSD are extracted as capacitance only, so the drop along the decoder's rails is not in the figure.
-- The INL at ss_hot rises to 0.006 LSB, because the extraction brings the switches' drain and source areas and with them their leakage at 125 C. The schematic's netlist had no areas and missed it.
-- The output resistance grows by 86 Ohm to 138 Ohm, the wiring of the tap line, the bar and the bus in series with the switch, and keeps its margin at every tap.
-- The wake-up from buses at 0 V takes 11.8 ns at ss_hot. It happens once at power-up, and the row is printed only.
-- The ladder is 809.2 um by 253.5 um. The area is six times the stretch row, which scales the paper's 65 nm DAC, because the string is one row of 130 four-finger units at a 5.8 um pitch and each decoder is as long as the string.
+- The settle row is met with 1.07 ns to spare at ss_hot on `make extracted`, and 0.77 ns on the sign-off's own resistance extraction (4.23 ns, Extraction). The worst step at every corner is still cycle 4 into cycle 1. The eight-finger unit halves the string's Thevenin resistance, which was more than half of each bus's time constant after extraction (sizing note, Candidates).
+- The ladder current doubles, to 0.323 mA at ff_cold, a fifth of the 1.5 mA row.
+- The output resistance rows tighten with the sizes file (1.5 times the sizing's largest value over the corners, design/ladder.tcl), to 1387 Ohm and 1367 Ohm at taps 64 and 96, and tap 128 keeps 1105 Ohm, where the switch alone sets it. The quartered switch's fault reads 4283 Ohm at tap 128 at ss_hot, and the sizing's model puts the quartered switch at 7.75 ns on the settle row too (design review DR1).
+- The supply step falls by a third, because the same charge from the switch gates now meets a string of half the resistance.
+- The INL and DNL at tt and ff_cold double with the current through the same bridges and tap lines. The mismatch falls, the worst INL sample from 0.243 LSB to 0.187 LSB, because a unit of eight fingers has half the variance of one of four.
+- The decoder is the same cell, and its figures are unchanged. Its delay at the ss_cold crossing is now a row (Crossings note) and misses its own 0.5 ns by 15 ps, listed in signoff/pending.
+- The wake-up from buses at 0 V takes 8.1 ns at ss_hot. It happens once at power-up, and the row is printed only.
 
 ## CACE datasheet
 
-cace/ladder.yaml runs the linearity and settle benches on the extracted ladder, the netlist that `signoff extract signoff/ladder.toml ladder` writes, over VDD 1.62, 1.8 and 1.98 V, -40, 27 and 125 C and the tt, ss and ff corners (ss with high and ff with low resistors and capacitors, as in sign-off), and the linearity over 30 mismatch samples at each corner. The figures below are from `make cace-ladder` on the tree of commit 80de96f (build/cace/runs/RUN_2026-12-21_12-09-30), which ran all 144 conditions, two at a time, in 88 minutes. The settle condition at ss, 125 C and 1.62 V, which had not run on the schematic, ran here.
+cace/ladder.yaml runs the linearity and settle benches on the extracted ladder, the netlist that `signoff extract signoff/ladder.toml ladder` writes, over VDD 1.62, 1.8 and 1.98 V, -40, 27 and 125 C and the tt, ss and ff corners (ss with high and ff with low resistors and capacitors, as in sign-off), and the linearity over 30 mismatch samples at each corner. The figures below are of the eight-finger ladder, from `make cace-ladder CACE_JOBS=3` on the layout and benches of commit 0314900 (build/cace/runs/RUN_2026-12-22_19-25-13), which ran all 144 conditions, three at a time, in 30 minutes, beside other runs. The first layout's figures, from its run of commit 80de96f, stand in parentheses.
 
 | Figure | Conditions | Worst | Where | Limit | Status |
 |---|---|---|---|---|---|
-| INL (LSB) | 27 | 0.0059 | ss, 1.62 V, 125 C | 0.5 | pass |
-| DNL (LSB) | 27 | 0.0005 | ff, 1.62 V, -40 C | 0.5 | pass |
-| Ladder current (mA) | 27 | 0.168 | ff, -40 C, at every VDD | 1.5 | pass |
-| INL with mismatch (LSB) | 90 | 0.243 | seed 6, at tt, ss and ff | 0.5 | pass |
-| DNL with mismatch (LSB) | 90 | 0.027 | seed 26, at tt, ss and ff | 0.5 | pass |
-| Settling time (ns) | 27 | 5.52 | ss, 1.62 V, 125 C | 5 | fail |
+| INL (LSB) | 27 | 0.0060 (0.0059) | ff, 125 C, at every VDD (ss, 1.62 V, 125 C) | 0.5 | pass |
+| DNL (LSB) | 27 | 0.0051 (0.0005) | ff, at every VDD and temperature (ff, 1.62 V, -40 C) | 0.5 | pass |
+| Ladder current (mA) | 27 | 0.323 (0.168) | ff, -40 C, at every VDD | 1.5 | pass |
+| INL with mismatch (LSB) | 90 | 0.188 (0.243) | seed 24 at ss (seed 6) | 0.5 | pass |
+| DNL with mismatch (LSB) | 90 | 0.018 (0.027) | seed 1 at ss (seed 26) | 0.5 | pass |
+| Settling time (ns) | 27 | 3.93 (5.52) | ss, 1.62 V, 125 C | 5 | pass (fail at 8 conditions) |
 
 ![INL against code over the mismatch samples](images/ladder_inl_mismatch.png)
 
 ![Settling time against temperature](images/ladder_settle_temperature.png)
 
-- The settle figure fails at 8 of its 27 conditions, every ss condition but 1.98 V and -40 C (5.00 ns). The worst is the sign-off corner ss_hot. The earlier CACE run on the schematic found its worst settling at ss and -40 C (3.89 ns), but on the extracted ladder the buses' wiring sets the time, and ss at -40 C and 1.62 V reads 5.33 ns, below ss_hot. tt and ff hold at every supply and temperature, tt at most 4.86 ns (1.62 V, 125 C).
-- The seeds give the same mismatch draw at every corner, so the INL with mismatch moves by less than 0.002 LSB between corners. The worst sample, seed 6, is sample 6 of the sign-off's inl_mismatch row.
-- CACE builds its corner models itself (cace/models.tcl), and the figures agree with signoff's runs at the same conditions. Against the run of `.ci/run` on commit 13b03a8, settle reads 4.5082 ns at tt on both and 5.5186 ns against 5.5185 ns at ss, 1.62 V, 125 C, the INL at ss_hot and seed 6 at tt agree to the printed digit (0.005851 and 0.24264 LSB), and settle at ss, 1.62 V, -40 C equals the ss_cold crossing (5.3283 ns, Crossings note).
+- Every figure passes at every condition. The first layout's settle figure failed at 8 of its 27 conditions, every ss condition but 1.98 V and -40 C. The eight-finger ladder reads at most 3.93 ns, at ss, 1.62 V and 125 C, the sign-off corner ss_hot, and 3.76 ns at ss, 1.62 V and -40 C, the ss_cold crossing. tt reads at most 3.40 ns and ff 2.90 ns.
+- The INL is worst at ff and 125 C (0.0060 LSB, the ff_hot crossing's figure to the digit, Crossings note), where the switches leak most. The first layout's worst was at ss_hot, 0.0059 LSB.
+- The seeds give the same mismatch draw at every corner, so the INL with mismatch moves by less than 0.002 LSB between corners. The worst sample, seed 24, is sample 24 of the sign-off's inl_mismatch row (0.187 LSB at tt).
+- CACE builds its corner models itself (cace/models.tcl), and the figures agree with signoff's runs at the same conditions: settle 3.0686 ns at tt, 3.934 ns at ss, 1.62 V, 125 C (3.9338 ns in sign-off), 2.545 ns at ff, 1.98 V, -40 C, and the current 0.3232 mA at ff_cold, each to the printed digit of both.
 - The plots are drawn from the run by `make cace-ladder-plots` (cace/plots.py), which computes each level's INL as bench/figures.tcl does and stops when its largest |INL| differs from the run's figure.
+- cace/templates/ladder_linearity.sch and ladder_settle.sch, which cace/templates.tcl writes from the benches, had not been written again after the benches began to save only the vectors that they read. This run wrote them again, and they are committed with it.
 
 ## CI time
 
-The architecture gives each stage of `.ci/run` a share of CI's hour on two cores (Continuous integration). Beside each share stands the stage's time in the closing run of the ladder's CI-time work: `.ci/run` on a fresh clone of commit ea143b2 under `taskset -c 0,1`, with an empty HOME and a bare environment (`env -i PATH=... HOME=`), and nothing else running on the machine.
+### The eight-finger ladder
+
+`.ci/run` on a fresh clone of commit 0314900 under `taskset -c 0,1`, with an empty HOME and a bare environment, passed in 1794 s (29.9 min), while the CACE run, the crossings' last runs and the extraction trials ran on the other six cores:
+
+| stage | budget on 2 cores | commit 0314900 | first layout, commit ea143b2 |
+|---|---|---|---|
+| install and own tests | 3 min | 78 s (install 5 s, tests 73 s) | 72 s |
+| build layouts and netlists | 5 min | 32 s (build 31 s, own checks 1 s) | 24 s |
+| signoff primitives | 5 min | 24 s | 11 s |
+| signoff ladder, with faults | 25 min | 1659 s (27.7 min) | 1377 s (23.0 min) |
+| signoff attenuator, with faults | 12 min, reserved | 1 s | 1 s |
+| whole run | 60 min | 1794 s (29.9 min) | 1485 s (24.8 min) |
+
+In the ladder stage the spec rows took 1489 s and the three faults 170 s, with DRC (113 s), extraction (51 s) and LVS (51 s) beside the first runs. The runs, summed over corners and samples from the times of each run's files, against the first layout's in the run of commit ea143b2: tap plan 1013 s (801 s), linearity 556 s in 34 runs (531 s in 33), supply 430 s (393 s), settle 412 s (347 s), decoder logic 134 s (132 s), wake-up 119 s (94 s), output resistance 106 s (89 s) and decoder timing 91 s in 4 runs (55 s in 3). The two rows at the crossings take one run each. The other benches take 10 % to 26 % longer: the eight-finger netlist holds twice the resistor fingers, and the machine's other six cores were busy, which the first layout's run did not have. The processes of the run held at most 5.8 GB together (the resident memory of every process working in the clone, summed every 5 s), in the ladder stage.
+
+The whole run stays within CI's hour. The ladder stage is 2.7 minutes over the ladder's 25-minute share, which the 12 minutes reserved for the attenuator and the 18 minutes left in the hour can take. The run was not repeated on a quiet machine.
+
+### The first layout
+
+This and the sections below it, to Earlier runs, are of the four-finger ladder. The architecture gives each stage of `.ci/run` a share of CI's hour on two cores (Continuous integration). Beside each share stands the stage's time in the closing run of the ladder's CI-time work: `.ci/run` on a fresh clone of commit ea143b2 under `taskset -c 0,1`, with an empty HOME and a bare environment (`env -i PATH=... HOME=`), and nothing else running on the machine.
 
 | stage | budget on 2 cores | measured under taskset -c 0,1, commit ea143b2 |
 |---|---|---|

@@ -4,7 +4,7 @@ COIRE builds its analog blocks from five SKY130 cells: a unit resistor, a tap sw
 
 A generator takes a dict of parameters and merges it over its defaults. It stops with an error that names the parameter when a key is unknown, a value is out of range or off the 0.005 um grid, or the kit (`kit`, default sky130A) is not installed. The cell name carries the sizes, with `p` in place of the decimal point (unit_resistor_f4_l0p51).
 
-`make layouts` builds the signed-off variants listed in design/primitives.tcl and writes one GDS for each under build/gds. The pictures below are made by `make images` (doc/render.py) from those layouts, built at commit be119dd. Unless a figure says otherwise, it comes from the primitives sign-off run (`signoff run signoff/primitives.toml`) at the same commit, on the extracted layouts.
+`make layouts` builds the signed-off variants listed in design/primitives.tcl and writes one GDS for each under build/gds. The pictures below are made by `make images` (doc/render.py) from those layouts, built at commit be119dd. Unless a figure says otherwise, it comes from the primitives sign-off run (`signoff run signoff/primitives.toml`) at the same commit, on the extracted layouts. The eight-finger variants came at commit 0314900, and their figures are from that commit's `.ci/run` on a fresh clone and their pictures from `make images` on its layouts.
 
 ## Unit resistor
 

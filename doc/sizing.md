@@ -10,7 +10,7 @@ We size both blocks with code that reads the device table (doc/device_table.csv,
 
 - The Thevenin resistance of tap k is k(128 - k)/128 units at the corner's unit resistance.
 - The switch resistance is read from the table at the drawn width and interpolated at the tap's voltage. Below 0.25 V the 0.25 V figure is taken, which reads high.
-- A bus carries cref (100 fF), its wiring and the drains of 85 switches off, and each tap its wiring and 14 fF for the resistor ends and its two to four switch sources. The first sizing took 50 fF of wiring a bus and none on a tap beyond the 14 fF, as estimates. The sizing now reads the wiring of the layout that it sizes from doc/ladder_wiring.csv, which `make ladder-wiring` (sizing/wiring.tcl) writes from `make extracted` and whose first line names the command, the commit and the netlist. Every bus takes the largest of the four (214.6 fF) and each tap its mean (26.8 fF). With each bus's own wiring the model breaks the balance of the two sides at taps 32 and 96 and reads 5.79 ns at ss_hot against 5.60 ns on the bench, whose four buses settle within 0.1 ns of each other, so the largest is taken.
+- A bus carries cref (100 fF), its wiring and the drains of 85 switches off, and each tap its wiring and 14 fF for the resistor ends and its two to four switch sources. The first sizing took 50 fF of wiring a bus and none on a tap beyond the 14 fF, as estimates. The sizing now reads the wiring of the layout that it sizes from doc/ladder_wiring.csv, which `make ladder-wiring` (sizing/wiring.tcl) writes from `make extracted` and whose first line names the command, the commit and the netlist. Every bus takes the largest of the four (214.6 fF) and each tap its mean (26.8 fF on the first layout, 45.1 fF on the eight-finger ladder, whose wider unit brings larger heads and longer tap lines). The first layout's extraction stays in doc/ladder_wiring_f4.csv, because the settling study scales from it. With each bus's own wiring the model breaks the balance of the two sides at taps 32 and 96 and reads 5.79 ns at ss_hot against 5.60 ns on the bench, whose four buses settle within 0.1 ns of each other, so the largest is taken.
 - The decoder delay was budgeted at 0.5 ns, four gates at ss_hot, before the decoder was drawn, and the first sizing took 0.493 ns from the decoder's fourth attempt. The sizing now takes the drawn decoder's worst on the extracted decoder_timing bench at each corner: 0.473 ns at ss_hot (reference ladder note, Decoder layout) and 0.515 ns at ss_cold (crossings note).
 - The one-pole figure takes each bus alone with an ideal ladder, as equation (1) does. The network figure solves the whole ladder, 127 taps with their capacitance and all four buses switching together, by backward Euler in 5 ps steps. It stops once every node is inside the band, because an RC network with fixed sources never leaves it again.
 - Settling is the last time a bus lies more than 0.5 LSB (0.98 mV) from its tap, plus the decoder delay.
@@ -128,7 +128,9 @@ The worst step of every candidate but unit_f12 at ss_hot is cycle 4 into cycle 1
 
 We choose the unit of eight fingers of res_high_po_5p73 at l = 0.51 um with the present 4 um switch, one row and one level of selection. It settles every legal step in 3.81 ns at ss_hot and 3.38 ns at ss_cold on the model, 3.87 ns and 3.57 ns with the model's offsets, inside the 4 ns target at both corners. It is the candidate of least current that meets the target (six fingers read 4.38 ns), and it keeps the floorplan and the topology of the architecture, so the plan needs no new review. Its string row grows from 26 um to 51 um, the ladder from 205,149 um² to about 225,000 um², and the current at ff_cold from 0.179 mA to 0.359 mA on the model, a quarter of the 1.5 mA row. It lowers the output resistance at taps 64 and 96 and leaves tap 128, where the switch alone sets it. The li switch (unit_f8_li, 3.68 ns) stays available for more margin at the cost of a switch variant of its own.
 
-The unit of eight fingers is a primitive variant of its own, unit_resistor_f8_l0p51, with rows of its own in the primitives' configuration. At 0.25 V it reads 12.71 Ohm at tt, 14.71 Ohm at ss_hot, 10.89 Ohm at ff_cold and 14.17 Ohm at ss_cold in the device table. A quartered switch (unit_f8_quartered, 1 um) reads 3972 Ohm at tap 128 on the model, three and a half times the row, and now also misses the settle row on the model (6.91 ns at ss_hot), because the bus keeps its wiring whatever the switch width (design review DR1).
+The unit of eight fingers is a primitive variant of its own, unit_resistor_f8_l0p51, with rows of its own in the primitives' configuration.
+
+**Built.** `make size-ladder` chooses the same design by its own rule, the least current that settles every legal step within 4 ns at ss_hot on the network model with the extracted wiring. At commit 963ee9f, with the first layout's wiring, it read 3.61 ns and wrote the sizes file of the eight-finger ladder. At commit ac4571d, with the wiring of the eight-finger ladder as built (`make ladder-wiring` at commit 00221c4), it chose the same unit and switch and the same output resistance limits, and read 3.80 ns, because each tap carries 59.1 fF in place of 40.8 fF. The study's scaling had put it at 57.4 fF, and the area at 225,249 um² against the 225,248.7 um² built. On the extracted ladder the design settles in 3.93 ns at ss_hot (`make extracted`) and 4.23 ns on the sign-off's own extraction, against the model's 3.87 ns with its offset, and its output resistance at ss_hot reads 1050.5 / 1014.0 / 811.5 Ohm against the study's 1065 / 1024 / 811 (ladder note, Figures). At 0.25 V it reads 12.71 Ohm at tt, 14.71 Ohm at ss_hot, 10.89 Ohm at ff_cold and 14.17 Ohm at ss_cold in the device table. A quartered switch (unit_f8_quartered, 1 um) reads 3972 Ohm at tap 128 on the model, three and a half times the row, and now also misses the settle row on the model (6.91 ns at ss_hot), because the bus keeps its wiring whatever the switch width (design review DR1).
 
 ## Step attenuator
 
@@ -200,5 +202,6 @@ The first run, on the schematic-level decoder, read 3.02 ns on the bench and +8.
 | sizing with its 50 fF wiring estimate, first layout extraction | 3.63 ns | 5.43 ns | -33.2 % |
 | sizing with the extracted wiring, `make extracted` | 5.47 ns | 5.47 ns | +0.0 % |
 | sizing with the extracted wiring, the sign-off's own extraction | 5.47 ns | 5.64 ns | -3.1 % |
+| eight-finger ladder, sizing with its own extracted wiring, `make extracted` | 3.80 ns | 3.93 ns | -3.2 % |
 
-With its own estimate the first sizing lay 33 % fast, past the 20 % of the review. With the extracted figures, 214.6 fF a bus and 40.8 fF a tap, the model lies within 4 % of both extractions, so the network model holds and the estimate did not, and the miss has left signoff/pending. `tclsh sizing/settle_wiring.tcl TAP_FF WIRING_FF ...` evaluates the sized unit and switch on the model with other wiring figures.
+With its own estimate the first sizing lay 33 % fast, past the 20 % of the review. With the extracted figures, 214.6 fF a bus and 40.8 fF a tap, the model lies within 4 % of both extractions, so the network model holds and the estimate did not, and the miss has left signoff/pending. On the eight-finger ladder `make compare-settle` at commit ac4571d, with 214.6 fF a bus and 59.1 fF a tap, puts the model 3.2 % fast of the bench, within the 20 % of the review (design review DR5). `tclsh sizing/settle_wiring.tcl TAP_FF WIRING_FF ...` evaluates the sized unit and switch on the model with other wiring figures.
