@@ -459,18 +459,20 @@ cace/ladder.yaml runs the linearity and settle benches on the extracted ladder, 
 
 `.ci/run` on a fresh clone of commit 0314900 under `taskset -c 0,1`, with an empty HOME and a bare environment, passed in 1794 s (29.9 min), while the CACE run, the crossings' last runs and the extraction trials ran on the other six cores:
 
-| stage | budget on 2 cores | commit 0314900 | first layout, commit ea143b2 |
-|---|---|---|---|
-| install and own tests | 3 min | 78 s (install 5 s, tests 73 s) | 72 s |
-| build layouts and netlists | 5 min | 32 s (build 31 s, own checks 1 s) | 24 s |
-| signoff primitives | 5 min | 24 s | 11 s |
-| signoff ladder, with faults | 25 min | 1659 s (27.7 min) | 1377 s (23.0 min) |
-| signoff attenuator, with faults | 12 min, reserved | 1 s | 1 s |
-| whole run | 60 min | 1794 s (29.9 min) | 1485 s (24.8 min) |
+| stage | budget on 2 cores | commit 0314900, other runs beside it | commit f37229e, nothing beside it | first layout, commit ea143b2 |
+|---|---|---|---|---|
+| install and own tests | 3 min | 78 s (install 5 s, tests 73 s) | 68 s (install 3 s, tests 65 s) | 72 s |
+| build layouts and netlists | 5 min | 32 s (build 31 s, own checks 1 s) | 30 s (build 29 s, own checks 1 s) | 24 s |
+| signoff primitives | 5 min | 24 s | 20 s | 11 s |
+| signoff ladder, with faults | 25 min | 1659 s (27.7 min) | 1610 s (26.8 min) | 1377 s (23.0 min) |
+| signoff attenuator, with faults | 12 min, reserved | 1 s | 1 s | 1 s |
+| whole run | 60 min | 1794 s (29.9 min) | 1729 s (28.8 min) | 1485 s (24.8 min) |
+
+Commit f37229e differs from commit 0314900 in its documents and a blank line of the benches file, and its run gave every row's figure at every corner the same to the printed digit.
 
 In the ladder stage the spec rows took 1489 s and the three faults 170 s, with DRC (113 s), extraction (51 s) and LVS (51 s) beside the first runs. The runs, summed over corners and samples from the times of each run's files, against the first layout's in the run of commit ea143b2: tap plan 1013 s (801 s), linearity 556 s in 34 runs (531 s in 33), supply 430 s (393 s), settle 412 s (347 s), decoder logic 134 s (132 s), wake-up 119 s (94 s), output resistance 106 s (89 s) and decoder timing 91 s in 4 runs (55 s in 3). The two rows at the crossings take one run each. The other benches take 10 % to 26 % longer: the eight-finger netlist holds twice the resistor fingers, and the machine's other six cores were busy, which the first layout's run did not have. The processes of the run held at most 5.8 GB together (the resident memory of every process working in the clone, summed every 5 s), in the ladder stage.
 
-The whole run stays within CI's hour. The ladder stage is 2.7 minutes over the ladder's 25-minute share, which the 12 minutes reserved for the attenuator and the 18 minutes left in the hour can take. The run was not repeated on a quiet machine.
+Run again with nothing else on the machine (`.ci/run` on a fresh clone of commit f37229e under `taskset -c 0,1`), the ladder stage took 1610 s: spec rows 1440 s, faults 170 s, DRC 132 s, with tap plan 985 s, linearity 527 s, supply 420 s, settle 395 s, decoder logic 148 s, wake-up 111 s, output resistance 92 s and decoder timing 74 s. Its processes again held at most 5.8 GB together, and the whole machine 6.1 GB. The whole run stays within CI's hour. The ladder stage is 1.8 minutes over the ladder's 25-minute share, which the 12 minutes reserved for the attenuator and the 31 minutes left in the hour can take.
 
 ### The first layout
 
