@@ -72,12 +72,16 @@ build/extracted/full/ladder_full.spice: build/extracted/full/ladder_all.spice ex
 .PHONY: extracted-full
 
 # NETLISTS
+# xschem's simulation form, with the diffusion areas and resistances of every
+# transistor, because the sign-off simulates a block on it until its layout
+# exists. The LVS form leaves them out, which read the attenuator's bandwidth
+# 5 % to 9 % high, and netgen's sky130A setup drops those properties in LVS.
 netlists: $(CELLS:%=build/netlist/%.spice)
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/*.sch xschem/*.sym)
 	@test -f $(XSCHEMRC) || { echo "kit $(PDK) is not installed under $(PDK_ROOT)"; exit 1; }
 	@mkdir -p build/netlist $(HOME)/.xschem
-	$(XSCHEM) --tcl 'set lvs_netlist 1; set top_is_subckt 1' -o build/netlist --netlist_filename $*.spice $<
+	$(XSCHEM) --tcl 'set top_is_subckt 1' -o build/netlist --netlist_filename $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "a symbol of $* is missing"; rm -f $@; exit 1; }
 	@# A symbol without its schematic gives an empty subcircuit and no message
@@ -149,7 +153,10 @@ CACE_VENV := build/cace/venv
 # Each ngspice run of the extracted ladder holds about 2.5 GB, so the runs at
 # once are limited to keep a shared machine within its memory.
 CACE_JOBS ?= 2
-CACE_TEMPLATES := cace/templates/ladder_linearity.sch cace/templates/ladder_settle.sch
+CACE_TEMPLATES := cace/templates/ladder_linearity.sch cace/templates/ladder_settle.sch \
+	cace/templates/attenuator_gain.sch cace/templates/attenuator_bandwidth.sch
+CACE_BENCHES := bench/ladder_linearity.sch bench/ladder_settle.sch \
+	bench/attenuator_gain.sch bench/attenuator_bandwidth.sch
 
 cace-ladder: build/netlist/ladder.spice build/extracted/ladder_rc.spice build/cace/xschem/xschemrc build/cace/models/tt.spice
 	signoff extract signoff/ladder.toml ladder --out build/cace/extract --to build/cace/netlist/rcx
@@ -180,10 +187,26 @@ cace-ladder-plots: $(CACE_VENV)/bin/cace
 		$(CACE_VENV)/bin/python cace/plots.py $$run doc/images
 
 # Written from the benches, and committed
-$(CACE_TEMPLATES) &: cace/templates.tcl bench/ladder_linearity.sch bench/ladder_settle.sch
+$(CACE_TEMPLATES) &: cace/templates.tcl $(CACE_BENCHES)
 	tclsh cace/templates.tcl
 
 .PHONY: cace-ladder cace-ladder-schematic cace-ladder-plots
+
+# CACE DATASHEET OF THE ATTENUATOR
+# Not part of all or CI, and on the schematic until the layout is built. The
+# schematic is linked beside the ladder's, and the runs are kept under
+# build/cace/runs/attenuator.
+cace-attenuator-schematic: build/netlist/attenuator.spice build/cace/xschem/xschemrc build/cace/models/tt.spice $(CACE_TEMPLATES)
+	ln -sf $(CURDIR)/xschem/attenuator.sch $(CURDIR)/xschem/attenuator.sym build/cace/xschem/
+	COLUMNS=150 $(CACE_VENV)/bin/cace cace/attenuator.yaml --source schematic --jobs $(CACE_JOBS) --no-progress-bar \
+		|| { echo "cace-attenuator-schematic: CACE failed or a row is out of its limit; see the summary above and the newest run under build/cace/runs/attenuator"; exit 1; }
+
+cace-attenuator-plots: $(CACE_VENV)/bin/cace
+	@run=$$(ls -dt build/cace/runs/attenuator/RUN_* 2>/dev/null | head -n 1); \
+		test -n "$$run" || { echo "cace-attenuator-plots: no run under build/cace/runs/attenuator"; exit 1; }; \
+		$(CACE_VENV)/bin/python cace/plots.py --block attenuator $$run doc/images
+
+.PHONY: cace-attenuator-schematic cace-attenuator-plots
 
 # SIZING AGAINST THE SETTLE BENCH
 # The step into tap 96 at ss_hot on the extracted ladder, within 20 % of the
@@ -200,6 +223,17 @@ compare-settle-schematic: netlists benches
 	tclsh sizing/compare_settle.tcl build/signoff/ladder.sim.settle/spec/settle/ss_hot schematic
 
 .PHONY: compare-settle compare-settle-schematic
+
+# ATTENUATOR SIZING AGAINST THE BANDWIDTH BENCH
+# Not part of all or CI. The least bandwidth at ss_hot on the schematic,
+# within 20 % of the sizing without its wiring allowances, which the
+# schematic does not carry. The sim exits non-zero when a row misses, and
+# the comparison still stands, so its status is left to the script.
+compare-bandwidth-schematic: netlists benches
+	-signoff sim signoff/attenuator.toml bandwidth --corner ss_hot --samples 0 --out build/compare/attenuator
+	tclsh sizing/compare_bandwidth.tcl build/compare/attenuator/spec/bandwidth/ss_hot
+
+.PHONY: compare-bandwidth-schematic
 
 # CROSSINGS OF THE LADDER
 # Not part of all or CI. The crossings that the sign-off corners leave out
@@ -230,6 +264,22 @@ ladder-schematic:
 	tclsh xschem/ladder_schematic.tcl
 
 .PHONY: ladder-schematic
+
+# ATTENUATOR SCHEMATIC
+# Writes xschem/attenuator.sch and xschem/state_decoder.sch with their
+# symbols from design/attenuator.tcl, and they are committed with the script.
+attenuator-schematic:
+	tclsh xschem/attenuator_schematic.tcl
+
+.PHONY: attenuator-schematic
+
+# ATTENUATOR BENCHES
+# Writes bench/attenuator_*.sch and bench/state_logic.sch, which are
+# committed with their script.
+attenuator-benches:
+	tclsh bench/attenuator_benches.tcl
+
+.PHONY: attenuator-benches
 
 # DECODER BENCHES
 # Writes bench/decoder_logic.sch and bench/decoder_timing.sch, which are

@@ -1,6 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source bench/figures.tcl
+source xschem/drawing.tcl
 
 set symbol xschem/tap_decoder.sym
 set wire_load 2f                ;# wiring outside the decoder cell, floorplan estimate
@@ -8,29 +9,6 @@ set edge 100                    ;# input ramps in ps, 0 % to 100 %
 set period 1500                 ;# ps a state in the timing bench
 set hold 2000                   ;# ps a state in the logic bench
 set time_step 20                ;# ps, largest
-
-proc revision {} {
-    if {[catch {exec git rev-parse --short HEAD} commit]
-            || [catch {exec git status --porcelain} changes]} {
-        error "cannot read the git revision"
-    }
-    return [expr {$changes eq "" ? $commit : "$commit-dirty"}]
-}
-
-# Pins of the symbol as {name x y}
-proc symbol_pins {path} {
-    if {![file isfile $path]} {
-        error "$path is missing"
-    }
-    set file [open $path]
-    set text [read $file]
-    close $file
-    set pins {}
-    foreach {- left top right bottom name} [regexp -all -inline -line {^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+) dir=\w+\}$} $text] {
-        lappend pins [list $name [expr {round(($left + $right) / 2)}] [expr {round(($top + $bottom) / 2)}]]
-    }
-    return $pins
-}
 
 proc vector_list {names} {
     set list {}
@@ -41,12 +19,6 @@ proc vector_list {names} {
 }
 
 # SCHEMATIC PARTS
-# xschem reads the code block as a quoted attribute, so its braces and
-# quotes are escaped.
-proc escaped {text} {
-    return [string map [list \{ \\\{ \} \\\} \" \\\\\"] $text]
-}
-
 proc schematic {title notes code} {
     global symbol
     set pins [symbol_pins $symbol]

@@ -572,10 +572,16 @@ proc input_state {table index vdd} {
 }
 
 # Problems with one state's output levels, a dict of output and volts
-proc level_problems {levels expected vdd} {
+proc level_problems {levels expected vdd {outputs ""}} {
     global high_fraction low_fraction
+    if {$outputs eq ""} {
+        set outputs [decoder_outputs]
+    }
+    if {$expected ni $outputs} {
+        error "$expected is not among the outputs judged"
+    }
     set problems {}
-    foreach output [decoder_outputs] {
+    foreach output $outputs {
         if {![dict exists $levels $output]} {
             error "$output is missing from the results"
         }
@@ -807,6 +813,249 @@ proc decoder_timing_figures {table ramps} {
         decoder_on_ns [expr {$worst_on * 1e9}] decoder_off_ns [expr {$worst_off * 1e9}]]
 }
 
+# ATTENUATOR
+
+set attenuator_states 8
+set step_db 3.0
+set large_signal_frequencies {1e6 1e8}
+
+proc large_signal_file {frequency state level} {
+    return [format "large_%gmhz_%d_%s.txt" [expr {$frequency / 1e6}] $state $level]
+}
+
+# One column of wrdata besides its scale, checked to be a positive number at
+# every point
+proc read_response {path} {
+    set table [read_vectors $path]
+    if {[dict size $table] != 2} {
+        error "$path: a scale and one column expected, found [dict size $table] columns"
+    }
+    set name [lindex [dict keys $table] 1]
+    set scale [column $table scale]
+    set values [column $table $name]
+    foreach frequency $scale value $values {
+        if {!($value > 0)} {
+            error "$path: $name is $value at $frequency"
+        }
+    }
+    return [list $scale $values]
+}
+
+# Differential gain of every state at 1 MHz, from gain_<state>.txt
+proc read_gains {folder} {
+    global attenuator_states
+    set gains {}
+    for {set state 0} {$state < $attenuator_states} {incr state} {
+        set path [file join $folder gain_$state.txt]
+        lassign [read_response $path] frequencies values
+        if {[llength $values] != 1} {
+            error "$path: one point expected, found [llength $values]"
+        }
+        if {abs([lindex $frequencies 0] - 1e6) > 1} {
+            error "$path: the gain is at [lindex $frequencies 0] Hz, not 1 MHz"
+        }
+        lappend gains [lindex $values 0]
+    }
+    return $gains
+}
+
+proc gain_db {gain} {
+    return [expr {20 * log10($gain)}]
+}
+
+# The worst of |gain(k) - gain(k+1) - 3 dB| over the steps. Errors within
+# tie_db of each other are ties and go to the first step, so that rounding
+# in the data files does not pick the step.
+set tie_db 1e-9
+
+proc gain_figures {gains} {
+    global attenuator_states step_db tie_db
+    if {[llength $gains] != $attenuator_states} {
+        error "$attenuator_states gains expected, found [llength $gains]"
+    }
+    set figures {}
+    set worst -1
+    set worst_step ""
+    foreach near [lrange $gains 0 end-1] far [lrange $gains 1 end] step [lsearch -all [lrange $gains 1 end] *] {
+        set error [expr {abs([gain_db $near] - [gain_db $far] - $step_db)}]
+        if {$error > $worst + $tie_db} {
+            set worst $error
+            set worst_step $step
+        }
+    }
+    lappend figures step_error_db $worst worst_step_from $worst_step
+    foreach gain $gains state [lsearch -all $gains *] {
+        lappend figures gain_${state}_db [gain_db $gain]
+    }
+    return $figures
+}
+
+# The first frequency at which the response falls 3 dB below its first
+# point, interpolated in dB against log frequency
+proc corner_frequency {frequencies values} {
+    if {[llength $values] < 2} {
+        error "a sweep of [llength $values] points"
+    }
+    set target [expr {[gain_db [lindex $values 0]] - 10 * log10(2)}]
+    set previous_frequency ""
+    foreach frequency $frequencies value $values {
+        if {$previous_frequency ne "" && !($frequency > $previous_frequency)} {
+            error "the sweep goes from $previous_frequency Hz to $frequency Hz"
+        }
+        set level [gain_db $value]
+        if {$previous_frequency ne "" && $level <= $target} {
+            set fraction [expr {($previous_level - $target) / ($previous_level - $level)}]
+            return [expr {10 ** (log10($previous_frequency) + $fraction * (log10($frequency) - log10($previous_frequency)))}]
+        }
+        set previous_frequency $frequency
+        set previous_level $level
+    }
+    error "the response does not fall 3 dB by $previous_frequency Hz"
+}
+
+# The least -3 dB frequency over the states, ties within a part in 1e9 to
+# the lower state
+proc bandwidth_figures {responses} {
+    global attenuator_states
+    if {[llength $responses] != $attenuator_states} {
+        error "$attenuator_states responses expected, found [llength $responses]"
+    }
+    set figures {}
+    set least ""
+    foreach response $responses state [lsearch -all $responses *] {
+        if {abs([lindex $response 0 0] - 1e6) > 1} {
+            error "state $state: the sweep starts at [lindex $response 0 0] Hz, not 1 MHz"
+        }
+        set frequency [corner_frequency {*}$response]
+        lappend figures bandwidth_${state}_mhz [expr {$frequency / 1e6}]
+        if {$least eq "" || $frequency < $least * (1 - 1e-9)} {
+            set least $frequency
+            set least_state $state
+        }
+    }
+    return [concat [list bandwidth_mhz [expr {$least / 1e6}] least_state $least_state] $figures]
+}
+
+# Amplitude of the component at the given frequency over the last whole
+# period of an evenly sampled wave
+proc fundamental {times values frequency} {
+    set period [expr {1.0 / $frequency}]
+    set stop [lindex $times end]
+    set start [expr {$stop - $period}]
+    set cosine 0.0
+    set sine 0.0
+    set count 0
+    foreach time $times value $values {
+        if {$time < $start - 1e-6 * $period || $time >= $stop - 1e-6 * $period} continue
+        set phase [expr {2 * acos(-1) * $frequency * $time}]
+        set cosine [expr {$cosine + $value * cos($phase)}]
+        set sine [expr {$sine + $value * sin($phase)}]
+        incr count
+    }
+    if {$count < 16} {
+        error "$count points in the last period"
+    }
+    return [expr {2 * hypot($cosine, $sine) / $count}]
+}
+
+# Gain of one run, output fundamental over source fundamental
+proc large_signal_gain {path frequency} {
+    set table [read_vectors $path]
+    set names [dict keys $table]
+    if {[llength $names] != 3} {
+        error "$path: a time and two columns expected"
+    }
+    set times [column $table scale]
+    set first [lindex $times 0]
+    if {[llength $times] < 2} {
+        error "$path: one point"
+    }
+    if {$first != 0} {
+        error "$path: the run starts at $first s, not at the operating point"
+    }
+    set step [expr {([lindex $times end] - $first) / ([llength $times] - 1)}]
+    foreach time $times index [lsearch -all $times *] {
+        if {abs($time - $first - $index * $step) > 1e-3 * $step} {
+            error "$path: the time $time is off the even grid"
+        }
+    }
+    if {[lindex $times end] < 2.0 / $frequency * (1 - 1e-6)} {
+        error "$path: the run ends at [lindex $times end] s, before two periods"
+    }
+    set source [fundamental $times [column $table [lindex $names 2]] $frequency]
+    if {!($source > 0)} {
+        error "$path: no source signal"
+    }
+    return [expr {[fundamental $times [column $table [lindex $names 1]] $frequency] / $source}]
+}
+
+# The worst |full-scale gain - small-signal gain| over the states at each
+# frequency, ties within tie_db to the lower state
+proc large_signal_figures {folder} {
+    global attenuator_states large_signal_frequencies tie_db
+    set figures {}
+    foreach frequency $large_signal_frequencies {
+        set suffix [expr {$frequency == 1e6 ? "" : [format "_%gmhz" [expr {$frequency / 1e6}]]}]
+        set worst -1
+        for {set state 0} {$state < $attenuator_states} {incr state} {
+            set full [large_signal_gain [file join $folder [large_signal_file $frequency $state full]] $frequency]
+            set small [large_signal_gain [file join $folder [large_signal_file $frequency $state small]] $frequency]
+            set error [expr {[gain_db $full] - [gain_db $small]}]
+            if {abs($error) > $worst + $tie_db} {
+                set worst [expr {abs($error)}]
+                set worst_state $state
+            }
+        }
+        lappend figures large_signal_error${suffix}_db $worst large_signal_state$suffix $worst_state
+    }
+    return $figures
+}
+
+# STATE DECODER
+
+proc state_logic_order {} {
+    return {0 1 2 3 4 5 6 7}
+}
+
+# One line a state, each state once, S<state> high and the others low
+proc state_logic_figures {table} {
+    global attenuator_states high_fraction low_fraction
+    set vdd [decoder_supply $table]
+    set count [llength [dict get $table scale]]
+    if {$count != $attenuator_states} {
+        error "$attenuator_states states expected, found $count"
+    }
+    set outputs {}
+    for {set state 0} {$state < $attenuator_states} {incr state} {
+        lappend outputs S$state
+    }
+    set seen {}
+    set errors 0
+    for {set index 0} {$index < $count} {incr index} {
+        set state 0
+        foreach pin {A2 A1 A0} {
+            set value [lindex [column $table v($pin)] $index]
+            if {$value > $high_fraction * $vdd} {
+                set state [expr {2 * $state + 1}]
+            } elseif {$value < $low_fraction * $vdd} {
+                set state [expr {2 * $state}]
+            } else {
+                error [format "%s is at %.3f V at %g, neither low nor high" $pin $value [lindex [dict get $table scale] $index]]
+            }
+        }
+        if {$state in $seen} {
+            error "state $state a second time"
+        }
+        lappend seen $state
+        set levels {}
+        foreach output $outputs {
+            dict set levels $output [lindex [column $table v($output)] $index]
+        }
+        incr errors [llength [level_problems $levels S$state $vdd $outputs]]
+    }
+    return [list state_decode_errors $errors]
+}
+
 # RUNNING
 
 proc figures {kind folder} {
@@ -834,8 +1083,24 @@ proc figures {kind folder} {
         decoder_timing {
             return [decoder_timing_figures [read_vectors [file join $folder wave.txt]] [read_ramps [file join $folder ramps.txt]]]
         }
+        gain {
+            return [gain_figures [read_gains $folder]]
+        }
+        bandwidth {
+            set responses {}
+            for {set state 0} {$state < $::attenuator_states} {incr state} {
+                lappend responses [read_response [file join $folder bandwidth_$state.txt]]
+            }
+            return [bandwidth_figures $responses]
+        }
+        large_signal {
+            return [large_signal_figures $folder]
+        }
+        state_logic {
+            return [state_logic_figures [read_vectors [file join $folder levels.txt]]]
+        }
         default {
-            error "unknown kind '$kind', expected linearity, settle, supply, plan, rout, wake, decoder_logic or decoder_timing"
+            error "unknown kind '$kind', expected linearity, settle, supply, plan, rout, wake, decoder_logic, decoder_timing, gain, bandwidth, large_signal or state_logic"
         }
     }
 }
@@ -845,13 +1110,15 @@ proc format_figure {name value} {
         *_lsb {return [format %.6f $value]}
         *_ns {return [format %.4f $value]}
         *_ohm {return [format %.2f $value]}
+        *_db {return [format %.5f $value]}
+        *_mhz {return [format %.3f $value]}
         default {return [format %d $value]}
     }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh bench/figures.tcl linearity|settle|supply|plan|rout|wake|decoder_logic|decoder_timing"
+        puts stderr "usage: tclsh bench/figures.tcl linearity|settle|supply|plan|rout|wake|decoder_logic|decoder_timing|gain|bandwidth|large_signal|state_logic"
         exit 2
     }
     if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {

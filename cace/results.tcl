@@ -32,7 +32,7 @@ if {[file isfile deck_figures.txt]} {
 
 # DATA FILE
 # CACE expects SI units and scales the limits by the datasheet's unit.
-set scales {*_ns 1e-9 *_ma 1e-3}
+set scales {*_ns 1e-9 *_ma 1e-3 *_mhz 1e6}
 set columns {}
 foreach name $figure_names {
     if {![dict exists $figures $name]} {

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
 import importlib.util
+import itertools
+import math
 import os
 import shutil
 import struct
@@ -11,6 +13,7 @@ import yaml
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "cace", "plots.py")
+RESULTS = os.path.join(ROOT, "cace", "results.tcl")
 TIMEOUT = 120  # seconds for one run of the script
 
 UNITS = 128
@@ -29,6 +32,30 @@ SETTLE_CORNERS = ("tt", "ss")
 SUPPLIES = (1.62, 1.8)
 TEMPERATURES = (-40, 27, 125)
 
+STATES = 8
+FREQUENCIES = [1e6 * 10 ** (point / 40) for point in range(161)]
+ATTENUATOR_IMAGES = ("attenuator_gain_frequency.png", "attenuator_step_error_mismatch.png",
+                     "attenuator_bandwidth_temperature.png")
+ATTENUATOR_TITLES = ("Attenuator gain against frequency", "Attenuator step error with mismatch",
+                     "Attenuator bandwidth")
+ATTENUATOR_COUNTS = (2, 6, 12)
+
+# Made-up mismatch samples as (corner, seed, state, bump in dB). A bump on one
+# state of straight 3 dB steps gives a largest step error of exactly the bump.
+# The worst sample is the first run of tt_mm and ss_mm and the second of ff_mm.
+GAIN_SAMPLES = [
+    ("tt_mm", 1, 3, 0.12), ("tt_mm", 2, 5, -0.07), ("ss_mm", 1, 0, 0.2),
+    ("ss_mm", 2, 7, -0.15), ("ff_mm", 1, 2, 0.09), ("ff_mm", 2, 4, -0.11),
+]
+WORST_LINES = (
+    "worst tt_mm sample: seed 1, largest |step error| 0.1200 dB",
+    "worst ss_mm sample: seed 1, largest |step error| 0.2000 dB",
+    "worst ff_mm sample: seed 2, largest |step error| 0.1100 dB",
+)
+
+# Set by main, where the attenuator's run is built once and copied for each case
+scratch_folder = None
+
 
 # FAKE RUN FOLDERS
 
@@ -42,6 +69,22 @@ def straight_taps(bumps=()):
 def write(path, text):
     with open(path, "w") as file:
         file.write(text)
+
+
+def lines_of(path):
+    with open(path) as file:
+        return file.readlines()
+
+
+def fields_of(path):
+    with open(path) as file:
+        return file.read().split()
+
+
+# Every corner, supply and temperature of the settle and bandwidth runs, with
+# the run's index
+def supply_conditions():
+    return enumerate(itertools.product(SETTLE_CORNERS, SUPPLIES, TEMPERATURES))
 
 
 def conditions(corner, **others):
@@ -75,13 +118,9 @@ def build_run(folder, samples=SAMPLES):
     for index, (corner, seed, tap, bump) in enumerate(samples):
         mismatch.append(mismatch_run(folder, index, corner, seed, straight_taps([(tap, bump)]), f"{abs(bump):.6g}"))
     settle = []
-    index = 0
-    for corner in SETTLE_CORNERS:
-        for vdd in SUPPLIES:
-            for temperature in TEMPERATURES:
-                seconds = (3.0 + 0.5 * SETTLE_CORNERS.index(corner) + (1.8 - vdd) + temperature / 100) * 1e-9
-                settle.append(settle_run(folder, index, corner, vdd, temperature, f"{seconds:.5g}"))
-                index += 1
+    for index, (corner, vdd, temperature) in supply_conditions():
+        seconds = (3.0 + 0.5 * SETTLE_CORNERS.index(corner) + (1.8 - vdd) + temperature / 100) * 1e-9
+        settle.append(settle_run(folder, index, corner, vdd, temperature, f"{seconds:.5g}"))
     return mismatch, settle
 
 
@@ -89,10 +128,74 @@ def data_path(run):
     return os.path.join(run, next(name for name in os.listdir(run) if name.endswith(".data")))
 
 
+# The data file is written by cace/results.tcl from the wrdata files, as in a
+# CACE run, so that the script is held to bench/figures.tcl
+def write_results(run, kind, data, figures):
+    result = subprocess.run(["tclsh", RESULTS, kind, data] + figures, cwd=run, capture_output=True,
+                            text=True, timeout=TIMEOUT)
+    if result.returncode != 0:
+        raise RuntimeError(f"cace/results.tcl {kind} failed in {run}: {' '.join(result.stderr.split())}")
+
+
+def sweep_text(name, points):
+    return f" frequency         {name}\n" + "".join(f" {frequency:.10e}  {value:.10e}\n" for frequency, value in points)
+
+
+def pole(state, corner, vdd, temperature):
+    return 1e6 * (300 + 20 * state - 40 * SETTLE_CORNERS.index(corner) + 100 * (vdd - 1.8) - 0.3 * temperature)
+
+
+def response(state, frequency, pole_frequency):
+    return 10 ** (-3 * state / 20) / (1 + (frequency / pole_frequency) ** 2) ** 0.5
+
+
+def make_attenuator_run(folder):
+    mismatch = os.path.join(folder, "parameters", "gain_mismatch")
+    for index, (corner, seed, bumped, bump) in enumerate(GAIN_SAMPLES):
+        run = os.path.join(mismatch, f"run_{index:02d}")
+        os.makedirs(run)
+        write(os.path.join(run, "conditions.yaml"), conditions(corner, seed=seed))
+        for state in range(STATES):
+            gain = 10 ** ((-3 * state + (bump if state == bumped else 0)) / 20)
+            write(os.path.join(run, f"gain_{state}.txt"), sweep_text("gain", [(1e6, gain)]))
+        write_results(run, "gain", f"attenuator_gain_{index}.data", ["step_error_db"])
+
+    bandwidth = os.path.join(folder, "parameters", "bandwidth")
+    for index, (corner, vdd, temperature) in supply_conditions():
+        run = os.path.join(bandwidth, f"run_{index:02d}")
+        os.makedirs(run)
+        write(os.path.join(run, "conditions.yaml"), conditions(corner, vdd=vdd, temperature=temperature))
+        for state in range(STATES):
+            corner_frequency = pole(state, corner, vdd, temperature)
+            points = [(frequency, response(state, frequency, corner_frequency)) for frequency in FREQUENCIES]
+            write(os.path.join(run, f"bandwidth_{state}.txt"), sweep_text("response", points))
+        figures = ["bandwidth_mhz"] + [f"bandwidth_{state}_mhz" for state in range(STATES)]
+        write_results(run, "bandwidth", f"attenuator_bandwidth_{index}.data", figures)
+
+
+def runs_of(folder, parameter):
+    parent = os.path.join(folder, "parameters", parameter)
+    return [os.path.join(parent, name) for name in sorted(os.listdir(parent))]
+
+
+# Returns the mismatch runs and the bandwidth runs, the typical one (tt,
+# 1.8 V, 27 C) at index 4 and the one of least bandwidth (ss, 1.62 V, 125 C)
+# at index 8
+def build_attenuator_run(folder):
+    template = os.path.join(scratch_folder, "attenuator_run")
+    if not os.path.isdir(template):
+        shutil.rmtree(template + "_partial", ignore_errors=True)
+        make_attenuator_run(template + "_partial")
+        os.rename(template + "_partial", template)
+    shutil.copytree(template, folder)
+    return runs_of(folder, "gain_mismatch"), runs_of(folder, "bandwidth")
+
+
 # RUNNING THE SCRIPT
 
-def run_script(run, images, partial=False):
+def run_script(run, images, partial=False, block=None):
     command = [sys.executable, SCRIPT, run, images] + (["--partial"] if partial else [])
+    command += ["--block", block] if block else []
     result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT)
     return result.returncode, result.stdout, result.stderr
 
@@ -114,11 +217,20 @@ def png_title(path):
     return None
 
 
-def expect_images(images, stdout, counts, titles):
-    for name, count, title in zip((INL_IMAGE, SETTLE_IMAGE), counts, titles):
+def expect_lines(stdout, expected):
+    lines = stdout.splitlines()
+    for line in expected:
+        if line not in lines:
+            return f"no line '{line}' in: {' | '.join(lines)}"
+    return None
+
+
+def expect_images(images, stdout, counts, titles, names=(INL_IMAGE, SETTLE_IMAGE)):
+    for name, count, title in zip(names, counts, titles):
         path = os.path.join(images, name)
-        if f"wrote {path}: {count} runs" not in stdout.splitlines():
-            return f"no line 'wrote {path}: {count} runs' in: {' | '.join(stdout.splitlines())}"
+        problem = expect_lines(stdout, [f"wrote {path}: {count} runs"])
+        if problem:
+            return problem
         found = png_title(path) if os.path.isfile(path) else None
         if found is None:
             return f"{name} is missing or is not a PNG with a title"
@@ -127,11 +239,20 @@ def expect_images(images, stdout, counts, titles):
     return None
 
 
-def expect_pass(result, images, counts=(6, 12), titles=("Ladder INL with mismatch", "Ladder settling time")):
+def expect_pass(result, images, counts=(6, 12), titles=("Ladder INL with mismatch", "Ladder settling time"),
+                names=(INL_IMAGE, SETTLE_IMAGE)):
     code, stdout, stderr = result
     if code != 0:
         return f"expected exit 0, got {code}: {' '.join(stderr.split()) or 'no stderr'}"
-    return expect_images(images, stdout, counts, titles)
+    return expect_images(images, stdout, counts, titles, names)
+
+
+def expect_attenuator_pass(result, images, counts=ATTENUATOR_COUNTS, titles=ATTENUATOR_TITLES):
+    return expect_pass(result, images, counts, titles, ATTENUATOR_IMAGES)
+
+
+def run_attenuator(run, images, partial=False):
+    return run_script(run, images, partial, block="attenuator")
 
 
 def expect_failure(result, images, path, reason):
@@ -219,8 +340,7 @@ def case_inl_past_tolerance_below(folder, images):
 def case_taps_128_lines(folder, images):
     mismatch, _ = build_run(folder)
     path = os.path.join(mismatch[2], "taps.txt")
-    with open(path) as file:
-        lines = file.readlines()
+    lines = lines_of(path)
     write(path, "".join(lines[:-1]))
     return expect_failure(run_script(folder, images), images, path, "129 taps expected, found 128")
 
@@ -228,8 +348,7 @@ def case_taps_128_lines(folder, images):
 def case_taps_unparsed_line(folder, images):
     mismatch, _ = build_run(folder)
     path = os.path.join(mismatch[1], "taps.txt")
-    with open(path) as file:
-        lines = file.readlines()
+    lines = lines_of(path)
     lines[64] = "64 v(xdut.t64)\n"
     write(path, "".join(lines))
     return expect_failure(run_script(folder, images), images, f"{path}:65", "'v(xdut.t64)' is not a number")
@@ -326,14 +445,9 @@ def case_unfinished_partial(folder, images):
     problem = expect_pass(result, images, counts=(5, 10),
                           titles=("Ladder INL with mismatch, 1 unfinished run skipped",
                                   "Ladder settling time, 2 unfinished runs skipped"))
-    if problem:
-        return problem
-    lines = result[1].splitlines()
-    for count, parameter in (("1 unfinished run", "linearity_mismatch"), ("2 unfinished runs", "settle")):
-        expected = f"skipped {count} in {os.path.join(folder, 'parameters', parameter)}"
-        if expected not in lines:
-            return f"no line '{expected}' in: {' | '.join(lines)}"
-    return None
+    return problem or expect_lines(result[1], [
+        f"skipped {count} in {os.path.join(folder, 'parameters', parameter)}"
+        for count, parameter in (("1 unfinished run", "linearity_mismatch"), ("2 unfinished runs", "settle"))])
 
 
 def case_no_mismatch_finished(folder, images):
@@ -365,6 +479,249 @@ def case_missing_parameter_folder(folder, images):
                           "no such parameter folder")
 
 
+# ATTENUATOR CASES
+
+def case_corner_frequency(plots):
+    # 3.0103 dB into a 6 dB fall over the decade from 100 MHz
+    found = plots.corner_frequency([1e6, 1e8, 1e9], [1.0, 1.0, 10 ** (-6 / 20)])
+    expected = 10 ** (8 + 10 * math.log10(2) / 6)
+    if abs(found - expected) > 1e-6 * expected:
+        return f"{found} Hz, expected {expected} Hz"
+    try:
+        plots.corner_frequency([1e6, 1e7], [1.0, 0.8])
+    except ValueError as error:
+        if "does not fall 3 dB" not in str(error):
+            return f"a sweep that does not fall 3 dB gave '{error}'"
+        return None
+    return "a sweep that does not fall 3 dB gave a frequency"
+
+
+def case_step_errors(plots):
+    errors = plots.step_errors([0.0, -3.1, -6.0, -8.95, -12.0])
+    expected = [0.1, -0.1, -0.05, 0.05]
+    if any(abs(error - value) > 1e-12 for error, value in zip(errors, expected)) or len(errors) != 4:
+        return f"{errors}, expected {expected}"
+    return None
+
+
+def case_worst_sample(plots):
+    # The larger ss_mm sample must not count at tt_mm
+    for first, second, expected in (([0.1, -0.3], [0.2], "1"), ([0.2], [0.1, -0.3], "2")):
+        samples = {("tt_mm", "1"): first, ("tt_mm", "2"): second, ("ss_mm", "1"): [0.9]}
+        found = plots.worst_sample(samples, "tt_mm")
+        if found != ("tt_mm", expected):
+            return f"tt_mm seeds 1 and 2 at {first} and {second}: worst {found}, expected seed {expected}"
+    return None
+
+
+def case_attenuator_good(folder, images):
+    build_attenuator_run(folder)
+    result = run_attenuator(folder, images)
+    return expect_attenuator_pass(result, images) or expect_lines(result[1], WORST_LINES)
+
+
+def case_attenuator_typical_least(folder, images):
+    # Only the runs above the typical one are left, so the gain plot has one panel
+    _, bandwidth = build_attenuator_run(folder)
+    for run in bandwidth[1], bandwidth[2], *bandwidth[5:]:
+        shutil.rmtree(run)
+    return expect_attenuator_pass(run_attenuator(folder, images), images, counts=(1, 6, 3))
+
+
+def case_bandwidth_disagrees(folder, images):
+    _, bandwidth = build_attenuator_run(folder)
+    path = data_path(bandwidth[3])
+    fields = fields_of(path)
+    fields[4] = f"{float(fields[4]) * 1.01:.6g}"
+    write(path, " ".join(fields) + "\n")
+    return expect_failure(run_attenuator(folder, images), images, path, "bandwidth_3")
+
+
+def case_bandwidth_not_least(folder, images):
+    _, bandwidth = build_attenuator_run(folder)
+    path = data_path(bandwidth[2])
+    fields = fields_of(path)
+    fields[0] = "1e+09"
+    write(path, " ".join(fields) + "\n")
+    return expect_failure(run_attenuator(folder, images), images, path, "is not the least of the states")
+
+
+def case_bandwidth_fields(folder, images):
+    _, bandwidth = build_attenuator_run(folder)
+    path = data_path(bandwidth[5])
+    fields = fields_of(path)
+    write(path, " ".join(fields[:-1]) + "\n")
+    return expect_failure(run_attenuator(folder, images), images, path, "9 fields expected, found 8")
+
+
+def case_sweep_garbled(folder, images):
+    _, bandwidth = build_attenuator_run(folder)
+    path = os.path.join(bandwidth[4], "bandwidth_2.txt")
+    lines = lines_of(path)
+    lines[30] = f" {FREQUENCIES[29]:.10e}  nan\n"
+    write(path, "".join(lines))
+    return expect_failure(run_attenuator(folder, images), images, f"{path}:31", "'nan' is not a number")
+
+
+def case_sweep_missing(folder, images):
+    _, bandwidth = build_attenuator_run(folder)
+    path = os.path.join(bandwidth[1], "bandwidth_5.txt")
+    os.remove(path)
+    return expect_failure(run_attenuator(folder, images), images, path, "FileNotFoundError")
+
+
+def case_sweep_flat(folder, images):
+    _, bandwidth = build_attenuator_run(folder)
+    path = os.path.join(bandwidth[0], "bandwidth_6.txt")
+    write(path, sweep_text("response", [(frequency, 0.125) for frequency in FREQUENCIES]))
+    return expect_failure(run_attenuator(folder, images), images, path, "does not fall 3 dB")
+
+
+def case_sweep_start(folder, images):
+    _, bandwidth = build_attenuator_run(folder)
+    path = os.path.join(bandwidth[7], "bandwidth_1.txt")
+    lines = lines_of(path)
+    write(path, lines[0] + "".join(lines[2:]))
+    return expect_failure(run_attenuator(folder, images), images, path, "not 1e+06 Hz")
+
+
+def case_sweep_header(folder, images):
+    _, bandwidth = build_attenuator_run(folder)
+    path = os.path.join(bandwidth[9], "bandwidth_0.txt")
+    lines = lines_of(path)
+    write(path, "".join(lines[1:]))
+    return expect_failure(run_attenuator(folder, images), images, f"{path}:1", "'frequency' and one column expected")
+
+
+def case_gain_garbled(folder, images):
+    mismatch, _ = build_attenuator_run(folder)
+    path = os.path.join(mismatch[2], "gain_4.txt")
+    write(path, sweep_text("gain", [(1e6, 0.25)]).replace("2.5000000000e-01", "2.5e-01.3"))
+    return expect_failure(run_attenuator(folder, images), images, f"{path}:2", "'2.5e-01.3' is not a number")
+
+
+def case_gain_missing(folder, images):
+    mismatch, _ = build_attenuator_run(folder)
+    path = os.path.join(mismatch[1], "gain_6.txt")
+    os.remove(path)
+    return expect_failure(run_attenuator(folder, images), images, path, "FileNotFoundError")
+
+
+def case_gain_two_points(folder, images):
+    mismatch, _ = build_attenuator_run(folder)
+    path = os.path.join(mismatch[3], "gain_0.txt")
+    write(path, sweep_text("gain", [(1e6, 1.0), (2e6, 1.0)]))
+    return expect_failure(run_attenuator(folder, images), images, path, "one point expected, found 2")
+
+
+def case_step_error_disagrees(folder, images):
+    mismatch, _ = build_attenuator_run(folder)
+    write(data_path(mismatch[1]), "0.3\n")
+    return expect_failure(run_attenuator(folder, images), images, data_path(mismatch[1]), "step_error 0.3 dB")
+
+
+def case_step_error_disagrees_ff(folder, images):
+    mismatch, _ = build_attenuator_run(folder)
+    write(data_path(mismatch[5]), "0.2\n")
+    return expect_failure(run_attenuator(folder, images), images, data_path(mismatch[5]),
+                          "step_error 0.2 dB, but the gain files give 0.1")
+
+
+def case_step_error_inside_tolerance(folder, images):
+    mismatch, _ = build_attenuator_run(folder)
+    write(data_path(mismatch[0]), "0.120009\n")
+    return expect_attenuator_pass(run_attenuator(folder, images), images)
+
+
+def case_step_error_past_tolerance(folder, images):
+    mismatch, _ = build_attenuator_run(folder)
+    write(data_path(mismatch[0]), "0.120011\n")
+    return expect_failure(run_attenuator(folder, images), images, data_path(mismatch[0]), "step_error 0.120011 dB")
+
+
+def case_step_error_past_tolerance_below(folder, images):
+    mismatch, _ = build_attenuator_run(folder)
+    write(data_path(mismatch[0]), "0.119989\n")
+    return expect_failure(run_attenuator(folder, images), images, data_path(mismatch[0]), "step_error 0.119989 dB")
+
+
+def case_no_typical_run(folder, images):
+    _, bandwidth = build_attenuator_run(folder)
+    shutil.rmtree(bandwidth[4])
+    return expect_failure(run_attenuator(folder, images), images, os.path.join(folder, "parameters", "bandwidth"),
+                          "no finished run at tt, 1.8 V, 27 °C")
+
+
+def case_gain_mismatch_corner(folder, images):
+    mismatch, _ = build_attenuator_run(folder)
+    path = os.path.join(mismatch[2], "conditions.yaml")
+    write(path, conditions("tt", seed=3))
+    return expect_failure(run_attenuator(folder, images), images, path,
+                          "corner 'tt' is not one of tt_mm, ss_mm, ff_mm")
+
+
+def case_gain_mismatch_other_corner(folder, images):
+    mismatch, _ = build_attenuator_run(folder)
+    path = os.path.join(mismatch[5], "conditions.yaml")
+    write(path, conditions("sf_mm", seed=2))
+    return expect_failure(run_attenuator(folder, images), images, path, "corner 'sf_mm' is not one of")
+
+
+def case_gain_mismatch_duplicate(folder, images):
+    mismatch, _ = build_attenuator_run(folder)
+    path = os.path.join(mismatch[3], "conditions.yaml")
+    write(path, conditions("tt_mm", seed=1))
+    return expect_failure(run_attenuator(folder, images), images, path, "a second run of tt_mm seed 1")
+
+
+def case_gain_mismatch_no_seed(folder, images):
+    mismatch, _ = build_attenuator_run(folder)
+    path = os.path.join(mismatch[3], "conditions.yaml")
+    write(path, yaml.safe_dump({"N": 0, "corner": "ss_mm", "temperature": "27", "vdd": "1.8"}))
+    return expect_failure(run_attenuator(folder, images), images, path, "no condition seed")
+
+
+def case_gain_mismatch_duplicate_later(folder, images):
+    # The first ff_mm run takes seed 2, so the second is the one refused
+    mismatch, _ = build_attenuator_run(folder)
+    write(os.path.join(mismatch[4], "conditions.yaml"), conditions("ff_mm", seed=2))
+    return expect_failure(run_attenuator(folder, images), images, os.path.join(mismatch[5], "conditions.yaml"),
+                          "a second run of ff_mm seed 2")
+
+
+def case_bandwidth_duplicate(folder, images):
+    _, bandwidth = build_attenuator_run(folder)
+    path = os.path.join(bandwidth[4], "conditions.yaml")
+    write(path, conditions("tt", vdd=1.8, temperature=-40))
+    return expect_failure(run_attenuator(folder, images), images, path, "a second run of tt, 1.8 V, -40")
+
+
+def case_attenuator_unfinished(folder, images):
+    _, bandwidth = build_attenuator_run(folder)
+    os.remove(data_path(bandwidth[2]))
+    return expect_failure(run_attenuator(folder, images), images, bandwidth[2], "did not finish")
+
+
+def case_attenuator_unfinished_partial(folder, images):
+    mismatch, bandwidth = build_attenuator_run(folder)
+    os.remove(data_path(bandwidth[2]))
+    os.remove(data_path(mismatch[3]))
+    result = run_attenuator(folder, images, partial=True)
+    titles = (ATTENUATOR_TITLES[0], f"{ATTENUATOR_TITLES[1]}, 1 unfinished run skipped",
+              f"{ATTENUATOR_TITLES[2]}, 1 unfinished run skipped")
+    problem = expect_attenuator_pass(result, images, counts=(2, 5, 11), titles=titles)
+    return problem or expect_lines(result[1], [
+        f"skipped 1 unfinished run in {os.path.join(folder, 'parameters', parameter)}"
+        for parameter in ("bandwidth", "gain_mismatch")])
+
+
+def case_attenuator_missing_parameter_folder(folder, images):
+    build_attenuator_run(folder)
+    shutil.rmtree(os.path.join(folder, "parameters", "gain_mismatch"))
+    return expect_failure(run_attenuator(folder, images), images, os.path.join(folder, "parameters", "gain_mismatch"),
+                          "no such parameter folder")
+
+
 FOLDER_CASES = [
     ("good", case_good),
     ("hand_calculated_run", case_hand_calculated_run),
@@ -391,10 +748,41 @@ FOLDER_CASES = [
     ("no_settle_finished", case_no_settle_finished),
     ("missing_run_folder", case_missing_run_folder),
     ("missing_parameter_folder", case_missing_parameter_folder),
+    ("attenuator_good", case_attenuator_good),
+    ("attenuator_typical_least", case_attenuator_typical_least),
+    ("bandwidth_disagrees", case_bandwidth_disagrees),
+    ("bandwidth_not_least", case_bandwidth_not_least),
+    ("bandwidth_fields", case_bandwidth_fields),
+    ("sweep_garbled", case_sweep_garbled),
+    ("sweep_missing", case_sweep_missing),
+    ("sweep_flat", case_sweep_flat),
+    ("sweep_start", case_sweep_start),
+    ("sweep_header", case_sweep_header),
+    ("gain_garbled", case_gain_garbled),
+    ("gain_missing", case_gain_missing),
+    ("gain_two_points", case_gain_two_points),
+    ("step_error_disagrees", case_step_error_disagrees),
+    ("step_error_inside_tolerance", case_step_error_inside_tolerance),
+    ("step_error_past_tolerance", case_step_error_past_tolerance),
+    ("step_error_past_tolerance_below", case_step_error_past_tolerance_below),
+    ("step_error_disagrees_ff", case_step_error_disagrees_ff),
+    ("no_typical_run", case_no_typical_run),
+    ("gain_mismatch_corner", case_gain_mismatch_corner),
+    ("gain_mismatch_other_corner", case_gain_mismatch_other_corner),
+    ("gain_mismatch_duplicate", case_gain_mismatch_duplicate),
+    ("gain_mismatch_duplicate_later", case_gain_mismatch_duplicate_later),
+    ("gain_mismatch_no_seed", case_gain_mismatch_no_seed),
+    ("bandwidth_duplicate", case_bandwidth_duplicate),
+    ("attenuator_unfinished", case_attenuator_unfinished),
+    ("attenuator_unfinished_partial", case_attenuator_unfinished_partial),
+    ("attenuator_missing_parameter_folder", case_attenuator_missing_parameter_folder),
 ]
 MODULE_CASES = [
     ("hand_calculated", case_hand_calculated),
     ("worst_order", case_worst_order),
+    ("corner_frequency", case_corner_frequency),
+    ("step_errors", case_step_errors),
+    ("worst_sample", case_worst_sample),
 ]
 
 
@@ -404,10 +792,12 @@ def report(name, problem):
 
 
 def main():
+    global scratch_folder
     failures = 0
     scratch = tempfile.mkdtemp(prefix="cace_plots_")
+    scratch_folder = scratch
     try:
-        # LEVEL INL
+        # LEVEL INL, CORNER FREQUENCY, STEP ERRORS AND WORST SAMPLE
         try:
             plots = load_plots()
         except Exception as error:

@@ -38,3 +38,23 @@ proc fails_with {script words} {
     }
     return ""
 }
+
+# Runs a Tcl script with this interpreter, its output into the two files,
+# and returns its exit status, standard output and standard error
+proc run_script {script arguments out err} {
+    set status 0
+    if {[catch {exec [info nameofexecutable] $script {*}$arguments > $out 2> $err} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error "could not run: $message"
+        }
+        set status [lindex $code 2]
+    }
+    set texts {}
+    foreach path [list $out $err] {
+        set file [open $path]
+        lappend texts [read $file]
+        close $file
+    }
+    return [list $status {*}$texts]
+}

@@ -62,8 +62,7 @@ proc kit_root {} {
     return $path
 }
 
-# The simulation form, which keeps the diffusion areas that the LVS form of
-# make netlists leaves out.
+# The simulation form, as make netlists writes it, in the test's own folder
 proc netlist {schematic folder} {
     global root env
     if {[auto_execok xschem] eq ""} {

@@ -49,21 +49,7 @@ proc run_figures {kind folder} {
     } else {
         set env(SIGNOFF_DIR) $folder
     }
-    set status 0
-    if {[catch {exec [info nameofexecutable] bench/figures.tcl {*}$kind > $out 2> $err} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            error "could not run: $message"
-        }
-        set status [lindex $code 2]
-    }
-    set texts {}
-    foreach path [list $out $err] {
-        set file [open $path]
-        lappend texts [read $file]
-        close $file
-    }
-    return [list $status {*}$texts]
+    return [run_script bench/figures.tcl $kind $out $err]
 }
 
 # The printed figures as a dictionary, or an error with the run's stderr
@@ -996,6 +982,643 @@ check "inputs off the plan fail" {
 check "ramps out of order fail" {
     refused decoder_timing [case_folder timing_ramps_order [dict replace $timing_plain ramps.txt \
         [string map {"\n3 " "\n4 "} [dict get $timing_plain ramps.txt]]]] {step 3 expected}
+}
+
+# ATTENUATOR FILES
+
+set fixtures [file join $root tests cases attenuator]
+set log_two [expr {10 * log10(2)}]
+
+# A run folder holding a copy of the files that a real run wrote
+proc fixture_folder {kind} {
+    global fixtures scratch
+    set folder [file join $scratch fixture_$kind]
+    file delete -force $folder
+    file copy [file join $fixtures $kind] $folder
+    return $folder
+}
+
+# A line of names, then a line of numbers for each row, as wrdata writes them
+proc vectors_text {names rows} {
+    set text ""
+    foreach name $names {
+        append text [format " %-17s" $name]
+    }
+    append text \n
+    foreach row $rows {
+        foreach value $row {
+            append text [format " %.12e" $value]
+        }
+        append text \n
+    }
+    return $text
+}
+
+proc only {figures args} {
+    return [dict filter $figures key {*}$args]
+}
+
+# GAIN
+
+proc gain_text {gain {frequency 1e6}} {
+    return [vectors_text {frequency gain} [list [list $frequency $gain]]]
+}
+
+proc gain_files {gains} {
+    set files {}
+    foreach gain $gains state [lsearch -all $gains *] {
+        dict set files gain_$state.txt [gain_text $gain]
+    }
+    return $files
+}
+
+# State 0 at unity gain and each next state the given number of dB lower
+proc stepped_gains {steps} {
+    set gains {1.0}
+    foreach step $steps {
+        lappend gains [expr {[lindex $gains end] * 10 ** (-$step / 20.0)}]
+    }
+    return $gains
+}
+
+proc worst_step {steps} {
+    return [only [gain_figures [stepped_gains $steps]] step_error_db worst_step_from]
+}
+
+set ideal_taps {0 16 28 36 42 46 49 51}
+set string_gains [lmap tap $ideal_taps {expr {(56 - $tap) / 56.0}}]
+
+# The steps alternate between 20 log10(1.4) and 20 log10(10/7), 0.07744 dB
+# under and 0.09804 dB over 3 dB. Steps 1, 3 and 5 differ only by rounding,
+# and step 1 is the largest of them.
+check "ideal 7/5 string by hand" {
+    set expected [dict create step_error_db [expr {20 * log10(10 / 7.0) - 3}] worst_step_from 1]
+    set problems [compare [only [gain_figures $string_gains] step_error_db worst_step_from] $expected 1e-12]
+    lappend problems [within [dict get $expected step_error_db] 0.09804 5e-6]
+    string trim [join $problems " "]
+}
+# Written with 13 digits, steps 1, 3 and 5 differ by about 1e-12 dB, which
+# must not pick the step
+check "ideal 7/5 string from the files" {
+    set expected [dict create step_error_db 0.09804 worst_step_from 1]
+    foreach tap $ideal_taps state {0 1 2 3 4 5 6 7} {
+        dict set expected gain_${state}_db [expr {20 * log10((56 - $tap) / 56.0)}]
+    }
+    compare [printed gain [case_folder string_gains [gain_files $string_gains]]] $expected 1e-5
+}
+check "steps 0.5e-9 dB apart tie" {
+    compare [only [gain_figures [stepped_gains {3 3.1 3 3.1000000005 3 3 3}]] step_error_db worst_step_from] \
+        {step_error_db 0.1 worst_step_from 1} 1e-6
+}
+check "steps 2e-9 dB apart do not tie" {
+    compare [only [gain_figures [stepped_gains {3 3.1 3 3.100000002 3 3 3}]] step_error_db worst_step_from] \
+        {step_error_db 0.1 worst_step_from 3} 1e-6
+}
+check "gains from the files" {
+    set gains [stepped_gains {3 3.1 3 3 3 3 3}]
+    set expected [dict create step_error_db 0.1 worst_step_from 1]
+    foreach gain $gains state {0 1 2 3 4 5 6 7} {
+        dict set expected gain_${state}_db [expr {20 * log10($gain)}]
+    }
+    compare [printed gain [case_folder stepped_gains [gain_files $gains]]] $expected 1e-5
+}
+check "gains of the ss_hot run" {
+    compare [printed gain [fixture_folder gain]] {step_error_db 0.09806 worst_step_from 1
+        gain_0_db -0.06567 gain_1_db -2.98829 gain_2_db -6.08635 gain_3_db -9.00890
+        gain_4_db -12.10692 gain_5_db -15.02947 gain_6_db -18.12750 gain_7_db -21.05005} 1e-5
+}
+check "step 0.249 dB over 3 dB" {
+    compare [worst_step {3 3 3.249 3 3 3 3}] {step_error_db 0.249 worst_step_from 2} 1e-9
+}
+check "step 0.251 dB over 3 dB" {
+    compare [worst_step {3 3 3.251 3 3 3 3}] {step_error_db 0.251 worst_step_from 2} 1e-9
+}
+check "step 0.249 dB under 3 dB" {
+    compare [worst_step {3 3 3 3 2.751 3 3}] {step_error_db 0.249 worst_step_from 4} 1e-9
+}
+check "step 0.251 dB under 3 dB" {
+    compare [worst_step {3 3 3 3 2.749 3 3}] {step_error_db 0.251 worst_step_from 4} 1e-9
+}
+check "worst step first" {
+    compare [worst_step {3.2 3 3 3 3 3 2.9}] {step_error_db 0.2 worst_step_from 0} 1e-9
+}
+check "worst step last" {
+    compare [worst_step {3.1 3 3 3 3 3 2.8}] {step_error_db 0.2 worst_step_from 6} 1e-9
+}
+# The same two gains at steps 1, 3 and 5 give exactly the same error
+check "tied steps go to the first" {
+    compare [only [gain_figures {1.0 0.5 1.0 0.5 1.0 0.5 1.0 0.5}] step_error_db worst_step_from] \
+        [dict create step_error_db [expr {3 + 20 * log10(2)}] worst_step_from 1] 1e-9
+}
+check "seven gains fail" {
+    fails_with {gain_figures [lrange $string_gains 0 6]} {8 gains expected, found 7}
+}
+check "missing gain file fails" {
+    refused gain [case_folder gain_no_5 [dict remove [gain_files $string_gains] gain_5.txt]] {gain_5.txt is missing}
+}
+check "garbled gain fails" {
+    set text [string map {3.570000000000e-01 3.57000000000Oe-01} [gain_text 0.357]]
+    set files [dict replace [gain_files $string_gains] gain_3.txt $text]
+    refused gain [case_folder gain_garbled $files] {{gain_3.txt:2: '3.5700} {not a number}}
+}
+check "gain of zero fails" {
+    refused gain [case_folder gain_zero [dict replace [gain_files $string_gains] gain_6.txt [gain_text 0]]] {gain_6.txt: gain is 0}
+}
+check "negative gain fails" {
+    refused gain [case_folder gain_negative [dict replace [gain_files $string_gains] gain_2.txt [gain_text -0.5]]] {gain_2.txt: gain is -0.5}
+}
+check "gain file with two columns fails" {
+    set text [vectors_text {frequency gain phase} {{1e6 0.5 0}}]
+    refused gain [case_folder gain_columns [dict replace [gain_files $string_gains] gain_4.txt $text]] {a scale and one column expected, found 3}
+}
+check "gain line with a value missing fails" {
+    set text "[lindex [split [gain_text 0.5] \n] 0]\n 1.0e6\n"
+    refused gain [case_folder gain_short_line [dict replace [gain_files $string_gains] gain_4.txt $text]] {gain_4.txt:2: 2 fields expected, found 1}
+}
+check "gain at two frequencies fails" {
+    set text [vectors_text {frequency gain} {{1e6 0.5} {2e6 0.5}}]
+    refused gain [case_folder gain_two_points [dict replace [gain_files $string_gains] gain_1.txt $text]] {gain_1.txt: one point expected, found 2}
+}
+check "gain 2 Hz off 1 MHz fails" {
+    refused gain [case_folder gain_off [dict replace [gain_files $string_gains] gain_7.txt [gain_text 0.089 1000002]]] {{gain_7.txt: the gain is at 1000002} {not 1 MHz}}
+}
+check "gain 0.5 Hz off 1 MHz is read" {
+    set gains [stepped_gains {3 3 3 3 3 3 3.2}]
+    set folder [case_folder gain_near [dict replace [gain_files $gains] gain_7.txt [gain_text [lindex $gains 7] 1000000.5]]]
+    compare [only [printed gain $folder] step_error_db worst_step_from] {step_error_db 0.2 worst_step_from 6} 1e-5
+}
+check "gain file with names only fails" {
+    refused gain [case_folder gain_names [dict replace [gain_files $string_gains] gain_0.txt " frequency gain\n"]] {no data}
+}
+
+# BANDWIDTH
+
+proc single_pole {gain corner {start 1e6}} {
+    set frequencies {}
+    set values {}
+    for {set point 0} {$point <= 160} {incr point} {
+        set frequency [expr {$start * 10 ** ($point / 40.0)}]
+        lappend frequencies $frequency
+        lappend values [expr {$gain / sqrt(1 + ($frequency / $corner) ** 2)}]
+    }
+    return [list $frequencies $values]
+}
+
+proc response_text {response} {
+    lassign $response frequencies values
+    return [vectors_text {frequency response} [lmap frequency $frequencies value $values {list $frequency $value}]]
+}
+
+# One pole a state, corners in MHz, the gains of the 7/5 string
+proc pole_responses {corners} {
+    set responses {}
+    foreach corner $corners gain $::string_gains {
+        lappend responses [single_pole $gain [expr {$corner * 1e6}]]
+    }
+    return $responses
+}
+
+proc bandwidth_files {responses} {
+    set files {}
+    foreach response $responses state [lsearch -all $responses *] {
+        dict set files bandwidth_$state.txt [response_text $response]
+    }
+    return $files
+}
+
+# Points at 1, 10, 100 MHz and 1 GHz, in dB below the first at 0.5
+proc hand_corner {levels} {
+    set values [lmap level $levels {expr {0.5 * 10 ** (-$level / 20.0)}}]
+    return [corner_frequency {1e6 1e7 1e8 1e9} $values]
+}
+
+proc relative {value expected tolerance} {
+    return [within [expr {$value / $expected}] 1 $tolerance]
+}
+
+# The 3 dB point lies a quarter of the way from the point 1 dB above it to
+# the one 3 dB below, at 10 ^ 7.25 Hz = 17.7828 MHz
+check "corner interpolated by hand" {
+    within [hand_corner [list 0 [expr {$log_two - 1}] [expr {$log_two + 3}] 10]] 17.7828e6 100
+}
+check "point 0.001 dB short of 3 dB is passed over" {
+    set found [hand_corner [list 0 [expr {$log_two - 0.001}] 2 10]]
+    within $found [expr {10 ** (8 + ($log_two - 2) / 8)}] 1e-3
+}
+check "point 0.001 dB past 3 dB is the corner" {
+    set found [hand_corner [list 0 [expr {$log_two + 0.001}] 2 10]]
+    within $found [expr {10 ** (6 + $log_two / ($log_two + 0.001))}] 1e-3
+}
+check "single pole at 200 MHz" {
+    lassign [single_pole 0.5 200e6] frequencies values
+    relative [corner_frequency $frequencies $values] 200e6 1e-4
+}
+check "response that never falls 3 dB fails" {
+    fails_with {hand_corner [list 0 1 2 [expr {$log_two - 0.001}]]} {does not fall 3 dB by 1}
+}
+check "sweep that goes back fails" {
+    fails_with {corner_frequency {1e6 1e7 1e7 1e8} {0.5 0.45 0.4 0.1}} {the sweep goes from}
+}
+check "sweep of one point fails" {
+    fails_with {corner_frequency {1e6} {0.5}} {a sweep of 1 points}
+}
+# Read between points 40 a decade apart, a single pole's corner lands
+# within 0.05 % of its own
+set corners {150 160 170 180 190 200 210 220}
+check "least bandwidth in state 0" {
+    set found [only [bandwidth_figures [pole_responses $corners]] bandwidth_mhz least_state]
+    compare $found {bandwidth_mhz 150 least_state 0} 0.1
+}
+check "least bandwidth in state 7" {
+    set found [only [bandwidth_figures [pole_responses [lreverse $corners]]] bandwidth_mhz least_state]
+    compare $found {bandwidth_mhz 150 least_state 7} 0.1
+}
+# States 2 and 5 share one response, so their corners tie exactly
+check "tied bandwidths go to the lower state" {
+    set responses [pole_responses {300 300 120 300 300 300 300 300}]
+    lset responses 5 [lindex $responses 2]
+    compare [only [bandwidth_figures $responses] bandwidth_mhz least_state] {bandwidth_mhz 120 least_state 2} 0.1
+}
+check "bandwidths from the files" {
+    set expected [dict create bandwidth_mhz 150 least_state 3]
+    set shuffled {200 170 160 150 190 210 180 220}
+    foreach corner $shuffled state {0 1 2 3 4 5 6 7} {
+        dict set expected bandwidth_${state}_mhz $corner
+    }
+    compare [printed bandwidth [case_folder bandwidth_poles [bandwidth_files [pole_responses $shuffled]]]] $expected 0.1
+}
+check "bandwidths of the ss_hot run" {
+    compare [printed bandwidth [fixture_folder bandwidth]] {bandwidth_mhz 197.543 least_state 2
+        bandwidth_0_mhz 357.022 bandwidth_1_mhz 215.314 bandwidth_2_mhz 197.543 bandwidth_3_mhz 205.469
+        bandwidth_4_mhz 223.613 bandwidth_5_mhz 243.987 bandwidth_6_mhz 265.996 bandwidth_7_mhz 284.856} 1e-3
+}
+check "sweep 2 Hz above 1 MHz fails" {
+    set responses [pole_responses $corners]
+    lset responses 6 [single_pole 0.1 210e6 1000002]
+    fails_with {bandwidth_figures $responses} {{state 6: the sweep starts at 1000002} {not 1 MHz}}
+}
+check "sweep 0.5 Hz above 1 MHz is read" {
+    set responses [pole_responses $corners]
+    lset responses 6 [single_pole 0.1 210e6 1000000.5]
+    compare [only [bandwidth_figures $responses] bandwidth_mhz least_state bandwidth_6_mhz] {bandwidth_mhz 150 least_state 0 bandwidth_6_mhz 210} 0.1
+}
+check "sweep from 1.1 MHz fails" {
+    set files [bandwidth_files [pole_responses $corners]]
+    dict set files bandwidth_4.txt [response_text [single_pole 0.25 190e6 1.1e6]]
+    refused bandwidth [case_folder bandwidth_late $files] {{state 4: the sweep starts at 1100000} {not 1 MHz}}
+}
+check "seven responses fail" {
+    fails_with {bandwidth_figures [lrange [pole_responses $corners] 0 6]} {8 responses expected, found 7}
+}
+check "state that never falls 3 dB fails" {
+    set files [bandwidth_files [pole_responses $corners]]
+    dict set files bandwidth_3.txt [response_text [single_pole 0.35 20e9]]
+    refused bandwidth [case_folder bandwidth_flat $files] {does not fall 3 dB}
+}
+check "missing bandwidth file fails" {
+    refused bandwidth [case_folder bandwidth_no_4 [dict remove [bandwidth_files [pole_responses $corners]] bandwidth_4.txt]] {bandwidth_4.txt is missing}
+}
+check "garbled response fails" {
+    set files [bandwidth_files [pole_responses $corners]]
+    set lines [split [dict get $files bandwidth_1.txt] \n]
+    lset lines 20 [lreplace [lindex $lines 20] 1 1 nan]
+    dict set files bandwidth_1.txt [join $lines \n]
+    refused bandwidth [case_folder bandwidth_garbled $files] {bandwidth_1.txt:21: 'nan' is not a number}
+}
+check "response of zero fails" {
+    set files [bandwidth_files [pole_responses $corners]]
+    set lines [split [dict get $files bandwidth_5.txt] \n]
+    lset lines 30 [lreplace [lindex $lines 30] 1 1 0]
+    dict set files bandwidth_5.txt [join $lines \n]
+    refused bandwidth [case_folder bandwidth_zero $files] {bandwidth_5.txt: response is 0}
+}
+check "response with a phase column fails" {
+    set files [bandwidth_files [pole_responses $corners]]
+    dict set files bandwidth_2.txt [vectors_text {frequency response phase} {{1e6 0.5 0} {2e6 0.1 0}}]
+    refused bandwidth [case_folder bandwidth_columns $files] {bandwidth_2.txt: a scale and one column expected, found 3}
+}
+
+# LARGE SIGNAL
+
+# Rows of time, output and source, each a sine of the given amplitude, on an
+# even grid of 'points' a period that ends after 'length' periods
+proc large_rows {frequency output source {points 40} {length 2.0}} {
+    set period [expr {1.0 / $frequency}]
+    set count [expr {int(round(2 * $points))}]
+    set step [expr {$length * $period / $count}]
+    set pi [expr {acos(-1)}]
+    set rows {}
+    for {set index 0} {$index <= $count} {incr index} {
+        set time [expr {$index * $step}]
+        set phase [expr {2 * $pi * $frequency * $time}]
+        lappend rows [list $time [expr {0.002 + $output * sin($phase - 0.4)}] [expr {$source * sin($phase)}]]
+    }
+    return $rows
+}
+
+proc large_text {rows} {
+    return [vectors_text {time v(outp)-v(outn) v(sp)-v(sn)} $rows]
+}
+
+proc large_gain_of {rows} {
+    set folder [case_folder large_proc [dict create run.txt [large_text $rows]]]
+    return [large_signal_gain [file join $folder run.txt] 1e6]
+}
+
+# Every state at the gain of the 7/5 string, its full-scale runs off its
+# small-signal ones by the dB given as {frequency state dB} triples
+proc large_files {errors} {
+    global large_signal_frequencies string_gains
+    set files {}
+    foreach frequency $large_signal_frequencies {
+        foreach gain $string_gains state {0 1 2 3 4 5 6 7} {
+            set error 0
+            foreach {at which db} $errors {
+                if {$at == $frequency && $which == $state} {
+                    set error $db
+                }
+            }
+            dict set files [large_signal_file $frequency $state small] [large_text [large_rows $frequency [expr {0.05 * $gain}] 0.05]]
+            dict set files [large_signal_file $frequency $state full] \
+                [large_text [large_rows $frequency [expr {0.5 * $gain * 10 ** ($error / 20.0)}] 0.5]]
+        }
+    }
+    return $files
+}
+
+proc large_of {name errors} {
+    return [large_signal_figures [case_folder $name [large_files $errors]]]
+}
+
+check "large-signal file names" {
+    set found [list [large_signal_file 1e6 0 full] [large_signal_file 1e8 7 small]]
+    expr {$found eq {large_1mhz_0_full.txt large_100mhz_7_small.txt} ? "" : $found}
+}
+# 0.37 V at 100 MHz and 0.6 rad on 0.25 V, with 0.01 V of third harmonic.
+# The first period holds 0.1 V, which must not count.
+check "fundamental by hand" {
+    set frequency 1e8
+    set pi [expr {acos(-1)}]
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 800} {incr index} {
+        set time [expr {$index * 2.5e-11}]
+        set amplitude [expr {$index < 400 ? 0.1 : 0.37}]
+        set phase [expr {2 * $pi * $frequency * $time}]
+        lappend times $time
+        lappend values [expr {0.25 + $amplitude * sin($phase + 0.6) + 0.01 * sin(3 * $phase + 0.2)}]
+    }
+    within [fundamental $times $values $frequency] 0.37 1e-9
+}
+check "gain of one run by hand" {
+    within [large_gain_of [large_rows 1e6 0.35 0.5]] 0.7 1e-9
+}
+check "16 points in the last period are read" {
+    within [large_gain_of [large_rows 1e6 0.35 0.5 16]] 0.7 1e-9
+}
+check "15 points in the last period fail" {
+    fails_with {large_gain_of [large_rows 1e6 0.35 0.5 15]} {15 points in the last period}
+}
+check "time 0.05 % of a step off the grid is read" {
+    set rows [large_rows 1e6 0.35 0.5]
+    lset rows 50 0 [expr {[lindex $rows 50 0] + 0.0005 * [lindex $rows 1 0]}]
+    within [large_gain_of $rows] 0.7 1e-3
+}
+check "time 0.2 % of a step off the grid fails" {
+    set rows [large_rows 1e6 0.35 0.5]
+    lset rows 50 0 [expr {[lindex $rows 50 0] + 0.002 * [lindex $rows 1 0]}]
+    fails_with {large_gain_of $rows} {is off the even grid}
+}
+check "one-row large-signal run fails" {
+    fails_with {large_gain_of [lrange [large_rows 1e6 0.35 0.5] 0 0]} {one point}
+}
+check "run that does not start at 0 fails" {
+    set rows {}
+    foreach row [large_rows 1e6 0.35 0.5] {
+        lappend rows [lreplace $row 0 0 [expr {[lindex $row 0] + 1e-6}]]
+    }
+    fails_with {large_gain_of $rows} {{starts at 1e-6 s}}
+}
+check "run 0.5 ppm short of two periods is read" {
+    within [large_gain_of [large_rows 1e6 0.35 0.5 40 [expr {2 * (1 - 0.5e-6)}]]] 0.7 1e-4
+}
+check "run 2 ppm short of two periods fails" {
+    fails_with {large_gain_of [large_rows 1e6 0.35 0.5 40 [expr {2 * (1 - 2e-6)}]]} {before two periods}
+}
+check "run of 1.5 periods fails" {
+    fails_with {large_gain_of [large_rows 1e6 0.35 0.5 40 1.5]} {before two periods}
+}
+check "run without its source column fails" {
+    set folder [case_folder large_two [dict create run.txt [vectors_text {time v(outp)-v(outn)} {{0 0} {1e-6 0} {2e-6 0}}]]]
+    fails_with {large_signal_gain [file join $folder run.txt] 1e6} {a time and two columns expected}
+}
+check "run with a fourth column fails" {
+    set rows [lmap row [large_rows 1e6 0.35 0.5] {linsert $row end 0}]
+    set folder [case_folder large_four [dict create run.txt [vectors_text {time v(outp)-v(outn) v(sp)-v(sn) v(vddd)} $rows]]]
+    fails_with {large_signal_gain [file join $folder run.txt] 1e6} {a time and two columns expected}
+}
+check "run without a source signal fails" {
+    fails_with {large_gain_of [large_rows 1e6 0.35 0]} {no source signal}
+}
+check "garbled run fails" {
+    set folder [case_folder large_garbled [dict create run.txt [string map {e-07 e-O7} [large_text [large_rows 1e6 0.35 0.5]]]]]
+    fails_with {large_signal_gain [file join $folder run.txt] 1e6} {not a number}
+}
+check "run line with a value missing fails" {
+    set rows [large_rows 1e6 0.35 0.5]
+    lset rows 30 [lrange [lindex $rows 30] 0 1]
+    fails_with {large_gain_of $rows} {run.txt:32: 3 fields expected, found 2}
+}
+check "large-signal error 0.249 dB and 0.251 dB compressed" {
+    compare [large_of large_edge {1e6 4 0.249 1e8 3 -0.251}] {large_signal_error_db 0.249 large_signal_state 4
+        large_signal_error_100mhz_db 0.251 large_signal_state_100mhz 3} 1e-8
+}
+check "large-signal error 0.251 dB and 0.249 dB compressed" {
+    compare [large_of large_edge {1e6 4 -0.251 1e8 3 0.249}] {large_signal_error_db 0.251 large_signal_state 4
+        large_signal_error_100mhz_db 0.249 large_signal_state_100mhz 3} 1e-8
+}
+check "worst large-signal state last" {
+    compare [large_of large_order {1e6 1 0.1 1e6 6 -0.2 1e8 2 0.15 1e8 5 -0.12}] {large_signal_error_db 0.2
+        large_signal_state 6 large_signal_error_100mhz_db 0.15 large_signal_state_100mhz 2} 1e-8
+}
+check "worst large-signal state first" {
+    compare [large_of large_order {1e6 1 -0.2 1e6 6 0.1 1e8 2 -0.12 1e8 5 0.15}] {large_signal_error_db 0.2
+        large_signal_state 1 large_signal_error_100mhz_db 0.15 large_signal_state_100mhz 5} 1e-8
+}
+# States 3 and 6 hold the same runs, so their errors tie exactly
+check "tied large-signal states go to the lower state" {
+    set files [large_files {1e6 3 0.12 1e8 3 -0.07}]
+    foreach frequency $large_signal_frequencies {
+        foreach level {full small} {
+            dict set files [large_signal_file $frequency 6 $level] [dict get $files [large_signal_file $frequency 3 $level]]
+        }
+    }
+    compare [large_signal_figures [case_folder large_tie $files]] {large_signal_error_db 0.12 large_signal_state 3
+        large_signal_error_100mhz_db 0.07 large_signal_state_100mhz 3} 1e-8
+}
+check "large-signal figures from the files" {
+    compare [printed large_signal [case_folder large_printed [large_files {1e6 5 -0.03 1e8 7 0.09}]]] \
+        {large_signal_error_db 0.03 large_signal_state 5 large_signal_error_100mhz_db 0.09 large_signal_state_100mhz 7} 1e-5
+}
+check "missing large-signal run fails" {
+    refused large_signal [case_folder large_missing [dict remove [large_files {}] large_100mhz_5_small.txt]] {large_100mhz_5_small.txt is missing}
+}
+check "uneven large-signal run fails" {
+    set rows [large_rows 1e8 0.05 0.5]
+    lset rows 7 0 [expr {[lindex $rows 7 0] * 1.1}]
+    refused large_signal [case_folder large_uneven [dict replace [large_files {}] large_100mhz_2_full.txt [large_text $rows]]] \
+        {{large_100mhz_2_full.txt: the time} {off the even grid}}
+}
+check "short large-signal run fails" {
+    set text [large_text [large_rows 1e6 0.05 0.5 40 1.9]]
+    refused large_signal [case_folder large_short [dict replace [large_files {}] large_1mhz_0_small.txt $text]] \
+        {{large_1mhz_0_small.txt: the run ends} {before two periods}}
+}
+
+# STATE DECODER LOGIC
+
+set state_outputs {S0 S1 S2 S3 S4 S5 S6 S7}
+
+# One line a state with S<state> at VDDD and the others at 0, with changes
+# as {state column volts}
+proc state_levels_text {vdd {changes {}} {states {0 1 2 3 4 5 6 7}}} {
+    set names {time v(vddd) v(a2) v(a1) v(a0) v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7)}
+    set rows {}
+    foreach state $states index [lsearch -all $states *] {
+        set row [list [expr {2e-9 * ($index + 1)}] $vdd]
+        foreach bit {2 1 0} {
+            lappend row [expr {($state >> $bit) & 1 ? $vdd : 0.0}]
+        }
+        foreach output {0 1 2 3 4 5 6 7} {
+            lappend row [expr {$output == $state ? $vdd : 0.0}]
+        }
+        foreach {which name volts} $changes {
+            if {$which == $state} {
+                lset row [lsearch -exact $names v($name)] $volts
+            }
+        }
+        lappend rows $row
+    }
+    return [vectors_text $names $rows]
+}
+
+proc state_logic_of {text} {
+    set folder [case_folder state_logic_proc [dict create levels.txt $text]]
+    return [state_logic_figures [read_vectors [file join $folder levels.txt]]]
+}
+
+check "state decoder as planned" {
+    compare [printed state_logic [case_folder state_ideal [dict create levels.txt [state_levels_text 1.8]]]] {state_decode_errors 0} 0
+}
+check "state decoder of the ss_hot run" {
+    compare [printed state_logic [fixture_folder state_logic]] {state_decode_errors 0} 0
+}
+check "state order holds every state once" {
+    set order [state_logic_order]
+    expr {[lsort -integer $order] eq {0 1 2 3 4 5 6 7} ? "" : $order}
+}
+check "states in another order" {
+    compare [state_logic_of [state_levels_text 1.8 {} {5 2 7 0 3 6 1 4}]] {state_decode_errors 0} 0
+}
+check "own output 0.001 V over 0.9 VDDD is high" {
+    compare [state_logic_of [state_levels_text 1.8 {3 s3 1.621}]] {state_decode_errors 0} 0
+}
+check "own output 0.001 V under 0.9 VDDD is one error" {
+    compare [state_logic_of [state_levels_text 1.8 {3 s3 1.619}]] {state_decode_errors 1} 0
+}
+check "other output 0.001 V under 0.1 VDDD is low" {
+    compare [state_logic_of [state_levels_text 1.8 {6 s0 0.179}]] {state_decode_errors 0} 0
+}
+check "other output 0.001 V over 0.1 VDDD is one error" {
+    compare [state_logic_of [state_levels_text 1.8 {6 s0 0.181}]] {state_decode_errors 1} 0
+}
+check "state levels are judged against VDDD in the file" {
+    compare [state_logic_of [state_levels_text 1.62 {2 s2 1.459 2 s7 0.161}]] {state_decode_errors 0} 0
+}
+check "wrong output selected is two errors" {
+    compare [state_logic_of [state_levels_text 1.8 {5 s5 0 5 s4 1.8}]] {state_decode_errors 2} 0
+}
+check "S3 stuck high is an error in seven states" {
+    set changes {}
+    foreach state {0 1 2 4 5 6 7} {
+        lappend changes $state s3 1.8
+    }
+    compare [state_logic_of [state_levels_text 1.8 $changes]] {state_decode_errors 7} 0
+}
+check "input 0.001 V under 0.1 VDDD is low" {
+    compare [state_logic_of [state_levels_text 1.8 {4 a1 0.179}]] {state_decode_errors 0} 0
+}
+check "input 0.001 V over 0.1 VDDD fails" {
+    refused state_logic [case_folder state_input_low [dict create levels.txt [state_levels_text 1.8 {4 a1 0.181}]]] {{A1 is at 0.181 V} {neither low nor high}}
+}
+check "input 0.001 V over 0.9 VDDD is high" {
+    compare [state_logic_of [state_levels_text 1.8 {6 a2 1.621}]] {state_decode_errors 0} 0
+}
+check "input 0.001 V under 0.9 VDDD fails" {
+    refused state_logic [case_folder state_input_high [dict create levels.txt [state_levels_text 1.8 {6 a2 1.619}]]] {{A2 is at 1.619 V} {neither low nor high}}
+}
+check "state line missing fails" {
+    refused state_logic [case_folder state_short [dict create levels.txt [state_levels_text 1.8 {} {0 1 2 3 4 6 7}]]] {8 states expected, found 7}
+}
+check "state line twice fails" {
+    refused state_logic [case_folder state_twice [dict create levels.txt [state_levels_text 1.8 {} {0 1 2 3 4 4 6 7}]]] {state 4 a second time}
+}
+check "extra state line fails" {
+    refused state_logic [case_folder state_long [dict create levels.txt [state_levels_text 1.8 {} {0 1 2 3 4 5 6 7 2}]]] {8 states expected, found 9}
+}
+check "missing state output column fails" {
+    refused state_logic [case_folder state_no_s6 [dict create levels.txt [without_column [state_levels_text 1.8] v(s6)]]] {no column v(S6)}
+}
+check "missing state input column fails" {
+    refused state_logic [case_folder state_no_a0 [dict create levels.txt [without_column [state_levels_text 1.8] v(a0)]]] {no column v(A0)}
+}
+check "garbled state level fails" {
+    set lines [split [state_levels_text 1.8] \n]
+    lset lines 3 [join [lreplace [lindex $lines 3] 7 7 1.8V]]
+    refused state_logic [case_folder state_garbled [dict create levels.txt [join $lines \n]]] {levels.txt:4: '1.8V' is not a number}
+}
+check "state line with a value missing fails" {
+    set lines [split [state_levels_text 1.8] \n]
+    lset lines 2 [join [lrange [lindex $lines 2] 0 end-1]]
+    refused state_logic [case_folder state_short_line [dict create levels.txt [join $lines \n]]] {13 fields expected, found 12}
+}
+check "missing state levels file fails" {
+    refused state_logic [case_folder state_none {}] {levels.txt is missing}
+}
+check "state levels with names only fail" {
+    refused state_logic [case_folder state_names [dict create levels.txt [lindex [split [state_levels_text 1.8] \n] 0]\n]] {no data}
+}
+
+# LEVEL PROBLEMS
+
+proc state_levels {vdd expected} {
+    set levels {}
+    foreach output $::state_outputs {
+        dict set levels $output [expr {$output eq $expected ? $vdd : 0.0}]
+    }
+    return $levels
+}
+
+check "level problems judge the decoder outputs by default" {
+    fails_with {level_problems [state_levels 1.8 S1] S1 1.8} {S2_0 is missing from the results}
+}
+check "level problems judge the outputs given" {
+    set found [level_problems [dict replace [state_levels 1.8 S3] S3 1.0 S5 0.5] S3 1.8 $state_outputs]
+    expr {$found eq {{S3 at 1.000 V, not high} {S5 at 0.500 V, not low}} ? "" : $found}
+}
+check "level problems of a clean state" {
+    set found [level_problems [state_levels 1.8 S0] S0 1.8 $state_outputs]
+    expr {$found eq "" ? "" : $found}
+}
+check "outputs left out are not judged" {
+    set found [level_problems [dict replace [state_levels 1.8 S0] S7 1.8] S0 1.8 [lrange $state_outputs 0 6]]
+    expr {$found eq "" ? "" : $found}
+}
+check "expected output not among those judged fails" {
+    fails_with {level_problems [state_levels 1.8 S0] S5 1.8 {S0 S1}} {S5 is not among the outputs judged}
+}
+check "output given but not in the results fails" {
+    fails_with {level_problems [dict remove [state_levels 1.8 S0] S6] S0 1.8 $state_outputs} {S6 is missing from the results}
 }
 
 # COMMAND LINE

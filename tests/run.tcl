@@ -19,6 +19,7 @@ set suites {
     cell_parasitics 1 40 {list [info nameofexecutable] tests/cell_parasitics_test.tcl}
     wiring     1 10 {list [info nameofexecutable] tests/wiring_test.tcl}
     compare_extraction 1 10 {list [info nameofexecutable] tests/compare_extraction_test.tcl}
+    compare_bandwidth 1 3 {list [info nameofexecutable] tests/compare_bandwidth_test.tcl}
     reduce     1 10 {list [info nameofexecutable] tests/reduce_test.tcl}
     timing     1 10 {list [info nameofexecutable] tests/timing_test.tcl}
     candidates 1 10 {list [info nameofexecutable] tests/candidates_test.tcl}

@@ -2,6 +2,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set output [file join $root xschem tap_decoder.sch]
 set symbol [file join $root xschem tap_decoder.sym]
 set gate_folder [file join $root xschem]
+source [file join $root xschem drawing.tcl]
 
 # PINS
 proc decoder_pins {} {
@@ -14,49 +15,8 @@ proc decoder_pins {} {
     return $pins
 }
 
-proc symbol_pins {path} {
-    if {![file isfile $path]} {
-        error "$path is missing"
-    }
-    set file [open $path]
-    set text [read $file]
-    close $file
-    set pins {}
-    foreach {- name} [regexp -all -inline -line {^B 5 .*\{name=(\S+) dir=\w+\}$} $text] {
-        lappend pins $name
-    }
-    return $pins
-}
-
-proc revision {} {
-    if {[catch {exec git rev-parse --short HEAD} commit]
-            || [catch {exec git status --porcelain} changes]} {
-        error "cannot read the git revision"
-    }
-    return [expr {$changes eq "" ? $commit : "$commit-dirty"}]
-}
-
 # DRAWING
-set lines {}
-set label_count 0
 set instance_count 0
-
-proc emit {text} {
-    global lines
-    lappend lines $text
-}
-
-# Labels drawn on one point join in xschem, so two nets there would short
-proc label {x y net {side left}} {
-    global label_count placed
-    if {[info exists placed($x,$y)] && $placed($x,$y) ne $net} {
-        error "labels $placed($x,$y) and $net fall on one point ($x, $y)"
-    }
-    set placed($x,$y) $net
-    incr label_count
-    set flip [expr {$side eq "right"}]
-    emit "C {lab_pin.sym} $x $y 0 $flip {name=l$label_count sig_type=std_logic lab=$net}"
-}
 
 # One gate cell with its inputs on the left at 20 apart, Y on the right and
 # the rails above and below.
@@ -100,7 +60,7 @@ foreach {option value} $argv {
 }
 cd $root
 
-if {[catch {symbol_pins $symbol} pins] || $pins ne [decoder_pins]} {
+if {[catch {lmap pin [symbol_pins $symbol] {lindex $pin 0}} pins] || $pins ne [decoder_pins]} {
     puts stderr "decoder_schematic: the pins of [file tail $symbol] are not P2 P3 P4 B7..B2 VDDD VSSD S1 S2_0..S4_63 in that order"
     exit 1
 }

@@ -1,6 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source design/ladder.tcl
+source xschem/drawing.tcl
 
 set fingers [dict get $ladder unit_fingers]
 set unit_length [dict get $ladder unit_length]
@@ -36,52 +37,7 @@ proc tap_net {tap} {
     }
 }
 
-proc revision {} {
-    if {[catch {exec git rev-parse --short HEAD} commit]} {
-        return unknown
-    }
-    if {![catch {exec git status --porcelain} status] && $status ne ""} {
-        append commit -dirty
-    }
-    return $commit
-}
-
-# DRAWING HELPERS
-set lines {}
-proc emit {text} {
-    global lines
-    lappend lines $text
-}
-
-# Pins drawn on one point join in xschem, so two nets there would short
-proc label {x y net} {
-    global label_count placed
-    if {[info exists placed($x,$y)] && $placed($x,$y) ne $net} {
-        error "labels $placed($x,$y) and $net fall on one point ($x, $y)"
-    }
-    set placed($x,$y) $net
-    incr label_count
-    emit "C {lab_pin.sym} $x $y 0 0 {name=l$label_count sig_type=std_logic lab=$net}"
-}
-
-proc nfet {name x y drain gate source body width length} {
-    emit "C {sky130_fd_pr/nfet_01v8.sym} $x $y 0 0 {name=$name\nL=$length\nW=$width\nnf=2\nmult=1\nad=\"'int((nf+1)/2) * W/nf * 0.29'\"\npd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\nas=\"'int((nf+2)/2) * W/nf * 0.29'\"\nps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\nnrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"\nsa=0 sb=0 sd=0\nmodel=nfet_01v8\nspiceprefix=X}"
-    label [expr {$x + 20}] [expr {$y - 30}] $drain
-    label [expr {$x - 20}] $y $gate
-    label [expr {$x + 20}] [expr {$y + 30}] $source
-    label [expr {$x + 20}] $y $body
-}
-
-proc pfet {name x y drain gate source body width length} {
-    emit "C {sky130_fd_pr/pfet_01v8.sym} $x $y 0 0 {name=$name\nL=$length\nW=$width\nnf=1\nmult=1\nad=\"'int((nf+1)/2) * W/nf * 0.29'\"\npd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\nas=\"'int((nf+2)/2) * W/nf * 0.29'\"\nps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\nnrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"\nsa=0 sb=0 sd=0\nmodel=pfet_01v8\nspiceprefix=X}"
-    label [expr {$x + 20}] [expr {$y + 30}] $drain
-    label [expr {$x - 20}] $y $gate
-    label [expr {$x + 20}] [expr {$y - 30}] $source
-    label [expr {$x + 20}] $y $body
-}
-
 # SCHEMATIC
-set label_count 0
 emit "v {xschem version=3.4.5 file_version=1.2}"
 emit "G {}"
 emit "K {}"

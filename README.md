@@ -15,6 +15,10 @@ make test   # runs our own tests, two suites at a time, ending with 'N passed, N
 
 `make cace-ladder` runs the ladder's CACE datasheet (cace/ladder.yaml) on the extracted ladder, the netlist that `signoff extract signoff/ladder.toml ladder` writes, and `make cace-ladder-schematic` on the schematic. Either installs CACE 2.13.0 into build/cace/venv when it is missing and keeps every run under build/cace/runs. The datasheet drives the linearity and settle benches over VDD 1.62, 1.8 and 1.98 V, -40, 27 and 125 C and the tt, ss and ff corners, and the linearity over 30 mismatch samples at each corner, all against the sign-off limits. cace/templates.tcl writes its templates from the benches, and the figures come from bench/figures.tcl as in sign-off. `make cace-ladder-plots` draws the datasheet's two plots from the newest run (cace/plots.py). None of these is part of `make` or CI. Two simulations run at a time (CACE_JOBS), because each run of the extracted ladder holds about 2.5 GB.
 
+`make cace-attenuator-schematic` runs the attenuator's datasheet (cace/attenuator.yaml) on its schematic, with the gain and bandwidth benches over the same supplies, temperatures and corners and the gain over 30 mismatch samples at each corner, and keeps its runs under build/cace/runs/attenuator. `make cace-attenuator-plots` draws its plots from the newest of them. Neither is part of `make` or CI.
+
+`make compare-bandwidth-schematic` holds the attenuator's sizing to its bandwidth bench on the schematic at ss_hot (sizing/compare_bandwidth.tcl), outside CI.
+
 `make crossings-ladder` runs the ladder's benches at the crossings that the sign-off corners leave out (signoff/ladder_crossings.toml, doc/crossings.md) with `signoff sim`, outside CI.
 
 `make extracted` writes build/extracted/ladder_rc.spice, the ladder extracted by Magic with wire resistance on its taps, ends and buses and capacitance on every net (extract/analog_rc.tcl), which the ladder's sign-off simulates. `make` and CI build it. `make extracted-full` gives every net its wire resistance and reduces the netlist for the simulator (extract/reduce.tcl). `make compare-extraction` holds both to the sign-off's own resistance extraction (signoff/ladder_rc.toml) on the settle and supply benches at ss_hot, outside CI.
@@ -40,7 +44,7 @@ The project needs the `signoff` command. Only its last line, SIGNOFF PASS, is si
 | ngspice 45 | simulation (through signoff) | on the machine image; Debian serves ngspice 44.2 |
 | KLayout 0.30 | the guard ring decks and the datasheet pictures (Python module) | pip install klayout==0.30.12 into $PYTHON_EXE; Debian serves klayout 0.30.8 |
 | Matplotlib 3.11 | the CACE datasheet's plots and their tests | pip install matplotlib==3.11.2 into $PYTHON_EXE; CACE brings its own into build/cace/venv |
-| CACE 2.13 | the ladder's datasheet over wider conditions than the sign-off corners | pip install cace==2.13.0 into build/cace/venv, by `make cace-ladder` |
+| CACE 2.13 | the datasheets of the ladder and the attenuator over wider conditions than the sign-off corners | pip install cace==2.13.0 into build/cace/venv, by `make cace-ladder` or `make cace-attenuator-schematic` |
 | make, tclsh 8.6, tcllib | build and tests | apt-get install make tcl8.6 tcllib |
 
 The sky130A kit is read from $PDK_ROOT (default /opt/pdk), and PDK selects it (default sky130A). `.ci/run` installs the packages above that a registry serves and stops when a tool that it cannot install is missing.
@@ -51,11 +55,11 @@ The sky130A kit is read from $PDK_ROOT (default /opt/pdk), and PDK selects it (d
 |---|---|
 | layout/ | Magic Tcl generators in the namespace coire, one file for each primitive, and the build script |
 | design/ | the sizes of each design, read by the generators and the schematics |
-| xschem/ | schematics and symbols of the signed-off cells |
-| bench/ | testbench schematics |
+| xschem/ | schematics and symbols of the signed-off cells, and the scripts that write the blocks' schematics |
+| bench/ | testbench schematics, the scripts that write some of them, and the figure library |
 | rules/ | our own layout checks: the block guard ring deck and the guard ring cell's check |
-| sizing/ | the device characterisation, the ladder and attenuator sizing that write the sizes files, the wiring of the extracted ladder and of the candidate cells, the settling candidates, the settle comparison with the benches and the bus wiring study (sizing/settle_wiring.tcl) |
-| cace/ | the ladder's CACE datasheet, the script that writes its templates from the benches and the script that draws its plots |
+| sizing/ | the device characterisation, the ladder and attenuator sizing that write the sizes files, the wiring of the extracted ladder and of the candidate cells, the settling candidates, the settle and bandwidth comparisons with the benches and the bus wiring study (sizing/settle_wiring.tcl) |
+| cace/ | the CACE datasheets of the ladder and the attenuator, the script that writes their templates from the benches and the script that draws their plots |
 | extract/ | our own extraction of a block for its sign-off, and its comparison with the sign-off's own |
 | signoff/ | signoff configurations, locked limits and the pending list |
 | tests/ | our own tests, with cases/ for inputs we write and fixtures/ for files from elsewhere |

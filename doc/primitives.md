@@ -4,7 +4,7 @@ COIRE builds its analog blocks from five SKY130 cells: a unit resistor, a tap sw
 
 A generator takes a dict of parameters and merges it over its defaults. It stops with an error that names the parameter when a key is unknown, a value is out of range or off the 0.005 um grid, or the kit (`kit`, default sky130A) is not installed. The cell name carries the sizes, with `p` in place of the decimal point (unit_resistor_f4_l0p51).
 
-`make layouts` builds the signed-off variants listed in design/primitives.tcl and writes one GDS for each under build/gds. The pictures below are made by `make images` (doc/render.py) from those layouts, built at commit be119dd. Unless a figure says otherwise, it comes from the primitives sign-off run (`signoff run signoff/primitives.toml`) at the same commit, on the extracted layouts. The eight-finger variants came at commit 0314900, and their figures are from that commit's `.ci/run` on a fresh clone and their pictures from `make images` on its layouts.
+`make layouts` builds the signed-off variants listed in design/primitives.tcl and writes one GDS for each under build/gds. The pictures below are made by `make images` (doc/render.py) from those layouts, built at commit be119dd. Unless a figure says otherwise, it comes from the primitives sign-off run (`signoff run signoff/primitives.toml`) at the same commit, on the extracted layouts. The eight-finger variants came at commit 0314900, and their figures are from that commit's `.ci/run` on a fresh clone and their pictures from `make images` on its layouts. The step attenuator's variants (the one-finger unit, its row and the 1 um switch) were added on top of commit 1570069, and their figures are from `signoff run -j 3 signoff/primitives.toml` on that working tree and their pictures from `make images` on its layouts.
 
 ## Unit resistor
 
@@ -33,6 +33,17 @@ The ladder's unit since the settling study (sizing note, Choice with the extract
 
 ![unit_resistor_f8_l0p51](images/unit_resistor_f8_l0p51.png)
 
+The step attenuator's unit (sizing note, Step attenuator) is unit_resistor_f1_l0p51: one finger, 7.39 um by 6.33 um, 45.28 um². It measures 87.09 Ohm at ff_cold, 101.64 Ohm at tt and 117.71 Ohm at ss_hot, which is the hand calculation's 101.7 Ohm a finger at tt. Its row, unit_resistance_f1, allows 60 Ohm to 135 Ohm.
+
+We take the ceiling from the sizing's bandwidth model, with everything but the unit as sized. The model's figures here and under Tap switch are from the report of `tclsh sizing/attenuator.tcl` on the same working tree, which gives the figures of the sizing note, Step attenuator, unchanged, and the searches call the sizing's own procedures from a scratch script. The least bandwidth at ss_hot is 134.2 MHz at tap 28, a time constant of 1.186 ns. Of that, (1660.3 Ohm + 2893.5 Ohm) x 232.85 fF = 1.060 ns is the tap's Thevenin resistance and the switch into the output load, and 0.126 ns is the string's own capacitance. The 125 MHz target (the 100 MHz limit with its 25 % margin) needs 1.273 ns, 0.087 ns more. The Thevenin resistance grows by 14.0 Ohm for each Ohm of unit and the string's part in proportion to the unit, so the time constant grows by 14.0 x 232.85 fF + 0.126 ns/117.7 Ohm = 4.33 ps an Ohm. The target is reached 20.2 Ohm up, at 137.9 Ohm, which is also what a search on the model gives. The unit sits 13 % under the 135 Ohm ceiling at ss_hot.
+
+- A unit drawn 1 um long reads 151.2 Ohm at ss_hot and fails the ceiling. A finger off its strap leaves the unit open.
+- A unit of two fingers reads 43.54 Ohm at ff_cold and 58.85 Ohm at ss_hot, below the 60 Ohm floor at every corner. The floor is there for that error, because a lower unit leaves every step as it is and widens the bandwidth, so the attenuator's own rows would pass it. The unit sits 45 % above the floor at ff_cold.
+
+The two-finger and the 1 um long units were built and run once with `signoff sim` from a scratch configuration on the same working tree.
+
+![unit_resistor_f1_l0p51](images/unit_resistor_f1_l0p51.png)
+
 ## Tap switch
 
 `coire::tap_switch` is an nfet_01v8 in two fingers around one shared drain. A met1 loop around the left source joins the two gate contacts, and the two sources meet in met2 across the middle of the device.
@@ -55,6 +66,17 @@ The width is the total of both fingers, so each finger is width/2. With `strips 
 The signed-off variant is tap_switch_w4_l0p15, with an area of 10.055 um². The body is contacted on the bottom side of the ring only, so that switches can abut with a gate loop over the shared side.
 
 ![tap_switch_w4_l0p15](images/tap_switch_w4_l0p15.png)
+
+The step attenuator's switch is tap_switch_w1_l0p15, two fingers of 0.5 um, 2.63 um by 2.60 um, 6.27 um². It reads 1197.6 Ohm at 0.25 V and 1717.4 Ohm at 0.5 V at tt, and 2211.5 Ohm and 3958.0 Ohm at ss_hot. Against the device table it is 5 % low at 0.25 V and 1.5 % high at 0.5 V at ss_hot, so the 0.5 V row has the smaller margin. The off drain reads 0.999 fF at ss_hot, only 0.29 fF above the device's 0.706 fF, because the source bar crosses a shorter drain (0.19 fF of coupling between drain and sources in the cell, against 0.66 fF at 4 um). The sizing allows 0.9 fF of wiring a drain at every width, so it errs high on this switch.
+
+Its rows allow 2600 Ohm at 0.25 V, 4300 Ohm at 0.5 V and 3.4 fF. Both come from the sizing's bandwidth model at ss_hot, with one figure moved and everything else as sized.
+
+- On-resistance. We scale the switch's resistance at every voltage by one factor. At tap 16 the least bandwidth is 135.1 MHz (1.178 ns), of which 3261.8 Ohm x 232.85 fF = 0.760 ns is the switch, so 125 MHz is reached at a factor of 1 + 0.095 ns/0.760 ns = 1.125. At tap 28 the same sum gives 1.130, so tap 16 sets the factor, as a search on the model confirms (1.1248). On the device table's 2324.8 Ohm at 0.25 V and 3898.1 Ohm at 0.5 V that is 2615 Ohm and 4385 Ohm, and the rows sit below them. The cell meets them by 15 % and 8 % at ss_hot. A switch of half the width reads about twice the resistance and fails both.
+- Drain capacitance. The model counts each drain once on the output and the two sources of each switch as twice the device's drain at its tap. One fF more on the device adds 8 x (1660.3 Ohm + 2893.5 Ohm) = 36.4 kOhm at tap 28, and 2 x 5.97 kOhm at the eight taps (the resistance each shares with tap 28), 48.4 kOhm in all. The 0.087 ns that is left gives 1.80 fF, so 2.51 fF on the device and 3.41 fF with the 0.9 fF of wiring (3.40 fF by search). Taking every rise as the device's errs low, and with the wiring alone rising the model would bear 4.0 fF. The 4 um switch in its place (3.67 fF at ss_hot) fails the ceiling. A switch turned round with its two sources on the bus reads 1.63 fF at ss_hot and passes, which the model bears.
+
+The turned switch was run once with `signoff sim` from a scratch configuration on the same working tree. The bench's 1 uA drops at most 4 mV across the channel (3958 Ohm at ss_hot and 0.5 V), under 1 % of the level and of the overdrive, as in the device table, which uses the same current.
+
+![tap_switch_w1_l0p15](images/tap_switch_w1_l0p15.png)
 
 ## Guard ring
 
@@ -106,6 +128,10 @@ The signed-off variant is row_res_f4_l0p51_n8_d1, eight unit resistors with one 
 
 row_res_f8_l0p51_n8_d1, the same row of eight-finger units, 503.83 um by 6.33 um (3133.1 um²), holds the mismatch row of the ladder's unit.
 
+row_res_f1_l0p51_n8_d1, the row of one-finger units, 69.13 um by 6.33 um (429.3 um²), holds the mismatch row of the attenuator's unit.
+
+![row_res_f1_l0p51_n8_d1](images/row_res_f1_l0p51_n8_d1.png)
+
 ## Matched pair
 
 `coire::matched_pair` places 2 x count units in ABBA order (A B B A A B B A and so on) with one dummy at each end. Device 1 is the A units in parallel and device 2 the B units. For resistors, four met2 buses run over the straps, two over each end, and each unit has a via array to the bus of its own device. For switches, met3 buses above the row carry the drains and gates and two below it the sources, and each unit reaches them through met2 stubs. A pair of switches needs a unit width of at least 2.36 um, so that the drain via at the top of the strip clears the source bar.
@@ -131,7 +157,7 @@ The switch arrays are not signed off in this release. A pair of 4 um and 2.36 um
 
 ## Characterisation
 
-Our own rows in the primitives configuration measure the signed-off cells at every locked corner. The limits are the ones the ladder's sizing needs.
+Our own rows in the primitives configuration measure the signed-off cells at every locked corner. The limits are the ones the sizings of the ladder and of the step attenuator need.
 
 | Row | tt | ss_hot | ff_cold | Limit | Unit |
 |---|---|---|---|---|---|
@@ -143,11 +169,18 @@ Our own rows in the primitives configuration measure the signed-off cells at eve
 | pair_mismatch (sigma of RA/RB - 1) | 0.885 | | | at most 1.1 | % |
 | unit_resistance_f8 (eight-finger unit) | 12.71 | 14.71 | 10.89 | 10 to 16.5 | Ohm |
 | unit_mismatch_f8 (sigma of units 4 and 5 of the eight-finger row) | 0.826 | | | at most 1.55 | % |
+| unit_resistance_f1 (one-finger unit) | 101.64 | 117.71 | 87.09 | 60 to 135 | Ohm |
+| switch_ron_025_w1 (1 um switch at 0.25 V) | 1197.6 | 2211.5 | 752.4 | at most 2600 | Ohm |
+| switch_ron_050_w1 (1 um switch at 0.5 V) | 1717.4 | 3958.0 | 945.2 | at most 4300 | Ohm |
+| switch_drain_capacitance_w1 (1 um switch, off, 0.25 V) | 0.927 | 0.999 | 0.860 | at most 3.4 | fF |
+| unit_mismatch_f1 (sigma of units 4 and 5 of the one-finger row) | 2.266 | | | at most 5.2 | % |
 
 - The on-resistance is read from 1 uA forced through the channel, with the gate at the corner's supply and the body at 0 V. At 0.5 V (tap 128) the switch alone drives the bus, and the 1 kOhm ceiling keeps the worst legal step of the first sizing pass (3.4 ns at about 0.8 kOhm) inside 5 ns. A quartered switch reads about 3.7 kOhm there.
 - The drain capacitance is 0.92 fF/um at ss_hot, above the 0.6 fF/um to 0.8 fF/um of the first sizing pass. About 0.78 fF of it is extracted wiring, most of that the source bar crossing the drain in met2. The sizing must read the measured figure.
 - The mismatch rows are the sigma of 30 samples with fixed seeds at tt. The kit's mismatch terms give 1.60 % a finger (head 2.63 %, body 1.21 %), 0.80 % a four-finger unit, 1.13 % for the difference of two units and 0.80 % for the pair ratio. The unit ceiling of 1.1 % (1.55 % for a difference) holds the mid-string INL sigma, 11.3 times the unit sigma in LSB, to a quarter of 0.5 LSB.
 - The eight-finger unit has half the four-finger unit's variance by the same terms: 0.57 % a unit and 0.80 % for the difference of two units, against 0.826 % over the 30 samples. Its ceiling is the four-finger unit's, because the INL sigma is 11.3 times the unit sigma whatever the unit.
+- The one-finger unit has 1.60 % by the kit's terms and 2.27 % for the difference of two units, against 2.266 % over the 30 samples. Its ceiling comes from the attenuator's step error over 30 samples. With the sizing's draws (200 sets of 30 samples, seed 1) the 95 % point of the worst step error reaches the 0.25 dB limit at a unit sigma of 3.74 %, against 0.159 dB at the 1.60 % sized. The difference of two units has sqrt(2) times that, 5.29 %, and the row allows 5.2 %.
+- By hand, at 3.74 % the sizing's step sigmas grow by 3.74/1.604 = 2.33, to 0.0476 dB for step 5 to 6 and 0.0550 dB for step 6 to 7. Their nominal errors of +0.098 dB and -0.077 dB leave 3.19 and 3.14 sigma to 0.25 dB, one-sided tails of 0.070 % and 0.084 %, and the other steps add little. One of 30 samples then crosses with odds of 4.6 %, near the 5 % that the 95 % point allows.
 
 The device table doc/device_table.csv is written by `make characterise` (sizing/characterise.tcl), and its first line names the commit that made it. It holds the on-resistance of the switch device at total widths of 1, 2, 4 and 8 um and at 0.25, 0.4 and 0.5 V, its drain capacitance off, the unit resistor at 1 to 6, 8, 10 and 12 fingers and 0.51 um to 2 um, and fingers of res_high_po_2p85 for the settling study, at the three corners and the ss_cold crossing (ss, 1.62 V, -40 C, high resistors and capacitors). It is simulated from the kit's device models with the drawn geometry of a two-finger device, not from the layouts, so its on-resistance of the 4 um switch reads about 15 % above the extracted cell (276 Ohm against 239 Ohm at tt and 0.25 V). The on-resistance per micron of width is not constant: at tt and 0.25 V it is 1384, 1168, 1104 and 1065 Ohm um for 1, 2, 4 and 8 um, because the widths fall in different model bins.
 
@@ -170,6 +203,9 @@ Each kind of figure in the table is compared with a hand calculation in tests/ch
 | row_res_f4_l0p51_n8_d1 | clean | pass | pass |
 | unit_resistor_f8_l0p51 | clean | pass | pass |
 | row_res_f8_l0p51_n8_d1 | clean | pass | pass |
+| unit_resistor_f1_l0p51 | clean | pass | pass |
+| tap_switch_w1_l0p15 | clean | pass | pass |
+| row_res_f1_l0p51_n8_d1 | clean | pass | pass |
 
 The verdict of the run is SIGNOFF OPEN, for the one open item below.
 
