@@ -4,7 +4,7 @@ COIRE builds its analog blocks from five SKY130 cells: a unit resistor, a tap sw
 
 A generator takes a dict of parameters and merges it over its defaults. It stops with an error that names the parameter when a key is unknown, a value is out of range or off the 0.005 um grid, or the kit (`kit`, default sky130A) is not installed. The cell name carries the sizes, with `p` in place of the decimal point (unit_resistor_f4_l0p51).
 
-`make layouts` builds the signed-off variants listed in design/primitives.tcl and writes one GDS for each under build/gds. The pictures below are made by `make images` (doc/render.py) from those layouts, built at commit be119dd. Unless a figure says otherwise, it comes from the primitives sign-off run (`signoff run signoff/primitives.toml`) at the same commit, on the extracted layouts. The eight-finger variants came at commit 0314900, and their figures are from that commit's `.ci/run` on a fresh clone and their pictures from `make images` on its layouts. The step attenuator's variants (the one-finger unit, its row and the 1 um switch) were added on top of commit 1570069, and their figures are from `signoff run -j 3 signoff/primitives.toml` on that working tree and their pictures from `make images` on its layouts.
+`make layouts` builds the signed-off variants listed in design/primitives.tcl and writes one GDS for each under build/gds. The pictures below are made by `make images` (doc/render.py) from those layouts, built at commit be119dd. Unless a figure says otherwise, it comes from the primitives sign-off run (`signoff run signoff/primitives.toml`) at the same commit, on the extracted layouts. The eight-finger variants came at commit 0314900, and their figures are from that commit's `.ci/run` on a fresh clone and their pictures from `make images` on its layouts. The step attenuator's variants (the one-finger unit, its row and the 1 um switch) came at commit e692c8a, and their figures are from the `.ci/run` of commit 3bb4906 on a fresh clone and their pictures from `make images` on its layouts.
 
 ## Unit resistor
 
@@ -35,12 +35,12 @@ The ladder's unit since the settling study (sizing note, Choice with the extract
 
 The step attenuator's unit (sizing note, Step attenuator) is unit_resistor_f1_l0p51: one finger, 7.39 um by 6.33 um, 45.28 um². It measures 87.09 Ohm at ff_cold, 101.64 Ohm at tt and 117.71 Ohm at ss_hot, which is the hand calculation's 101.7 Ohm a finger at tt. Its row, unit_resistance_f1, allows 60 Ohm to 135 Ohm.
 
-We take the ceiling from the sizing's bandwidth model, with everything but the unit as sized. The model's figures here and under Tap switch are from the report of `tclsh sizing/attenuator.tcl` on the same working tree, which gives the figures of the sizing note, Step attenuator, unchanged, and the searches call the sizing's own procedures from a scratch script. The least bandwidth at ss_hot is 134.2 MHz at tap 28, a time constant of 1.186 ns. Of that, (1660.3 Ohm + 2893.5 Ohm) x 232.85 fF = 1.060 ns is the tap's Thevenin resistance and the switch into the output load, and 0.126 ns is the string's own capacitance. The 125 MHz target (the 100 MHz limit with its 25 % margin) needs 1.273 ns, 0.087 ns more. The Thevenin resistance grows by 14.0 Ohm for each Ohm of unit and the string's part in proportion to the unit, so the time constant grows by 14.0 x 232.85 fF + 0.126 ns/117.7 Ohm = 4.33 ps an Ohm. The target is reached 20.2 Ohm up, at 137.9 Ohm, which is also what a search on the model gives. The unit sits 13 % under the 135 Ohm ceiling at ss_hot.
+We take the ceiling from the sizing's bandwidth model, with everything but the unit as sized. The model's figures here and under Tap switch are from the report of `tclsh sizing/attenuator.tcl` on the working tree of that change, which gives the figures of the sizing note, Step attenuator, unchanged, and the searches call the sizing's own procedures from a scratch script. The least bandwidth at ss_hot is 134.2 MHz at tap 28, a time constant of 1.186 ns. Of that, (1660.3 Ohm + 2893.5 Ohm) x 232.85 fF = 1.060 ns is the tap's Thevenin resistance and the switch into the output load, and 0.126 ns is the string's own capacitance. The 125 MHz target (the 100 MHz limit with its 25 % margin) needs 1.273 ns, 0.087 ns more. The Thevenin resistance grows by 14.0 Ohm for each Ohm of unit and the string's part in proportion to the unit, so the time constant grows by 14.0 x 232.85 fF + 0.126 ns/117.7 Ohm = 4.33 ps an Ohm. The target is reached 20.2 Ohm up, at 137.9 Ohm, which is also what a search on the model gives. The unit sits 13 % under the 135 Ohm ceiling at ss_hot.
 
 - A unit drawn 1 um long reads 151.2 Ohm at ss_hot and fails the ceiling. A finger off its strap leaves the unit open.
 - A unit of two fingers reads 43.54 Ohm at ff_cold and 58.85 Ohm at ss_hot, below the 60 Ohm floor at every corner. The floor is there for that error, because a lower unit leaves every step as it is and widens the bandwidth, so the attenuator's own rows would pass it. The unit sits 45 % above the floor at ff_cold.
 
-The two-finger and the 1 um long units were built and run once with `signoff sim` from a scratch configuration on the same working tree.
+The two-finger and the 1 um long units were built and run once with `signoff sim` from a scratch configuration on the working tree of that change, and the configuration was not kept.
 
 ![unit_resistor_f1_l0p51](images/unit_resistor_f1_l0p51.png)
 
@@ -74,7 +74,7 @@ Its rows allow 2600 Ohm at 0.25 V, 4300 Ohm at 0.5 V and 3.4 fF. Both come from 
 - On-resistance. We scale the switch's resistance at every voltage by one factor. At tap 16 the least bandwidth is 135.1 MHz (1.178 ns), of which 3261.8 Ohm x 232.85 fF = 0.760 ns is the switch, so 125 MHz is reached at a factor of 1 + 0.095 ns/0.760 ns = 1.125. At tap 28 the same sum gives 1.130, so tap 16 sets the factor, as a search on the model confirms (1.1248). On the device table's 2324.8 Ohm at 0.25 V and 3898.1 Ohm at 0.5 V that is 2615 Ohm and 4385 Ohm, and the rows sit below them. The cell meets them by 15 % and 8 % at ss_hot. A switch of half the width reads about twice the resistance and fails both.
 - Drain capacitance. The model counts each drain once on the output and the two sources of each switch as twice the device's drain at its tap. One fF more on the device adds 8 x (1660.3 Ohm + 2893.5 Ohm) = 36.4 kOhm at tap 28, and 2 x 5.97 kOhm at the eight taps (the resistance each shares with tap 28), 48.4 kOhm in all. The 0.087 ns that is left gives 1.80 fF, so 2.51 fF on the device and 3.41 fF with the 0.9 fF of wiring (3.40 fF by search). Taking every rise as the device's errs low, and with the wiring alone rising the model would bear 4.0 fF. The 4 um switch in its place (3.67 fF at ss_hot) fails the ceiling. A switch turned round with its two sources on the bus reads 1.63 fF at ss_hot and passes, which the model bears.
 
-The turned switch was run once with `signoff sim` from a scratch configuration on the same working tree. The bench's 1 uA drops at most 4 mV across the channel (3958 Ohm at ss_hot and 0.5 V), under 1 % of the level and of the overdrive, as in the device table, which uses the same current.
+The turned switch was run once with `signoff sim` from a scratch configuration on the working tree of that change, and the configuration was not kept. The bench's 1 uA drops at most 4 mV across the channel (3958 Ohm at ss_hot and 0.5 V), under 1 % of the level and of the overdrive, as in the device table, which uses the same current.
 
 ![tap_switch_w1_l0p15](images/tap_switch_w1_l0p15.png)
 
