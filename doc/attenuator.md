@@ -127,7 +127,7 @@ The bandwidth at the sign-off corners is the sign-off's to the last digit. The m
 
 ## CI time
 
-The attenuator's stage of `.ci/run` took 38 s on 8 cores at commit 3bb4906, with every row at the three corners and the gain bench over 30 samples, against the 12 minutes that the plan gives it on two cores.
+The attenuator's stage of `.ci/run` runs every row at the three corners and the gain bench over 30 samples. It took 38 s on 8 cores at commit 3bb4906 and 55 s on two cores (taskset -c 0,1, nothing else on the machine) at commit e829c09, against the 12 minutes that the plan gives it on two cores. The two-core run took 1951 s whole.
 
 ## Not done yet
 
