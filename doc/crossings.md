@@ -11,13 +11,13 @@ The three sign-off corners pair slow transistors with high resistors and capacit
 
 ## Reference ladder
 
-The shortest benches of the ladder (linearity, output resistance, wake-up and decoder timing, each about a minute a run on the extracted netlist) and the settle bench ran at each crossing; the tap plan, supply and decoder logic benches did not. The figures below are of the eight-finger ladder, from `make crossings-ladder` on the layout and benches of commit 0314900 (build/crossings/ladder/spec/values.csv). The worst of the sign-off corners is from `signoff run signoff/ladder.toml` on the same tree, and the first layout's figures follow in the next section.
+The shortest benches of the ladder (linearity, output resistance, wake-up and decoder timing, each about a minute a run on the extracted netlist) and the settle bench ran at each crossing; the tap plan, supply and decoder logic benches did not. The figures below are of the eight-finger ladder, from `make crossings-ladder` on the layout and benches of commit 0314900 (build/crossings/ladder/spec/values.csv). The worst of the sign-off corners is from `signoff run signoff/ladder.toml` on the same tree, and the first layout's figures follow in the next section. In both sections the settle figures are taken with ideal 100 ps ramps that switch together at the pins, and the current is the current drawn from VREFP alone. The decoders' draw from VDDD comes on top of it and is not in the figures (ladder note, Decoder and Figures).
 
 | Row | ss_cold | ff_hot | ss_rc_low | ff_rc_high | Worst at the sign-off corners | Limit |
 |---|---|---|---|---|---|---|
 | inl (LSB) | 0.0040 | **0.0060** | 0.0057 | 0.0040 | 0.0055 at ss_hot | 0.5 |
 | dnl (LSB) | 0.0040 | 0.0051 | 0.0051 | 0.0040 | 0.0051 at ff_cold | 0.5 |
-| current (mA) | 0.254 | 0.313 | 0.314 | 0.253 | 0.323 at ff_cold | 1.5 |
+| current from VREFP (mA) | 0.254 | 0.313 | 0.314 | 0.253 | 0.323 at ff_cold | 1.5 |
 | settle (ns) | 3.76 | 2.90 | 3.40 | 3.16 | 3.93 at ss_hot | 5 |
 | rout_064 (Ohm) | 882.5 | 840.5 | 940.0 | 765.5 | 1050.5 at ss_hot | 1387 |
 | rout_096 (Ohm) | 834.0 | 794.0 | 930.5 | 648.5 | 1014.0 at ss_hot | 1367 |
@@ -35,7 +35,7 @@ Two crossings give the worst figure of a row (in bold), and the ladder's configu
 A trial configuration with the second row alone read 0.5154 ns, the figure of the crossing's own corner to the digit.
 
 - The decoder is unchanged, and it is still slowest at ss_cold, 0.515 ns against 0.473 ns at ss_hot, 15 ps past its own 0.5 ns row. At 1.62 V and -40 C the slow transistors' threshold rises further than their mobility gains. The row is the decoder's share of the settle row's 5 ns, and the settle bench, which holds the decoder's delay, reads 3.76 ns there. The decoder was not resized in this work, so the row stays listed in signoff/pending with its figure.
-- The INL is worst at ff_hot, 0.0060 LSB against 0.0055 LSB at ss_hot: at 125 C the switches leak most, and with fast transistors more. Both are a hundredth of the limit. The ladder current doubled with the eight-finger unit, and the INL at tt with it, from 0.0024 to 0.0047 LSB, because the same bridges and tap wiring now carry twice the current.
+- The INL is worst at ff_hot, 0.0060 LSB against 0.0055 LSB at ss_hot: at 125 C the switches leak most, and with fast transistors more. Both are a hundredth of the limit. The current from VREFP doubled with the eight-finger unit, and the INL at tt with it, from 0.0024 to 0.0047 LSB, because the same bridges and tap wiring now carry twice the current.
 - The settle row holds at every crossing, and ss_hot stays its worst: the string is at its highest resistance there.
 - The output resistance at tap 128 is set by the switch alone, so ss_rc_low gives the ss_hot figure to the digit. The DNL at ff_hot and ss_rc_low equals that at ff_cold to the digit. Neither is a new worst.
 
@@ -47,7 +47,7 @@ These figures are of the first layout, before the settling study. The shortest b
 |---|---|---|---|---|---|---|
 | inl (LSB) | 0.0005 | 0.0053 | 0.0047 | 0.0005 | 0.0059 at ss_hot | 0.5 |
 | dnl (LSB) | 0.0005 | 0.0005 | 0.0005 | 0.0005 | 0.0005 at ff_cold | 0.5 |
-| current (mA) | 0.131 | 0.162 | 0.163 | 0.130 | 0.168 at ff_cold | 1.5 |
+| current from VREFP (mA) | 0.131 | 0.162 | 0.163 | 0.130 | 0.168 at ff_cold | 1.5 |
 | settle (ns) | 5.33 | 4.15 | 4.65 | 4.77 | 5.52 at ss_hot | 5 |
 | rout_064 (Ohm) | 1310.5 | 1176.5 | 1275.0 | 1195.5 | 1496.5 at ss_hot | 2093 |
 | rout_096 (Ohm) | 1155.0 | 1046.5 | 1182.0 | 971.0 | 1348.0 at ss_hot | 1897 |

@@ -25,7 +25,8 @@ Each decoder output closes two switches, one in the VRL position and one in the 
 | VRHP, VRLP, VRHN, VRLN | output | selected references |
 | P2, P3, P4 | input | cycle phases, all low for cycle 1 and idle |
 | B7 to B2 | input | resolved bits |
-| VDDD, VSSD | supply | decoder |
+| VDDD | supply | decoder |
+| VSSD | ground | decoder, and the gate level of every off tap switch |
 | VDDA | supply | deep n-well bias, not connected in the schematic |
 | VSSA | ground | bodies of the units and the tap switches |
 
@@ -35,10 +36,14 @@ The decoder is our own, drawn from nfet_01v8 and pfet_01v8 in gate cells (xschem
 
 - A bit's true literal is the input itself and its complement comes from one inverter (dec_inv_in).
 - Each predecoded line (B54_0 to B54_3, B32_0 to B32_3, P3_B76_0 to P3_B76_3, P4_B76_0 to P4_B76_3) is a NAND of its literals and phase (dec_nand2_line, dec_nand3_line) and the large inverter dec_inv_line, because every line runs the length of the decoder. The phase comes in next to the rail, because B7 and B6 settle a cycle before the phase rises.
-- The idle output S1 and the cycle-2 outputs are decoded next to the line drivers and take the large inverter too, because they run to two columns far apart. P2 comes to the cycle-2 NANDs through two inverters, because B7 and B6 change together with it, and a faster phase would pulse the output of the old code high.
+- The idle output S1 and the cycle-2 outputs are decoded next to the line drivers and take the large inverter too, because they run to two columns far apart. P2 comes to the cycle-2 NANDs through two inverters, because B7 and B6 change together with it, and a faster phase would pulse the output of the old code high. This holds for inputs that switch together at the pins.
 - Every cycle-3 and cycle-4 output is a NAND of its lines and the output driver dec_inv_out. The bits of the cycle that is starting come in next to the output, because they settle together with the phase.
 
-The inputs carry the gates of their line drivers as well as their inverter, so the SAR logic must drive them through buffers. From the extracted cell, B7 and B6 carry about 190 fF, P2 to P4 about 140 fF and B5 to B2 about 90 fF, wiring and gates together. The decoder benches drive every input with a 100 ps ramp.
+The bits, P3 and P4 carry the gates of their line drivers as well as their inverter, while P2 reaches only the first of its two inverters. From the extracted decoder cell, B7 and B6 carry about 190 fF, P3 and P4 about 140 fF and B5 to B2 about 90 fF, wiring and gates together, and P2 far less. These are one cell's loads. Each pin of the ladder drives both decoders, the negative side's bits through the ladder's own inverters, so P2 carries far less than P3 and P4 at the pins too.
+
+The SAR logic must drive every input with a sky130_fd_sc_hd__buf_8 or a stronger buffer, all launched together. With a sky130_fd_sc_hd__buf_4 on each pin the settle row was seen to fail at ss_hot, in runs outside the project's benches, because the unequal loads skew the edges at the decoders and a wrong output turns on between them. Every bench of the project drives the pins with ideal 100 ps ramps that switch together, so none of them sees this skew.
+
+The supply_step row covers VDDD. VSSD is the gate level of every off tap switch, so a step on VSSD against VSSA couples into the string through all of them, and no row bounds it. VSSD must therefore be held quiet against VSSA.
 
 | Cell | nfet | pfet | Use |
 |---|---|---|---|
@@ -347,7 +352,7 @@ The first comparison gave more nets resistance in turn, each netlist unreduced. 
 
 ## Settling on the extracted ladder
 
-The first layout missed the settle row at ss_hot on the extracted ladder, and the eight-finger ladder meets it at every corner (attempt 4). The schematic settled in 2.96 ns there, and the layout adds about 200 fF of wiring to each bus, whose load was 100 fF of cref and the drains of 85 switches, so the time constant of a bus more than doubles. The worst step is still cycle 4 into cycle 1, the largest swing, on each of the four buses. Each attempt below was built, checked in DRC and LVS (the first and the second) or built on a scratch copy (the third), extracted with `make extracted` and run on the settle bench at ss_hot.
+The first layout missed the settle row at ss_hot on the extracted ladder, and the eight-finger ladder meets it at every corner (attempt 4). The schematic settled in 2.96 ns there, and the layout adds about 200 fF of wiring to each bus, whose load was 100 fF of cref and the drains of 85 switches, so the time constant of a bus more than doubles. The worst step is still cycle 4 into cycle 1, the largest swing, on each of the four buses. Each attempt below was built, checked in DRC and LVS (the first and the second) or built on a scratch copy (the third), extracted with `make extracted` and run on the settle bench at ss_hot, whose inputs are ideal 100 ps ramps that switch together at the pins (Decoder).
 
 | Attempt | Change | settle at ss_hot |
 |---|---|---|
@@ -359,7 +364,7 @@ The first layout missed the settle row at ss_hot on the extracted ladder, and th
 
 The sizing's network model agrees with the bench once it takes the extracted wiring. For the step into tap 96 at ss_hot it gives 5.47 ns against 5.47 ns on the settle bench of `make extracted` (sizing note, Sizing against the layout). A wider switch loses, because its drains add more to every bus than its channel takes off one step.
 
-This section once took the 20 Ohm floor of the primitives' unit_resistance row as a bound on the string, and the five-finger unit, 17.4 Ohm at ff_cold, was set aside for it. That row characterises the cell unit_resistor_f4_l0p51 alone. A ladder built of another unit is held by that unit's own rows, signed off as a variant of its own, and by the ladder's rows, and the ladder's current row leaves nine tenths of its budget unused (0.168 mA at ff_cold against 1.5 mA). The row is therefore not out of reach. The settling study (sizing note, Candidates) compares lower-resistance units, a switch cell with less coupling between its drain and sources, a folded string and a two-level selection on the sizing's model with the extracted wiring, and chooses a unit of eight fingers with the present switch, which settles every legal step in 3.81 ns at ss_hot and 3.38 ns at ss_cold on the model. Attempt 4 builds that ladder. Its settle row reads 3.07, 3.93 and 2.55 ns at tt, ss_hot and ff_cold on `make extracted` (`.ci/run` on a fresh clone of commit 0314900), and 3.76 ns at the ss_cold crossing (Crossings note). The sign-off's own resistance extraction reads 4.23 ns at ss_hot, 0.29 ns slower than `make extracted` (Extraction). The model with the eight-finger ladder's own wiring gives 3.80 ns for the worst legal step at ss_hot, and the step into tap 96 lies 3.2 % fast of the bench (sizing note, Sizing against the layout). The row has left signoff/pending.
+This section once took the 20 Ohm floor of the primitives' unit_resistance row as a bound on the string, and the five-finger unit, 17.4 Ohm at ff_cold, was set aside for it. That row characterises the cell unit_resistor_f4_l0p51 alone. A ladder built of another unit is held by that unit's own rows, signed off as a variant of its own, and by the ladder's rows, and the current drawn from VREFP, the only current that the current row holds, used about a tenth of that row (0.168 mA at ff_cold against 1.5 mA). The row is therefore not out of reach. The settling study (sizing note, Candidates) compares lower-resistance units, a switch cell with less coupling between its drain and sources, a folded string and a two-level selection on the sizing's model with the extracted wiring, and chooses a unit of eight fingers with the present switch, which settles every legal step in 3.81 ns at ss_hot and 3.38 ns at ss_cold on the model. Attempt 4 builds that ladder. Its settle row reads 3.07, 3.93 and 2.55 ns at tt, ss_hot and ff_cold on `make extracted` (`.ci/run` on a fresh clone of commit 0314900), and 3.76 ns at the ss_cold crossing (Crossings note). The sign-off's own resistance extraction reads 4.23 ns at ss_hot, 0.29 ns slower than `make extracted` (Extraction). The model with the eight-finger ladder's own wiring gives 3.80 ns for the worst legal step at ss_hot, and the step into tap 96 lies 3.2 % fast of the bench (sizing note, Sizing against the layout). The row has left signoff/pending.
 
 ## Benches
 
@@ -367,7 +372,7 @@ Each bench is an xschem testbench (bench/ladder_*.sch, and bench/decoder_*.sch w
 
 | Bench | Figures | What is run |
 |---|---|---|
-| linearity | inl_lsb, dnl_lsb, ladder_ma | operating point in idle, every tap probed |
+| linearity | inl_lsb, dnl_lsb, ladder_ma | operating point in idle, every tap probed, the current drawn from VREFP |
 | settle | settle_ns | three conversions (codes 0, 63 and 31), 8 ns a cycle, all four buses switching. They hold the largest swing on each bus in each direction (cycle 4 into the next cycle 1) and the step into tap 64 |
 | supply | shift_lsb | a 100 mV step on VDDD, up and down, landing 0 to 4 ns after the code edge into tap 64, VRHP sampled 5 ns after the edge, against the run without the step |
 | plan | plan_errors | every code of every cycle at DC, a DC sweep of the two lowest bits that a cycle resolves for each setting of the bits above them, the four outputs against the tap plan and the three differential thresholds against their ideal values |
@@ -409,7 +414,7 @@ Every row of the eight-finger ladder beside the first layout's, on the extracted
 | dnl (LSB) | 0.0043 (0.0023) | 0.0038 (0.0020) | 0.0051 (0.0025) | 0.5 |
 | dnl_mismatch, worst of 30 (LSB) | 0.018, sample 1 (0.026, sample 26) | | | 0.5 |
 | settle (ns) | 3.07 (4.58) | 3.93 (5.60) | 2.55 (3.87) | 5 |
-| current (mA) | 0.281 (0.144) | 0.245 (0.126) | 0.323 (0.167) | 1.5 |
+| current from VREFP (mA) | 0.281 (0.144) | 0.245 (0.126) | 0.323 (0.167) | 1.5 |
 | supply_step (LSB) | 0.199 (0.298) | 0.208 (0.298) | 0.189 (0.297) | 0.5 |
 | tap_plan (errors) | 0 (0) | 0 (0) | 0 (0) | 0 |
 | rout_064 (Ohm) | 806.0 (1227.0) | 1050.5 (1535.5) | 658.5 (1020.5) | 1387 (2093) |
@@ -421,8 +426,8 @@ Every row of the eight-finger ladder beside the first layout's, on the extracted
 | wake, printed only (ns) | 6.43 (9.63) | 8.08 (11.86) | 5.16 (7.75) | 5, for reference |
 | area, printed only (um²) | 225,248.7 (205,148.9) | | | 33,600 |
 
-- The settle row is met with 1.07 ns to spare at ss_hot on `make extracted`, and 0.77 ns on the sign-off's own resistance extraction (4.23 ns, Extraction). The worst step at every corner is still cycle 4 into cycle 1. The eight-finger unit halves the string's Thevenin resistance, which was more than half of each bus's time constant after extraction (sizing note, Candidates).
-- The ladder current doubles, to 0.323 mA at ff_cold, a fifth of the 1.5 mA row.
+- The settle row is met with 1.07 ns to spare at ss_hot on `make extracted`, with ideal 100 ps ramps that switch together at the pins (Decoder gives the drive that the row needs), and 0.77 ns on the sign-off's own resistance extraction (4.23 ns, Extraction). The worst step at every corner is still cycle 4 into cycle 1. The eight-finger unit halves the string's Thevenin resistance, which was more than half of each bus's time constant after extraction (sizing note, Candidates).
+- The current from VREFP doubles, to 0.323 mA at ff_cold, a fifth of the 1.5 mA row. The decoders draw from VDDD on top of it, leakage that grows at 125 C and with fast transistors and switching current that grows with the conversion rate, and that draw is not in the figures.
 - The output resistance rows tighten with the sizes file (1.5 times the sizing's largest value over the corners, design/ladder.tcl), to 1387 Ohm and 1367 Ohm at taps 64 and 96, and tap 128 keeps 1105 Ohm, where the switch alone sets it. The quartered switch's fault reads 4283 Ohm at tap 128 at ss_hot, and the sizing's model puts the quartered switch at 7.75 ns on the settle row too (design review DR1).
 - The supply step falls by a third, because the same charge from the switch gates now meets a string of half the resistance.
 - The INL and DNL at tt and ff_cold double with the current through the same bridges and tap lines. The mismatch falls, the worst INL sample from 0.243 LSB to 0.187 LSB, because a unit of eight fingers has half the variance of one of four.
@@ -437,7 +442,7 @@ cace/ladder.yaml runs the linearity and settle benches on the extracted ladder, 
 |---|---|---|---|---|---|
 | INL (LSB) | 27 | 0.0060 (0.0059) | ff, 125 C, at every VDD (ss, 1.62 V, 125 C) | 0.5 | pass |
 | DNL (LSB) | 27 | 0.0051 (0.0005) | ff, at every VDD and temperature (ff, 1.62 V, -40 C) | 0.5 | pass |
-| Ladder current (mA) | 27 | 0.323 (0.168) | ff, -40 C, at every VDD | 1.5 | pass |
+| Ladder current from VREFP (mA) | 27 | 0.323 (0.168) | ff, -40 C, at every VDD | 1.5 | pass |
 | INL with mismatch (LSB) | 90 | 0.188 (0.243) | seed 24 at ss (seed 6) | 0.5 | pass |
 | DNL with mismatch (LSB) | 90 | 0.018 (0.027) | seed 1 at ss (seed 26) | 0.5 | pass |
 | Settling time (ns) | 27 | 3.93 (5.52) | ss, 1.62 V, 125 C | 5 | pass (fail at 8 conditions) |
@@ -446,7 +451,8 @@ cace/ladder.yaml runs the linearity and settle benches on the extracted ladder, 
 
 ![Settling time against temperature](images/ladder_settle_temperature.png)
 
-- Every figure passes at every condition. The first layout's settle figure failed at 8 of its 27 conditions, every ss condition but 1.98 V and -40 C. The eight-finger ladder reads at most 3.93 ns, at ss, 1.62 V and 125 C, the sign-off corner ss_hot, and 3.76 ns at ss, 1.62 V and -40 C, the ss_cold crossing. tt reads at most 3.40 ns and ff 2.90 ns.
+- Every figure passes at every condition. The first layout's settle figure failed at 8 of its 27 conditions, every ss condition but 1.98 V and -40 C. The eight-finger ladder reads at most 3.93 ns, at ss, 1.62 V and 125 C, the sign-off corner ss_hot, and 3.76 ns at ss, 1.62 V and -40 C, the ss_cold crossing. tt reads at most 3.40 ns and ff 2.90 ns. The settling times are taken with ideal 100 ps ramps that switch together at the pins.
+- The ladder current is the current from VREFP alone. The decoders' draw from VDDD comes on top of it and is not in the datasheet (Figures).
 - The INL is worst at ff and 125 C (0.0060 LSB, the ff_hot crossing's figure to the digit, Crossings note), where the switches leak most. The first layout's worst was at ss_hot, 0.0059 LSB.
 - The seeds give the same mismatch draw at every corner, so the INL with mismatch moves by less than 0.002 LSB between corners. The worst sample, seed 24, is sample 24 of the sign-off's inl_mismatch row (0.187 LSB at tt).
 - CACE builds its corner models itself (cace/models.tcl), and the figures agree with signoff's runs at the same conditions: settle 3.0686 ns at tt, 3.934 ns at ss, 1.62 V, 125 C (3.9338 ns in sign-off), 2.545 ns at ff, 1.98 V, -40 C, and the current 0.3232 mA at ff_cold, each to the printed digit of both.

@@ -126,7 +126,7 @@ The worst step of every candidate but unit_f12 at ss_hot is cycle 4 into cycle 1
 
 ### Choice with the extracted wiring
 
-We choose the unit of eight fingers of res_high_po_5p73 at l = 0.51 um with the present 4 um switch, one row and one level of selection. It settles every legal step in 3.81 ns at ss_hot and 3.38 ns at ss_cold on the model, 3.87 ns and 3.57 ns with the model's offsets, inside the 4 ns target at both corners. It is the candidate of least current that meets the target (six fingers read 4.38 ns), and it keeps the floorplan and the topology of the architecture, so the plan needs no new review. Its string row grows from 26 um to 51 um, the ladder from 205,149 um² to about 225,000 um², and the current at ff_cold from 0.179 mA to 0.359 mA on the model, a quarter of the 1.5 mA row. It lowers the output resistance at taps 64 and 96 and leaves tap 128, where the switch alone sets it. The li switch (unit_f8_li, 3.68 ns) stays available for more margin at the cost of a switch variant of its own.
+We choose the unit of eight fingers of res_high_po_5p73 at l = 0.51 um with the present 4 um switch, one row and one level of selection. It settles every legal step in 3.81 ns at ss_hot and 3.38 ns at ss_cold on the model, 3.87 ns and 3.57 ns with the model's offsets, inside the 4 ns target at both corners. It is the candidate of least current that meets the target (six fingers read 4.38 ns), and it keeps the floorplan and the topology of the architecture, so the plan needs no new review. Its string row grows from 26 um to 51 um, the ladder from 205,149 um² to about 225,000 um², and the current drawn from VREFP at ff_cold from 0.179 mA to 0.359 mA on the model, a quarter of the 1.5 mA row. It lowers the output resistance at taps 64 and 96 and leaves tap 128, where the switch alone sets it. The li switch (unit_f8_li, 3.68 ns) stays available for more margin at the cost of a switch variant of its own.
 
 The unit of eight fingers is a primitive variant of its own, unit_resistor_f8_l0p51, with rows of its own in the primitives' configuration.
 
